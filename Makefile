@@ -1,0 +1,37 @@
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+MUREX_PARAMS ?= cells/dco.param
+MUREX_GDS ?= build/gds
+
+export PDK_ROOT PDK MUREX_PARAMS MUREX_GDS
+
+NETLIST := build/netlist/dco.spice
+LAYOUT_SOURCES := layout/build.tcl layout/draw.tcl layout/dcde.tcl layout/dco.tcl tool/murex/param.tcl
+
+.PHONY: all netlist layout test signoff clean
+
+all: netlist layout
+	signoff run signoff/dco.toml --only drc,lvs,pex
+
+netlist: $(NETLIST)
+
+$(NETLIST): cells/dco.spice $(MUREX_PARAMS) scripts/netlist.tcl tool/murex/param.tcl
+	tclsh scripts/netlist.tcl $(MUREX_PARAMS) cells/dco.spice $@
+
+layout: $(MUREX_GDS)/dco.gds
+
+$(MUREX_GDS)/dcde.gds $(MUREX_GDS)/dco.gds &: $(MUREX_PARAMS) $(LAYOUT_SOURCES)
+	mkdir -p $(MUREX_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/build.tcl > $(MUREX_GDS)/layout.log 2>&1 \
+		|| { cat $(MUREX_GDS)/layout.log; exit 1; }
+	@grep "^layout:" $(MUREX_GDS)/layout.log
+
+test: netlist
+	tclsh tests/run.tcl
+
+signoff: netlist layout
+	signoff run signoff/dco.toml
+
+clean:
+	rm -rf build

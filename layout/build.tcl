@@ -1,0 +1,38 @@
+# Run by Magic in batch: draws dcde and dco from the parameter file and writes GDS.
+# MUREX_PARAMS selects the parameter file and MUREX_GDS the output folder.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path [file join $root tool]
+package require murex
+
+set params_file [expr {[info exists env(MUREX_PARAMS)] ? $env(MUREX_PARAMS) : [file join $root cells dco.param]}]
+set gds_dir [expr {[info exists env(MUREX_GDS)] ? $env(MUREX_GDS) : [file join $root build gds]}]
+set only [expr {[info exists env(MUREX_CELLS)] ? $env(MUREX_CELLS) : "dcde dco"}]
+
+if {[catch {
+    array set p [::murex::param::read $params_file]
+    source [file join $here draw.tcl]
+    source [file join $here dcde.tcl]
+    source [file join $here dco.tcl]
+
+    snap internal
+    drc off
+    draw_dcde
+    if {"dco" in $only} {
+        draw_dco
+    }
+    file mkdir $gds_dir
+    foreach cell $only {
+        load $cell
+        select top cell
+        gds write [file join $gds_dir $cell.gds]
+        lassign [box values] bx0 by0 bx1 by1
+        puts "layout: $cell written to [file join $gds_dir $cell.gds]"
+    }
+} message]} {
+    puts stderr "layout: $message"
+    puts stderr $::errorInfo
+    exit 1
+}
+quit -noprompt

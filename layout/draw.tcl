@@ -1,0 +1,160 @@
+# Drawing procedures for the DCDE and DCO layouts. Sizes in um.
+
+# RULES (sky130, Magic and the kit's rule names)
+array set rule {
+    grid        0.005
+    licon       0.17
+    licon_gate  0.06
+    licon_diff  0.06
+    licon_pitch 0.34
+    licon_pdiff 0.19
+    poly_ext    0.13
+    poly_space  0.21
+    diff_space  0.28
+    li_width    0.17
+    li_ext      0.08
+    mcon_m1     0.145
+    via_half    0.13
+    m1_half     0.185
+    m2_half     0.13
+    nwell_pdiff 0.18
+    nwell_ndiff 0.34
+    tap_height  0.41
+    rail        0.55
+}
+# licon_gate (licon.11) keeps 0.055 to the gate, rounded up to the grid
+# licon_pdiff (licon.14) is poly contact to diffusion
+# mcon_m1 is half the height of an m1 pad over one mcon (m1.5)
+# via_half, m1_half, m2_half size a via1 stack on one mcon (via.4a, via.5a, m2.4)
+
+proc on_grid {value} {
+    global rule
+    return [format %.3f [expr {round($value / $rule(grid)) * $rule(grid)}]]
+}
+
+proc rect {layer x0 y0 x1 y1} {
+    if {$x1 <= $x0 || $y1 <= $y0} {
+        error "empty $layer rectangle $x0 $y0 $x1 $y1"
+    }
+    box values [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
+    paint $layer
+}
+
+# Bottom edges of the contacts in a column that fits a diffusion of width w
+proc contact_rows {y0 w} {
+    global rule
+    set room [expr {$w - 2 * $rule(licon_diff)}]
+    set count [expr {int(($room - $rule(licon)) / $rule(licon_pitch) + 1e-6) + 1}]
+    set span [expr {($count - 1) * $rule(licon_pitch) + $rule(licon)}]
+    set first [expr {$y0 + ($w - $span) / 2.0}]
+    set rows {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend rows [expr {$first + $i * $rule(licon_pitch)}]
+    }
+    return $rows
+}
+
+# One diffusion strip of nf gates of length l and width w, lower left at x0 y0.
+# Regions are d_end at both ends and d_mid between gates. Returns two lists:
+# the left edges of the gates and the left edges of the contact columns.
+proc strip {diff fet contact x0 y0 w nf l d_end d_mid} {
+    global rule
+    set length [expr {2 * $d_end + $nf * $l + ($nf - 1) * $d_mid}]
+    rect $diff $x0 $y0 [expr {$x0 + $length}] [expr {$y0 + $w}]
+
+    set gates {}
+    set columns [list [expr {$x0 + ($d_end - $rule(licon)) / 2.0}]]
+    for {set i 0} {$i < $nf} {incr i} {
+        set gx [expr {$x0 + $d_end + $i * ($l + $d_mid)}]
+        rect $fet $gx $y0 [expr {$gx + $l}] [expr {$y0 + $w}]
+        lappend gates $gx
+        set region [expr {$i == $nf - 1 ? $d_end : $d_mid}]
+        lappend columns [expr {$gx + $l + ($region - $rule(licon)) / 2.0}]
+    }
+
+    set rows [contact_rows $y0 $w]
+    foreach cx $columns {
+        foreach cy $rows {
+            rect $contact $cx $cy [expr {$cx + $rule(licon)}] [expr {$cy + $rule(licon)}]
+        }
+        rect li $cx [expr {[lindex $rows 0] - $rule(li_ext)}] \
+            [expr {$cx + $rule(li_width)}] [expr {[lindex $rows end] + $rule(licon) + $rule(li_ext)}]
+    }
+    return [list $gates $columns $rows]
+}
+
+# A poly contact with its li pad stretched sideways (li.5), centred at cx cy
+proc poly_contact {cx cy} {
+    global rule
+    set half [expr {$rule(licon) / 2.0}]
+    rect poly [expr {$cx - $half - 0.05}] [expr {$cy - $half - 0.08}] \
+        [expr {$cx + $half + 0.05}] [expr {$cy + $half + 0.08}]
+    rect pc [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
+    rect li [expr {$cx - $half - $rule(li_ext)}] [expr {$cy - $half}] \
+        [expr {$cx + $half + $rule(li_ext)}] [expr {$cy + $half}]
+}
+
+# A poly contact with its li pad stretched up and down
+proc poly_contact_tall {cx cy} {
+    global rule
+    set half [expr {$rule(licon) / 2.0}]
+    rect poly [expr {$cx - $half - 0.05}] [expr {$cy - $half - 0.08}] \
+        [expr {$cx + $half + 0.05}] [expr {$cy + $half + 0.08}]
+    rect pc [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
+    rect li [expr {$cx - $half}] [expr {$cy - $half - $rule(li_ext)}] \
+        [expr {$cx + $half}] [expr {$cy + $half + $rule(li_ext)}]
+}
+
+proc mcon_at {cx cy} {
+    global rule
+    set half [expr {$rule(licon) / 2.0}]
+    rect mcon [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
+}
+
+# mcon, m1 pad, via1 and the foot of an m2 line, centred at cx cy
+proc via_stack {cx cy} {
+    global rule
+    mcon_at $cx $cy
+    rect m1 [expr {$cx - $rule(m1_half)}] [expr {$cy - $rule(mcon_m1)}] \
+        [expr {$cx + $rule(m1_half)}] [expr {$cy + $rule(mcon_m1)}]
+    rect via1 [expr {$cx - $rule(via_half)}] [expr {$cy - $rule(via_half)}] \
+        [expr {$cx + $rule(via_half)}] [expr {$cy + $rule(via_half)}]
+}
+
+# via1 between an m1 line and an m2 line crossing at cx cy
+proc via1_at {cx cy} {
+    global rule
+    rect via1 [expr {$cx - $rule(via_half)}] [expr {$cy - $rule(via_half)}] \
+        [expr {$cx + $rule(via_half)}] [expr {$cy + $rule(via_half)}]
+}
+
+# Tap row: diffusion, contacts every pitch, li strip, mcons and the m1 rail.
+# The vss row runs to the cell edge, so that flipped neighbours share one tap.
+proc tap_row {tap contact x0 x1 yc rail_y0 rail_y1 {tap_y0 {}} {tap_y1 {}}} {
+    global rule
+    set half [expr {$rule(licon) / 2.0}]
+    if {$tap_y0 eq ""} {
+        set tap_y0 [expr {$yc - $rule(tap_height) / 2.0}]
+        set tap_y1 [expr {$yc + $rule(tap_height) / 2.0}]
+    }
+    rect $tap $x0 $tap_y0 $x1 $tap_y1
+    set pitch 0.51
+    set count [expr {int(($x1 - $x0 - 0.24 - $rule(licon)) / $pitch) + 1}]
+    set first [expr {($x0 + $x1) / 2.0 - (($count - 1) * $pitch + $rule(licon)) / 2.0}]
+    for {set i 0} {$i < $count} {incr i} {
+        set cx [expr {$first + $i * $pitch}]
+        rect $contact $cx [expr {$yc - $half}] [expr {$cx + $rule(licon)}] [expr {$yc + $half}]
+        rect mcon $cx [expr {$yc - $half}] [expr {$cx + $rule(licon)}] [expr {$yc + $half}]
+    }
+    rect li $x0 [expr {$yc - $half}] $x1 [expr {$yc + $half}]
+    rect m1 $x0 $rail_y0 $x1 $rail_y1
+}
+
+# Port label on a layer, over the box x0 y0 x1 y1
+proc pin {name layer x0 y0 x1 y1 {class inout} {use signal}} {
+    box values [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
+    label $name c $layer
+    port make
+    port class $class
+    port use $use
+}
