@@ -12,6 +12,12 @@ set only [expr {[info exists env(MUREX_CELLS)] ? $env(MUREX_CELLS) : "dcde dco"}
 
 if {[catch {
     array set p [::murex::param::read $params_file]
+    foreach name {l_inv nf_inv wn_inv wp_inv wn_load wp_load nf_buf wn_buf wp_buf
+                  l_var l_sw w_fvar w_fsw w_cvar w_csw d_end d_mid} {
+        if {![info exists p($name)]} {
+            error "$params_file does not set $name"
+        }
+    }
     source [file join $here draw.tcl]
     source [file join $here dcde.tcl]
     source [file join $here dco.tcl]

@@ -22,6 +22,7 @@ if {[catch {
     set resolved [::murex::param::resolve $text $params]
 } message]} {
     puts stderr "netlist.tcl: $message"
+    file delete -force $outfile
     exit 1
 }
 

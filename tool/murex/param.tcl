@@ -57,7 +57,12 @@ proc ::murex::param::evaluate {expression params} {
         lappend names $name
     }
     set tclexpr $expression
-    foreach name [lsort -unique $names] {
+    set seen {}
+    foreach name $names {
+        if {$name in $seen} {
+            continue
+        }
+        lappend seen $name
         set lower [string tolower $name]
         if {$lower in {max min abs sqrt pow int round}} {
             continue
@@ -70,7 +75,7 @@ proc ::murex::param::evaluate {expression params} {
     if {[catch {expr "double($tclexpr)"} value]} {
         error "cannot evaluate \"$expression\""
     }
-    return [format %.6g $value]
+    return [format %.10g $value]
 }
 
 # Replace every {expression} in a netlist by its value.
@@ -83,6 +88,11 @@ proc ::murex::param::resolve {text params} {
             lappend out $line
             continue
         }
+        set comment {}
+        if {[regexp -indices {\s;} $line start]} {
+            set comment [string range $line [lindex $start 0] end]
+            set line [string range $line 0 [expr {[lindex $start 0] - 1}]]
+        }
         while {[regexp -indices {\{([^{}]*)\}} $line whole inner]} {
             set expression [string range $line {*}$inner]
             if {[catch {evaluate $expression $params} value]} {
@@ -90,7 +100,7 @@ proc ::murex::param::resolve {text params} {
             }
             set line [string replace $line {*}$whole $value]
         }
-        lappend out $line
+        lappend out $line$comment
     }
     return [join $out \n]
 }

@@ -1,0 +1,197 @@
+Design review
+=============
+
+The DCO is a five-stage single-ended ring on SKY130 at 1.2 V. Its stage is
+a DCDE, an lvt inverter at L 0.35 um whose output is loaded by a 5-bit binary
+coarse bank and a 16-unit thermometer fine bank of varactor pairs. Each bank
+node reaches vss through an nfet_01v8_lvt switch driven by its control bit,
+and all five stages share one control word. The table keeps every finding of
+the design review of the first plan, with the test or run that covers it and
+the state of that test in this landing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 24 21 12
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - high
+     - The ring_node_open fault arrives with the range bench while
+       range_high still stands, so signoff reports
+       dco:faults:ring_node_open. The locked list held only murex:fault rows
+       and accepts no new ones, and every CI run would have failed.
+     - The locked list holds a dco:faults:NAME row for every planted fault.
+       A murex:fault:NAME row stands while its fault is not built.
+     - The CI run, which runs ``make test`` and the whole signoff run and
+       fails on SIGNOFF FAIL or SIGNOFF ERROR. The first landing is to end
+       OPEN.
+     - covered
+   * - R2
+     - high
+     - The first plan's counts give about 2,200 transients. At 745 devices
+       and a 5 to 10 ps step this is 17 to 58 CPU hours against 60 minutes
+       on 2 cores, and single runs pass signoff's 30-minute limit.
+     - Coarse bits are drawn as fingers, about 70 devices a stage. Stop
+       times are counted in periods, the step rule is set on differences,
+       mono runs on one stage and every bench sets its minutes. The budget
+       is recomputed from the first extracted run.
+     - CI time per check, entered in the budget table of the budget note.
+     - to come (issue 3)
+   * - R3
+     - high
+     - The off-state unit left out the pair's own junctions. The series term
+       is 0.37 fF from .ac, but the bank node is 4.4 fF, and a transient
+       gives 3.70 fF off against 11.45 fF on. That is a ratio of 3.1 where
+       the model assumed about 40, and code 0 would be predicted about 2.5
+       times too fast.
+     - The whole bank-node capacitance is fitted from .ac. The off state is
+       the gate in series with it, plus the gate-to-body term.
+     - A unit test of one unit's off-state load against a second
+       simulation.
+     - to come (issue 4)
+   * - R4
+     - high
+     - For a 1 um pair Cox W L gives 16.6 fF, .ac at 1.2 V gives 15.1 fF
+       and the charge over the swing only 11.45 fF. At the planned node the
+       full code is predicted 29% low, and only about a third of the 544
+       codes fall within 20%.
+     - Each load is a charge-equivalent capacitance from .ac at several
+       biases. Cox W L is only reported.
+     - A unit test of the charge integral against a closed-form value, and
+       the model proof.
+     - to come (issue 4 for the unit test, proof issue for the proof)
+   * - R5
+     - high
+     - A minimum pair at L 0.35 um (dC_u 1.18 fF) with LSB x I = 94 dC_u
+       puts the ss_hot LSB at 1.01 MHz for 150 uA. The 0.45 MHz aim would
+       need 247 uA.
+     - A fine step of about 0.6 fF through a wider fine switch. The LSB x I
+       relation is the governing budget, and every lvt device keeps
+       L >= 0.35 um.
+     - netcheck.test checks L >= 0.35 um and W >= 0.42 um on every lvt
+       device of the resolved netlist. The lsb and current rows at every
+       corner and the relation printed by the size step come later.
+     - partly covered (the L and W check of this landing's netlist exists,
+       the same check of the tool's devices is to come in issue 4, the rows
+       and the printed relation in the sizing and fine bench issues)
+   * - R6
+     - high
+     - The unit's on/off ratio stays at 3.1 to 4.1 whatever its area. With
+       the inverter's share, 165 MHz at ss_hot and 90 MHz at ff_cold have
+       no solution, and the rows themselves hold by only about 3 to 5%.
+     - The aims are 155 MHz and 93 MHz. The tool prints r, the inverter's
+       share and the wiring share at each corner and refuses a sizing with
+       no margin.
+     - The range rows at every corner with the margin printed by size, and
+       the crossings run.
+     - to come (sizing issue)
+   * - R7
+     - medium
+     - The first plan's figures came from a ring with no diffusion areas. It
+       read 160 MHz at tt and a spread of 1.8, against 127.3 MHz and 1.97
+       with them.
+     - Extracted-style ad, as, pd and ps are used on every device of the
+       plan.
+     - netcheck.test checks ad, as, pd and ps on every device of the
+       resolved netlist, with a device without diffusion geometry and one
+       missing only ps as cases that must fail. The same check of every
+       device the tool writes comes later.
+     - partly covered (this landing's netlist is checked, the tool's
+       devices are to come in issue 4)
+   * - R8
+     - medium
+     - At the full code the ring runs near 50 MHz at ss_hot. A 120 ns
+       transient then holds 6 periods, the measure fails and signoff voids
+       the whole run.
+     - The stop time of each transient is a count of periods of its code's
+       predicted frequency.
+     - The range bench at ss_hot and full code, and a short-stop case that
+       must fail loudly.
+     - to come (issue 3)
+   * - R9
+     - medium
+     - Off bank nodes float and drift for microseconds. At ss_hot the
+       frequency moves +0.7% at 120 ns and +2% at 1 us, which is 1 to 3 LSB.
+     - A stop-time doubling test at code 0 at each corner sets the settling
+       count. Schematic and extracted runs start the same way.
+     - The doubling test at code 0 at each corner, entered in the budget
+       note.
+     - to come (issue 3)
+   * - R10
+     - medium
+     - Halving a 5 ps step moved f by 12.1 kHz, which is 2.7% of a 0.45 MHz
+       LSB, and a rule on absolute f would force 2.5 ps. A fine step moved
+       only 0.14% between 10 and 50 ps.
+     - The step keeps the fine step within 2% of an LSB for dnl, lsb and
+       monotonic, and f within 0.2% for range and the proof.
+     - A step-halving test at one code.
+     - to come (issue 3)
+   * - R11
+     - high
+     - The 544-code proof takes 1 to 2 CPU hours at the plan's step.
+     - The proof uses a 100 ps step and 5 periods. CI runs the whole grid
+       while it fits in 10 core-minutes, and past that a fixed list of
+       codes, with the whole grid recorded before each release.
+     - The proof's run time, recorded.
+     - to come (proof issue)
+   * - R12
+     - medium
+     - nfet_03v3_nvt at W 1 um, L 0.5 um reads 7.7 to 80 kohm with its gate
+       at 0 V at every corner. Its .ac off-capacitance then describes no off
+       state.
+     - The switch comparison reports the 0 V resistance and states that the
+       native switch has no off state at 1.2 V.
+     - The switch comparison test.
+     - to come (issue 4)
+   * - R13
+     - medium
+     - A layout fault without a build entry leaves the clean GDS in the
+       copy, and the fault is never simulated.
+     - Each layout fault has a build entry that regenerates the layout. A
+       dead ring still prints its figures, with the measures expected to
+       fail listed in may_fail.
+     - Each fault caught in CI, first the ring_node_open fault with its
+       build entry.
+     - to come (issue 3)
+   * - R14
+     - medium
+     - signoff measures the stretch rows at every corner in every run, and
+       200 periods of transient noise at 5 ps take about 28 minutes a
+       corner.
+     - Each stretch bench stays within 5 core-minutes a run. The noise may
+       be scaled, with linearity shown at two factors.
+     - The budget table.
+     - to come (stretch bench issue)
+   * - R15
+     - medium
+     - With minimum fine units and 1 um coarse units, K rose 8.6% at both ss
+       corners and M/K fell to 1.23, under the 25% overlap aim.
+     - The tool checks K and the overlap at every corner.
+     - range_overlap at every corner.
+     - to come (sizing and range overlap issue)
+
+Second review
+-------------
+
+The cases of the second review of the plan are entered below as they are
+answered.
+
+Not examined
+------------
+
+The design review did not examine the following:
+
+- DRC, LVS and extraction run times. These checks now run in CI through
+  signoff, whose report gives the seconds of each check.
+- The area of a drawn layout. signoff's lvs check now prints the area of
+  dcde and dco.
+- The 3T-NAND study. This is not yet covered.
+- The delay line. This is not yet covered.
+- The tool's handling of bad inputs. The parameter reader's bad inputs have
+  their tests in param.test and netlist.test, and the tool's later steps are
+  not yet covered.

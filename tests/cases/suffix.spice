@@ -1,0 +1,5 @@
+* A length with a unit suffix, which the sky130 models would scale a second time
+.subckt unit bank ctl vss
+xsw bank ctl vss vss sky130_fd_pr__nfet_01v8_lvt l=0.35u w=0.84
++ as=0.315 ad=0.315 ps=2.43 pd=2.43
+.ends unit
