@@ -9,7 +9,7 @@ export PDK_ROOT PDK MUREX_PARAMS MUREX_GDS
 NETLIST := build/netlist/dco.spice
 LAYOUT_SOURCES := layout/build.tcl layout/draw.tcl layout/dcde.tcl layout/dco.tcl tool/murex/param.tcl
 
-.PHONY: all netlist layout test signoff clean
+.PHONY: all netlist layout test signoff first-look clean
 
 all: netlist layout
 	signoff run signoff/dco.toml --only drc,lvs,pex
@@ -35,3 +35,12 @@ signoff: netlist layout
 
 clean:
 	rm -rf build
+
+# One transient of the extracted ring at tt with every code at 0
+first-look: netlist layout
+	signoff extract signoff/dco.toml dco
+	mkdir -p build/first_look
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/combined/spinit build/first_look/.spiceinit
+	sed -e 's|@PDK_ROOT@|$(PDK_ROOT)|; s|@PDK@|$(PDK)|' scripts/first_look.sp > build/first_look/first_look.sp
+	cd build/first_look && ngspice -b first_look.sp > first_look.log 2>&1 || { tail -20 first_look.log; exit 1; }
+	@grep -E '^(f_mhz|idd_ua) = ' build/first_look/first_look.log

@@ -68,8 +68,10 @@ proc bank_unit {kind x0 nvar wvar nsw wsw levels} {
     global rule p
     array set y $levels
     set l $p(l_var)
-    lassign [strip ndiff nfetlvt ndc $x0 $y(yv0) $wvar $nvar $l $p(d_end) $p(d_mid)] vgates vcolumns vrows
-    set vtop [expr {$y(yv0) + $wvar}]
+    # varactor strips are aligned at the top, so that every gate finger is short
+    set vy0 [expr {$y(yv1) - $wvar}]
+    lassign [strip ndiff nfetlvt ndc $x0 $vy0 $wvar $nvar $l $p(d_end) $p(d_mid)] vgates vcolumns vrows
+    set vtop $y(yv1)
     set bank_y [expr {$vtop + 0.05}]
     set vbottom [expr {[lindex $vrows 0] - $rule(li_ext)}]
 
@@ -82,7 +84,7 @@ proc bank_unit {kind x0 nvar wvar nsw wsw levels} {
     if {$kind eq "dummy"} {
         # gates and diffusion to vss, the gate through the middle column
         set middle [lindex $vcolumns 1]
-        set gate_y [expr {$y(yv0) - 0.295}]
+        set gate_y [expr {$vy0 - 0.295}]
         foreach gx $vgates {
             rect poly $gx [expr {$gate_y - 0.165}] [expr {$gx + $l}] [expr {$vtop + $rule(poly_ext)}]
         }
@@ -97,7 +99,7 @@ proc bank_unit {kind x0 nvar wvar nsw wsw levels} {
     }
 
     foreach gx $vgates {
-        rect poly $gx [expr {$y(yv0) - $rule(poly_ext)}] [expr {$gx + $l}] [expr {$y(out_bar) - 0.1}]
+        rect poly $gx [expr {$vy0 - $rule(poly_ext)}] [expr {$gx + $l}] [expr {$y(out_bar) - 0.1}]
     }
 
     # switch strip and its gate bar
@@ -205,9 +207,8 @@ proc draw_dcde {} {
     set bank_x1 [expr {$x - $rule(diff_space)}]
     set width [expr {ceil(($bank_x1 + 0.30) * 100) / 100.0}]
 
-    # out bar and bus over the varactor gates
-    rect poly $bank_x0 [expr {$y(out_bar) - 0.165}] $bank_x1 [expr {$y(out_bar) + 0.165}]
-    rect m1 $jog_x [expr {$y(out_bar) - $half}] $bank_x1 [expr {$y(out_bar) + $half}]
+    # out bus over the varactor gate contacts
+    rect m1 $jog_x [expr {$y(out_bar) - 0.115}] $bank_x1 [expr {$y(out_bar) + 0.115}]
 
     # control lines
     foreach {name cx} $controls {
@@ -215,10 +216,10 @@ proc draw_dcde {} {
         pin $name m2 [expr {$cx - $rule(m2_half)}] [expr {$height - 0.3}] [expr {$cx + $rule(m2_half)}] $height input
     }
 
-    # taps and rails
+    # taps and rails, vdd over the inverters only to keep it off the out bus
     tap_row psd psc 0 $width $y(vss) 0 $rule(rail) 0 0.48
     tap_row nsd nsc [expr {$x0 - $rule(nwell_pdiff) + 0.18}] [expr {$nwell_x1 - 0.18}] $y(vdd) [expr {$height - 0.62}] $height
-    rect m1 0 [expr {$height - 0.62}] $width $height
+    rect m1 0 [expr {$height - 0.62}] $nwell_x1 $height
 
     pin in m1 0 [expr {$y(gate_low) - $half}] 0.3 [expr {$y(gate_low) + $half}] input
     pin out m1 0 [expr {$y(gate_high) - $half}] 0.3 [expr {$y(gate_high) + $half}] output

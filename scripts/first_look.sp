@@ -1,7 +1,7 @@
 * First look at the extracted DCO at tt, every code at 0
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib @PDK_ROOT@/@PDK@/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.include ../build/extracted/dco.spice
+.include ../extracted/dco.spice
 .option warn=1 klu
 
 vdd vdd 0 1.2
@@ -11,7 +11,7 @@ xdco vdd vss code code code code code code code code code code code code code co
 cload out 0 10f
 
 .ic v(xdco.n0)=0
-.tran 20p 50n
+.tran 20p 80n
 
 .control
 set num_threads=1
