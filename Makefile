@@ -9,7 +9,7 @@ export PDK_ROOT PDK MUREX_PARAMS MUREX_GDS
 NETLIST := build/netlist/dco.spice
 LAYOUT_SOURCES := layout/build.tcl layout/draw.tcl layout/dcde.tcl layout/dco.tcl tool/murex/param.tcl
 
-.PHONY: all netlist layout test signoff first-look clean
+.PHONY: all netlist layout test signoff first-look review clean
 
 all: netlist layout
 	signoff run signoff/dco.toml --only drc,lvs,pex
@@ -39,8 +39,19 @@ clean:
 # One transient of the extracted ring at tt with every code at 0
 first-look: netlist layout
 	signoff extract signoff/dco.toml dco
-	mkdir -p build/first_look
-	cp $(PDK_ROOT)/$(PDK)/libs.tech/combined/spinit build/first_look/.spiceinit
-	sed -e 's|@PDK_ROOT@|$(PDK_ROOT)|; s|@PDK@|$(PDK)|' scripts/first_look.sp > build/first_look/first_look.sp
-	cd build/first_look && ngspice -b first_look.sp > first_look.log 2>&1 || { tail -20 first_look.log; exit 1; }
-	@grep -E '^(f_mhz|idd_ua) = ' build/first_look/first_look.log
+	scripts/run_deck.sh scripts/first_look.sp first_look
+
+# Short runs of the second review's cases on the schematic netlist
+review: netlist build/review/dcde_pullup.spice
+	scripts/run_deck.sh benches/review/settle.sp settle
+	scripts/run_deck.sh benches/review/code_step.sp code_step
+	scripts/run_deck.sh benches/review/lsb.sp lsb
+	scripts/run_deck.sh benches/review/out_load.sp out_load
+	scripts/run_deck.sh benches/review/pullup.sp pullup_tt tt 27
+	scripts/run_deck.sh benches/review/pullup.sp pullup_ff_cold ff -40
+	scripts/run_deck.sh benches/review/ring.sp ring_tt tt 27
+	scripts/run_deck.sh benches/review/ring.sp ring_ss_hot ss 125
+	scripts/run_deck.sh benches/review/ring.sp ring_ff_cold ff -40
+
+build/review/dcde_pullup.spice: benches/review/dcde_pullup.spice $(MUREX_PARAMS) scripts/netlist.tcl
+	tclsh scripts/netlist.tcl $(MUREX_PARAMS) $< $@

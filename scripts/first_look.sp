@@ -1,14 +1,14 @@
-* First look at the extracted DCO at tt, every code at 0
+First look at the extracted DCO at tt, every code at 0
 .lib @PDK_ROOT@/@PDK@/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.include ../extracted/dco.spice
+.include ../../extracted/dco.spice
 .option warn=1 klu
 
 vdd vdd 0 1.2
 vss vss 0 0
 vcode code 0 0
 xdco vdd vss code code code code code code code code code code code code code code code code code code code code code out dco
-cload out 0 10f
+cload out 0 100f
 
 .ic v(xdco.n0)=0
 .tran 20p 80n
@@ -23,5 +23,6 @@ meas tran i_avg avg i(vdd) from=t_first to=t_last
 let idd_ua = -i_avg * 1e6
 echo "f_mhz = $&f_mhz"
 echo "idd_ua = $&idd_ua"
+rusage time
 .endc
 .end

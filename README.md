@@ -42,6 +42,6 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
 | vss | ground | ground, substrate and guard ring |
 | c0 to c4 | input | coarse code, binary, c0 is the LSB |
 | f0 to f15 | input | fine code, thermometer, f0 switches first |
-| out | output | buffered ring node n0 |
+| out | output | buffered ring node n0, at most 100 fF of load |
 
-A higher code lowers the frequency.
+A higher code lowers the frequency. Every bench of `dco` puts 100 fF on out.
