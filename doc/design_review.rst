@@ -178,8 +178,87 @@ the state of that test in this landing.
 Second review
 -------------
 
-The cases of the second review of the plan are entered below as they are
-answered.
+The second review of the plan found five cases by reading the plan and the
+specification. We ran the shortest simulation that shows each one on the
+first-cut schematic, with the decks in benches/review. Every figure below was
+printed by ``make review`` or ``make first-look`` at commit 03781f8. The
+stage proxy drives one dcde from an ideal 150 MHz source into a second dcde
+and measures the stage delay once a period.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 30 13 20
+
+   * - Case
+     - Failing case
+     - Run and result
+     - Answer
+     - Where it stands
+   * - 1
+     - The budget takes r of about 4 for the fine bank too. With the fine
+       bank's real r of 1.9 the ring cannot meet both range rows, which need
+       a frequency ratio of about 2.95 between ss_hot code 0 and ff_cold full
+       code.
+     - The schematic ring (ring.sp) runs 157.8 MHz at ss_hot code 0 and
+       stops at 121.3 MHz at ff_cold full code. With the measured spread of
+       1.68 between the corners at code 0, the rows need a span of at least
+       2.52 at ff_cold, and the ring's own span is only 2.04 to 2.19 at
+       every corner. The extracted ring runs 137.7 MHz at tt code 0
+       against 201.6 MHz in schematic, because the layout adds about 34 fF
+       of wiring to every ring node. The case holds.
+     - still open
+     - Listed in signoff/pending under range_low and range_high. The stage
+       needs a wider span before the range rows can pass.
+   * - 2
+     - Floating bank nodes drift for microseconds, so a stop-time doubling
+       test can pass with most of the drift still to come.
+     - At ss_hot code 0 from the operating point (settle.sp), the delay is
+       422.9 ps at 80 ns, 416.6 ps at 160 ns and 399.3 ps at 3 us. Doubling
+       the stop time moves it by 1.5%, so the test does flag the drift from
+       this start, but 5.9% is still to come after 80 ns and the bank nodes
+       settle only after several microseconds (b4 averages 0.11 V at 80 ns
+       and 0.26 V at 3 us). The case holds in part.
+     - not built yet
+     - The range bench comes in issue 3. It must start from settled bank
+       voltages, or from a pull-up as in case 3, and show both runs within
+       0.2%. The rule is noted under range_high.
+   * - 3
+     - After a code change the switched-off bank node floats and the
+       frequency drifts by several LSB for microseconds. No bench changes
+       code in a running ring.
+     - At tt (code_step.sp), switching c4 off at 200 ns leaves 5.5 ps of
+       the delay step still to come at 300 ns and 1.8 ps at 1.2 us, against
+       a fine step of 1.03 ps (lsb.sp). That is 5.3 and 1.7 LSB. A copy of
+       the stage with a pfet_01v8_lvt from each bank node to vdd, gated by
+       the bank's own bit (pullup.sp), keeps a switched-off bank at vdd. It
+       cuts the code 0 delay at tt from 338.5 ps to 316.7 ps and leaves the
+       full-code delay at 585.5 ps, so the span grows from 1.73 to 1.85 at
+       tt and from 1.75 to 1.78 at ff_cold. The case holds.
+     - still open
+     - Listed under dnl. The pull-up changes the stage, so it goes through
+       a design review of its own before it is drawn.
+   * - 4
+     - Overlap is taken only between coarse codes whose segments meet 100
+       to 150 MHz, so a gap that straddles a band edge is never measured.
+     - By reasoning. If code c ends at 151 MHz and code c+1 starts at
+       149 MHz, segment c does not meet the band, the pair is skipped, and
+       nothing covers 149 to 150 MHz. The case holds.
+     - not built yet
+     - Listed under range_overlap. The coarse sweep must add the nearest
+       code beyond each band edge and require the simulated segments,
+       sorted by frequency, to cover 100 to 150 MHz at every corner.
+   * - 5
+     - No load is defined at out, so the buffer can be signed off into an
+       open pin.
+     - At ss_hot with 150 MHz into one stage (out_load.sp), the drawn
+       buffer of four fingers swings out from -0.004 V to 1.223 V into
+       100 fF with a 663 ps rise, and still reaches 1.209 V into 300 fF.
+       The claim that the swing is lost near 100 fF does not hold for this
+       buffer, but the missing load definition does.
+     - fixed
+     - The port table in README.md limits out to 100 fF, and the first-look
+       and ring decks put 100 fF on out. Every later bench of dco does the
+       same.
 
 Not examined
 ------------
@@ -187,11 +266,20 @@ Not examined
 The design review did not examine the following:
 
 - DRC, LVS and extraction run times. These checks now run in CI through
-  signoff, whose report gives the seconds of each check.
+  signoff, which reported 7 s for drc, 3 s for lvs and 9 s for pex on a clean
+  clone at commit 99f6408 (``.ci/run``). The cost that matters is the
+  simulation of the extracted ring, which ``make first-look`` measures. At
+  commit 03781f8 it took 328 s of analysis for 80 ns with the klu solver, or
+  4.1 s per simulated ns, against about 0.2 s per ns for the schematic. An
+  earlier layout with ngspice's default solver advanced only about 1 ns in
+  75 s, so every deck of the extracted ring uses klu.
 - The area of a drawn layout. signoff's lvs check now prints the area of
-  dcde and dco.
+  dcde and dco, 550.66 um2 and 3640.9 um2 at commit 03781f8 against the
+  12,000 um2 of the area row.
+- The tool's handling of bad inputs. The parameter reader, the netlist
+  resolution and the layout script have tests for a missing, garbled or
+  incomplete parameter file (param.test, netlist.test, layout.test). The
+  tool's later steps are not yet covered.
 - The 3T-NAND study. This is not yet covered.
 - The delay line. This is not yet covered.
-- The tool's handling of bad inputs. The parameter reader's bad inputs have
-  their tests in param.test and netlist.test, and the tool's later steps are
-  not yet covered.
+
