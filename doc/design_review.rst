@@ -7,7 +7,8 @@ coarse bank and a 16-unit thermometer fine bank of varactor pairs. Each bank
 node reaches vss through an nfet_01v8_lvt switch driven by its control bit,
 and all five stages share one control word. The table keeps every finding of
 the design review of the first plan, with the test or run that covers it and
-the state of that test in this landing.
+the state of that test in this landing. The figures in the failing cases are the
+design review's own, from its short runs of single devices and small rings.
 
 .. list-table::
    :header-rows: 1
@@ -270,9 +271,11 @@ The design review did not examine the following:
   clone at commit 99f6408 (``.ci/run``). The cost that matters is the
   simulation of the extracted ring, which ``make first-look`` measures. At
   commit 03781f8 it took 328 s of analysis for 80 ns with the klu solver, or
-  4.1 s per simulated ns, against about 0.2 s per ns for the schematic. An
-  earlier layout with ngspice's default solver advanced only about 1 ns in
-  75 s, so every deck of the extracted ring uses klu.
+  4.1 s per simulated ns, against about 0.2 s per ns for the schematic. The
+  first 3 ns of the same deck took 106.8 s with ngspice's default solver and
+  11.8 s with klu at commit 204ee7c (scripts/first_look.sp with the stop time
+  set to 3 ns, run through scripts/run_deck.sh, once with ``klu`` removed from
+  its ``.option`` line), so every deck of the extracted ring uses klu.
 - The area of a drawn layout. signoff's lvs check now prints the area of
   dcde and dco, 550.66 um2 and 3640.9 um2 at commit 03781f8 against the
   12,000 um2 of the area row.

@@ -33,7 +33,6 @@ if {[catch {
         load $cell
         select top cell
         gds write [file join $gds_dir $cell.gds]
-        lassign [box values] bx0 by0 bx1 by1
         puts "layout: $cell written to [file join $gds_dir $cell.gds]"
     }
 } message]} {
