@@ -7,17 +7,21 @@ MUREX_GDS ?= build/gds
 export PDK_ROOT PDK MUREX_PARAMS MUREX_GDS
 
 NETLIST := build/netlist/dco.spice
+PAPER_NETLIST := build/netlist/dcde_paper.spice
 LAYOUT_SOURCES := layout/build.tcl layout/draw.tcl layout/dcde.tcl layout/dco.tcl tool/murex/param.tcl
 
-.PHONY: all netlist layout test signoff first-look review clean
+.PHONY: all netlist layout test signoff first-look review study clean
 
 all: netlist layout
 	signoff run signoff/dco.toml --only drc,lvs,pex
 
-netlist: $(NETLIST)
+netlist: $(NETLIST) $(PAPER_NETLIST)
 
 $(NETLIST): cells/dco.spice $(MUREX_PARAMS) scripts/netlist.tcl tool/murex/param.tcl
 	tclsh scripts/netlist.tcl $(MUREX_PARAMS) cells/dco.spice $@
+
+$(PAPER_NETLIST): cells/dcde_paper.spice cells/dcde_paper.param scripts/netlist.tcl tool/murex/param.tcl
+	tclsh scripts/netlist.tcl cells/dcde_paper.param cells/dcde_paper.spice $@
 
 layout: $(MUREX_GDS)/dco.gds
 
@@ -36,22 +40,17 @@ signoff: netlist layout
 clean:
 	rm -rf build
 
-# One transient of the extracted ring at tt with every code at 0
-first-look: netlist layout
-	signoff extract signoff/dco.toml dco
-	scripts/run_deck.sh scripts/first_look.sp first_look
+# Extracted band DCO: wiring, end codes and settling at each corner, and the
+# simulation cost at tt
+study: netlist layout
+	scripts/study.sh
 
-# Short runs of the second review's cases on the schematic netlist
-review: netlist build/review/dcde_pullup.spice
+# Short runs of the second review's cases on the paper stage
+review: netlist
 	scripts/run_deck.sh benches/review/settle.sp settle
 	scripts/run_deck.sh benches/review/code_step.sp code_step
 	scripts/run_deck.sh benches/review/lsb.sp lsb
 	scripts/run_deck.sh benches/review/out_load.sp out_load
-	scripts/run_deck.sh benches/review/pullup.sp pullup_tt tt 27
-	scripts/run_deck.sh benches/review/pullup.sp pullup_ff_cold ff -40
 	scripts/run_deck.sh benches/review/ring.sp ring_tt tt 27
 	scripts/run_deck.sh benches/review/ring.sp ring_ss_hot ss 125
 	scripts/run_deck.sh benches/review/ring.sp ring_ff_cold ff -40
-
-build/review/dcde_pullup.spice: benches/review/dcde_pullup.spice $(MUREX_PARAMS) scripts/netlist.tcl
-	tclsh scripts/netlist.tcl $(MUREX_PARAMS) $< $@

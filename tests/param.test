@@ -38,8 +38,8 @@ test param-expression {an expression of earlier names is evaluated} -body {
         [near [dict get $params w_total] 5.04]
 } -result {1 1 1}
 
-test param-dco {the areas of cells/dco.param follow its widths} -body {
-    set params [::murex::param::read cells/dco.param]
+test param-paper {the areas of cells/dcde_paper.param follow its widths} -body {
+    set params [::murex::param::read cells/dcde_paper.param]
     dict with params {
         list [near $a_fsw [expr {$w_fsw * $d_end}]] \
             [near $p_fsw [expr {2 * ($w_fsw + $d_end)}]] \

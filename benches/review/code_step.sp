@@ -1,7 +1,7 @@
 Coarse bit 4 switched off in a running stage at tt
 .lib @PDK_ROOT@/@PDK@/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.include ../../netlist/dco.spice
+.include ../../netlist/dcde_paper.spice
 .option reltol=1e-4
 
 vdd vdd 0 1.2
@@ -11,9 +11,9 @@ vc4 c4 0 pwl(0 1.2 200n 1.2 200.2n 0)
 
 * STAGE AND ITS LOAD, EVERY BIT ON BUT C4 STEPPING OFF
 x1 in o1 mon1 vdd vss vdd vdd vdd vdd c4
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd dcde
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd dcde_paper
 x2 o1 o2 mon2 vdd vss vdd vdd vdd vdd c4
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd dcde
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd dcde_paper
 
 .tran 100p 3.2u 0 100p
 

@@ -1,7 +1,7 @@
 One fine step of a stage at tt
 .lib @PDK_ROOT@/@PDK@/libs.tech/combined/sky130.lib.spice tt
 .temp 27
-.include ../../netlist/dco.spice
+.include ../../netlist/dcde_paper.spice
 .option reltol=1e-4
 
 vdd vdd 0 1.2
@@ -11,9 +11,9 @@ vf15 f15 0 0
 
 * STAGE AND ITS LOAD, C4 OFF, F15 SET BY VF15
 x1 in o1 mon1 vdd vss vdd vdd vdd vdd vss
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd f15 dcde
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd f15 dcde_paper
 x2 o1 o2 mon2 vdd vss vdd vdd vdd vdd vss
-+ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd f15 dcde
++ vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd f15 dcde_paper
 
 .tran 100p 300n 0 100p
 

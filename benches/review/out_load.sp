@@ -1,7 +1,7 @@
 Output buffer against its load at ss_hot
 .lib @PDK_ROOT@/@PDK@/libs.tech/combined/sky130.lib.spice ss
 .temp 125
-.include ../../netlist/dco.spice
+.include ../../netlist/dcde_paper.spice
 .option reltol=1e-4
 
 vdd vdd 0 1.2
@@ -10,7 +10,7 @@ vin in 0 pulse(0 1.2 1n 200p 200p 3.1333n 6.6667n)
 
 * STAGE, EVERY CODE AT 0
 x1 in o1 mon1 vdd vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss dcde
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss dcde_paper
 
 * OUTPUT BUFFER AND LOAD
 xbn out mon1 vss vss sky130_fd_pr__nfet_01v8_lvt l=0.35 w=3.36

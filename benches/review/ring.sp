@@ -1,13 +1,13 @@
 Schematic ring at code 0 and at the full code
 .lib @PDK_ROOT@/@PDK@/libs.tech/combined/sky130.lib.spice @PROCESS@
 .temp @TEMP@
-.include ../../netlist/dco.spice
+.include ../../netlist/dcde_paper.spice
 .option reltol=1e-4 klu
 
 vdd vdd 0 1.2
 vss vss 0 0
 vcode code 0 0
-xdco vdd vss code code code code code code code code code code code code code code code code code code code code code out dco
+xdco vdd vss code code code code code code code code code code code code code code code code code code code code code out dco_paper
 cload out 0 100f
 .ic v(xdco.n0)=0
 

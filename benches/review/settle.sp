@@ -1,7 +1,7 @@
 Settling of floating bank nodes at ss_hot
 .lib @PDK_ROOT@/@PDK@/libs.tech/combined/sky130.lib.spice ss
 .temp 125
-.include ../../netlist/dco.spice
+.include ../../netlist/dcde_paper.spice
 .option reltol=1e-4
 
 vdd vdd 0 1.2
@@ -10,9 +10,9 @@ vin in 0 pulse(0 1.2 1n 200p 200p 3.1333n 6.6667n)
 
 * STAGE AND ITS LOAD, EVERY CODE AT 0
 x1 in o1 mon1 vdd vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss dcde
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss dcde_paper
 x2 o1 o2 mon2 vdd vss vss vss vss vss vss
-+ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss dcde
++ vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss dcde_paper
 
 .tran 100p 3.2u 0 100p
 

@@ -1,0 +1,30 @@
+#!/usr/bin/env tclsh
+# Usage: tclsh scripts/wiring.tcl EXTRACTED NET...
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tool]
+package require murex::parasitics
+
+if {[llength $argv] < 2} {
+    puts stderr "usage: wiring.tcl EXTRACTED NET..."
+    exit 2
+}
+set nets [lrange $argv 1 end]
+if {[catch {::murex::parasitics::summary [lindex $argv 0] $nets} summary]} {
+    puts stderr "wiring.tcl: $summary"
+    exit 1
+}
+
+foreach key {devices resistors capacitors} {
+    puts "$key = [dict get $summary $key]"
+}
+puts [format "wiring_total_ff = %.2f" [dict get $summary total]]
+set worst [lindex $nets 0]
+dict for {net fF} [dict get $summary wiring] {
+    puts [format "wiring_%s_ff = %.2f" $net $fF]
+    if {$fF > [dict get $summary wiring $worst]} {
+        set worst $net
+    }
+}
+puts [format "wiring_max_ff = %.2f" [dict get $summary wiring $worst]]
+puts "wiring_max_net = $worst"

@@ -1,0 +1,8 @@
+* The pull-up of b0 is drawn as an nfet_01v8 to vdd
+.subckt dcde in out vdd vss c0
+xmn out in vss vss sky130_fd_pr__nfet_01v8_lvt l=0.35 w=1.4
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2.8
+xv0 b0 out b0 vss sky130_fd_pr__nfet_01v8_lvt l=1 w=0.42
+xs0 b0 c0 vss vss sky130_fd_pr__nfet_01v8_lvt l=0.35 w=0.42
+xp0 b0 c0 vdd vss sky130_fd_pr__nfet_01v8 l=0.35 w=0.42
+.ends dcde

@@ -1,0 +1,19 @@
+* Unit f1 lost its pull-up
+.subckt funit g ctl vdd vss
+xvar bank g bank vss sky130_fd_pr__nfet_01v8_lvt l=0.35 w=0.42
+xsw bank ctl vss vss sky130_fd_pr__nfet_01v8_lvt l=0.35 w=2
+xpu bank ctl vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=0.42
+.ends funit
+
+.subckt fbare g ctl vdd vss
+xvar bank g bank vss sky130_fd_pr__nfet_01v8_lvt l=0.35 w=0.42
+xsw bank ctl vss vss sky130_fd_pr__nfet_01v8_lvt l=0.35 w=2
+.ends fbare
+
+.subckt dcde in out vdd vss f0 f1 f2
+xmn out in vss vss sky130_fd_pr__nfet_01v8_lvt l=0.35 w=1.4
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8_lvt l=0.35 w=2.8
+xf0 out f0 vdd vss funit
+xf1 out f1 vdd vss fbare
+xf2 out f2 vdd vss funit
+.ends dcde

@@ -1,0 +1,1 @@
+Cw0 n0 vss 1e-15
