@@ -2,13 +2,15 @@ Design review
 =============
 
 The DCO is a five-stage single-ended ring on SKY130 at 1.2 V. Its stage is
-a DCDE, an lvt inverter at L 0.35 um whose output is loaded by a 5-bit binary
-coarse bank and a 16-unit thermometer fine bank of varactor pairs. Each bank
-node reaches vss through an nfet_01v8_lvt switch driven by its control bit,
-and all five stages share one control word. The table keeps every finding of
-the design review of the first plan, with the test or run that covers it and
-the state of that test in this landing. The figures in the failing cases are the
-design review's own, from its short runs of single devices and small rings.
+the band DCDE: an lvt base inverter with two tri-state drive segments beside
+it, loaded by a 5-bit binary coarse bank and a 16-unit thermometer fine bank
+of nfet varactors. Every bank node has an nfet_01v8_lvt switch to vss and a
+pfet_01v8_lvt pull-up to vdd on the same control bit, and all five stages
+share one control word. The first table keeps every finding of the design
+review of the first plan, the second every finding of the review of the band
+stage, each with the test or run that covers it and the state of that test
+in this landing. The figures in the failing cases are the reviews' own, from
+their short runs of single devices and small rings.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 Band DCO schematic, both ends of each band, with lumped wiring on every ring node
 .lib @PDK_ROOT@/@PDK@/libs.tech/combined/sky130.lib.spice @PROCESS@
 .temp @TEMP@
-.include ../../netlist/dco.spice
+.include @NETLIST@
 .option reltol=1e-3 klu warn=1
 
 vdd vdd 0 1.2
