@@ -1,233 +1,486 @@
-# DCDE stage: inverter, dummy load, fine and coarse varactor banks in one strip
+# DCDE stage: one column around the ring spine, the drive at its foot
 
-# CMOS inverter of nf fingers, sources at the even contact columns. The gate
-# bar sits at gate_y, with a poly contact over every source column. Returns
-# the source and drain column edges and the right end of the strip.
-proc inverter {x0 yn0 yp0 nf wn wp gate_y taps} {
+# Coarse bits from the foot up, with their unit counts
+proc coarse_groups {} {
+    set groups {}
+    for {set k 0} {$k < 5} {incr k} {
+        lappend groups c$k [expr {1 << $k}]
+    }
+    return $groups
+}
+
+# HORIZONTAL PLAN
+# x(spine) is the centre of the base inverter and of every varactor strip.
+proc stage_columns {} {
     global rule p
+    set s $rule(diff_space)
+    set x(seg) [device_length $p(nf_seg) $p(l_inv)]
+    set x(base) [device_length $p(nf_base) $p(l_inv)]
+    set x(load) [device_length 1 $p(l_inv)]
+    set x(cvar) [device_length 3 $p(l_cvar)]
+    set x(fvar) [device_length 1 $p(l_fvar)]
+    set x(sw) [device_length 1 $p(l_sw)]
+    set x(pu) [device_length 1 $p(l_sw)]
+
+    # foot: xn0, xn1, base, load from the left
+    set base_offset [expr {2 * ($x(seg) + $s) + $x(base) / 2.0}]
+    set spine [expr {0.35 + $base_offset}]
+
+    # fine switch: its gate contact sits between the vss rail and the strip
+    set x(fsw) 1.20
+    set x(fpc) [expr {$x(fsw) - 0.36}]
+    set spine [expr {max($spine, $x(fsw) + $p(w_fsw) + $s + $x(fvar) / 2.0)}]
+
+    # coarse switch: right next to its varactor strip, gate contact clear of the rail
+    set gate_offset [expr {$s + $x(sw) - $p(d_end) - $p(l_sw) / 2.0}]
+    set spine [expr {max($spine, $rule(vss_rail) + $rule(m1_space) + $rule(m1_half) + $gate_offset + $x(cvar) / 2.0)}]
+    set x(spine) [expr {ceil($spine * 200 - 1e-6) / 200.0}]
+
+    set x(n0) [expr {$x(spine) - $base_offset}]
+    set x(n1) [expr {$x(n0) + $x(seg) + $s}]
+    set x(mn) [expr {$x(n1) + $x(seg) + $s}]
+    set x(ln) [expr {$x(mn) + $x(base) + $s}]
+    set x(cv) [expr {$x(spine) - $x(cvar) / 2.0}]
+    set x(fv) [expr {$x(spine) - $x(fvar) / 2.0}]
+    set x(csw) [expr {$x(cv) - $s - $x(sw)}]
+    set x(csw_gate) [expr {$x(csw) + $p(d_end) + $p(l_sw) / 2.0}]
+
+    # pull-ups in the nwell strip, n-tap at the outer edge
+    set inner [expr {max($x(cv) + $x(cvar), $x(ln) + $x(load))}]
+    set x(nwell) [expr {$inner + $rule(nwell_ndiff)}]
+    set x(pu) [expr {$x(nwell) + $rule(nwell_pdiff)}]
+    set x(pu_gate) [expr {$x(pu) + $p(d_end) + $p(l_sw) / 2.0}]
+    set x(ntap) [expr {$x(pu) + $x(sw) + $s}]
+    set x(width) [expr {ceil(($x(ntap) + $rule(tap_width) + $rule(nwell_pdiff)) * 100 - 1e-6) / 100.0}]
+    set x(ptap1) [expr {$x(nwell) - $rule(ptap_nwell)}]
+    return [array get x]
+}
+
+# Via stack from a poly contact to an m2 line at y, with the m1 run between
+proc gate_to_m2 {cx pc_y track_y} {
+    global rule
+    mcon_at $cx $pc_y
+    set y0 [expr {min($pc_y, $track_y) - $rule(mcon_m1)}]
+    set y1 [expr {max($pc_y, $track_y) + $rule(mcon_m1)}]
+    rect m1 [expr {$cx - $rule(m1_half)}] $y0 [expr {$cx + $rule(m1_half)}] $y1
+    via1_at $cx $track_y
+}
+
+# m2 control line across the column, labelled at its left end
+proc control_line {name y width} {
+    global rule
+    rect m2 0 [expr {$y - $rule(m2_half)}] $width [expr {$y + $rule(m2_half)}]
+    pin $name m2 0 [expr {$y - $rule(m2_half)}] 0.3 [expr {$y + $rule(m2_half)}] input
+}
+
+# FOOT: base inverter, two drive segments and the dummy load
+# Rows from the bottom: n-tap, p enables, p inputs, n inputs, n enables, p-tap.
+proc draw_foot {} {
+    global rule p x y
+    set s $rule(diff_space)
     set l $p(l_inv)
-    lassign [strip ndiff nfetlvt ndc $x0 $yn0 $wn $nf $l $p(d_end) $p(d_mid)] gates ncolumns nrows
-    lassign [strip pdiff pfetlvt pdc $x0 $yp0 $wp $nf $l $p(d_end) $p(d_mid)] gates pcolumns prows
-    lassign $taps vss_y vdd_y
+    set nf_seg [expr {int($p(nf_seg))}]
+    set nf_base [expr {int($p(nf_base))}]
 
-    foreach gx $gates {
-        rect poly $gx [expr {$yn0 - $rule(poly_ext)}] [expr {$gx + $l}] [expr {$yp0 + $wp + $rule(poly_ext)}]
+    # vertical places
+    set y(vdd) 0.40
+    set ntap_top [expr {$y(vdd) + $rule(tap_width) / 2.0}]
+    set y(bn) [expr {$ntap_top + $rule(pc_space) + $rule(licon) / 2.0}]
+    set y(pe_top) [expr {$y(bn) + $rule(licon) / 2.0 + $rule(pc_space) + $p(wp_en)}]
+    lassign [contact_span 0 $p(wp_en)] low high
+    set sp_bar [expr {$y(pe_top) - $p(wp_en) + $high + $rule(li_ext) + $rule(li_space)}]
+    lassign [contact_span 0 $p(wp_seg)] low high
+    set y(pi_top) [expr {max($y(pe_top) + 0.47 + $p(wp_seg), \
+        $sp_bar + $rule(li_width) + $rule(li_space) + $rule(li_ext) - $low + $p(wp_seg))}]
+    set y(gap) [expr {$y(pi_top) + 0.45}]
+    set y(ni_bot) [expr {$y(pi_top) + 0.90}]
+    lassign [contact_span 0 $p(wn_seg)] low high
+    set sn_bar [expr {$y(ni_bot) + $high + $rule(li_ext) + $rule(li_space)}]
+    lassign [contact_span 0 $p(wn_en)] low high
+    set y(ne_bot) [expr {max($y(ni_bot) + $p(wn_seg) + 0.47, \
+        $sn_bar + $rule(li_width) + $rule(li_space) + $rule(li_ext) - $low)}]
+    set y(ne_top) [expr {$y(ne_bot) + $p(wn_en)}]
+    set y(b) [expr {$y(ne_top) + 0.20 + $rule(licon) / 2.0}]
+    set y(tap0) [expr {$y(b) + $rule(licon) / 2.0 + $rule(pc_space)}]
+    foreach name [array names y] {
+        set y($name) [on_grid $y($name)]
     }
-    set first [lindex $ncolumns 0]
-    set bar_x1 [expr {$nf % 2 == 0 ? [lindex $ncolumns end] + 0.22 : [lindex $gates end] + $l}]
-    rect poly [expr {$first - 0.05}] [expr {$gate_y - 0.165}] $bar_x1 [expr {$gate_y + 0.165}]
 
-    set sources {}
-    set drains {}
-    set index 0
-    foreach cx $ncolumns {
-        set top [expr {[lindex $prows end] + $rule(licon) + $rule(li_ext)}]
-        set bottom [expr {[lindex $nrows 0] - $rule(li_ext)}]
-        if {$index % 2 == 0} {
-            lappend sources $cx
-            poly_contact [expr {$cx + 0.085}] $gate_y
-            rect li $cx [expr {$vss_y - 0.085}] [expr {$cx + $rule(li_width)}] [expr {$bottom + 0.1}]
-            rect li $cx [expr {$top - 0.1}] [expr {$cx + $rule(li_width)}] [expr {$vdd_y + 0.085}]
-        } else {
-            lappend drains $cx
-            rect li $cx $bottom [expr {$cx + $rule(li_width)}] $top
+    # devices; n inputs bottom-aligned and p inputs top-aligned on the gap
+    set pi_seg [expr {$y(pi_top) - $p(wp_seg)}]
+    set pe_bot [expr {$y(pe_top) - $p(wp_en)}]
+    foreach i {0 1} {
+        set x0 $x(n$i)
+        set dev(xn$i) [device ndiff nfetlvt ndc $x0 $y(ni_bot) $p(wn_seg) $nf_seg $l]
+        set dev(xp$i) [device pdiff pfetlvt pdc $x0 $pi_seg $p(wp_seg) $nf_seg $l]
+        set dev(xen$i) [device ndiff nfetlvt ndc $x0 $y(ne_bot) $p(wn_en) $nf_seg $l]
+        set dev(xep$i) [device pdiff pfetlvt pdc $x0 $pe_bot $p(wp_en) $nf_seg $l]
+    }
+    set dev(xmn) [device ndiff nfetlvt ndc $x(mn) $y(ni_bot) $p(wn_base) $nf_base $l]
+    set dev(xmp) [device pdiff pfetlvt pdc $x(mn) [expr {$y(pi_top) - $p(wp_base)}] $p(wp_base) $nf_base $l]
+    set dev(xln) [device ndiff nfetlvt ndc $x(ln) $y(ni_bot) $p(wn_load) 1 $l]
+    set dev(xlp) [device pdiff pfetlvt pdc $x(ln) [expr {$y(pi_top) - $p(wp_load)}] $p(wp_load) 1 $l]
+
+    # input fingers run through the gap from n to p
+    foreach name {xn0 xn1 xmn xln} {
+        foreach gx [lindex $dev($name) 0] {
+            rect poly $gx [expr {$y(pi_top) - 0.1}] [expr {$gx + $l}] [expr {$y(ni_bot) + 0.1}]
         }
-        incr index
     }
-    set length [expr {2 * $p(d_end) + $nf * $l + ($nf - 1) * $p(d_mid)}]
-    return [list $sources $drains [expr {$x0 + $length}]]
+
+    # in bar over the input fingers, contact between xn0 and xn1
+    set first [lindex $dev(xn0) 0 0]
+    set last [expr {[lindex $dev(xmn) 0 end] + $l}]
+    rect poly $first [expr {$y(gap) - 0.135}] $last [expr {$y(gap) + 0.135}]
+    set x(in) [expr {$x(n1) - $s / 2.0}]
+    rect poly [expr {$x(in) - 0.2}] [expr {$y(gap) - 0.135}] [expr {$x(in) + 0.2}] [expr {$y(gap) + 0.135}]
+    pcon $x(in) $y(gap) x
+    mcon_at $x(in) $y(gap)
+    rect m1 [expr {$x(in) - $rule(m1_half)}] [expr {$y(gap) - $rule(mcon_m1)}] \
+        [expr {$x(in) + $rule(m1_half)}] [expr {$y(gap) + $rule(mcon_m1)}]
+
+    # out: odd columns of the inputs through the gap, joined in m1 over the n row
+    set out_y [expr {$y(ni_bot) + 0.21}]
+    foreach {n pfet} {xn0 xp0 xn1 xp1 xmn xmp} {
+        set index 0
+        foreach cx [lindex $dev($n) 1] {
+            if {$index % 2} {
+                li_column $cx [expr {$y(pi_top) - 0.3}] [expr {$y(ni_bot) + 0.3}]
+                mcon_at [expr {$cx + 0.085}] $out_y
+                lappend out_columns [expr {$cx + 0.085}]
+            }
+            incr index
+        }
+    }
+    set out_x0 [expr {[lindex [lsort -real $out_columns] 0] - 0.115}]
+    set out_x1 [expr {[lindex [lsort -real $out_columns] end] + 0.115}]
+    rect m1 $out_x0 [expr {$out_y - $rule(mcon_m1)}] $out_x1 [expr {$out_y + $rule(mcon_m1)}]
+    set y(out) $out_y
+
+    # load gate on out: li from the base drain to a contact on the load finger
+    set load_gate [lindex $dev(xln) 0 0]
+    set load_pc [expr {$load_gate + $l / 2.0}]
+    rect poly $load_gate [expr {$y(gap) - 0.135}] [expr {$load_gate + $l}] [expr {$y(gap) + 0.135}]
+    pcon $load_pc $y(gap) x
+    set base_drain [lindex $dev(xmn) 1 1]
+    rect li $base_drain [expr {$y(gap) - 0.085}] [expr {$load_pc + 0.165}] [expr {$y(gap) + 0.085}]
+
+    # mon: load drains joined in m1
+    set mon_x [expr {[lindex $dev(xln) 1 1] + 0.085}]
+    set mon_n [expr {$y(ni_bot) + $p(wn_load) / 2.0}]
+    set mon_p [expr {$y(pi_top) - $p(wp_load) / 2.0}]
+    mcon_at $mon_x $mon_n
+    mcon_at $mon_x $mon_p
+    rect m1 [expr {$mon_x - 0.115}] [expr {$mon_p - 0.145}] [expr {$mon_x + 0.115}] [expr {$mon_n + 0.145}]
+    set x(mon) $mon_x
+
+    # sn and sp: even columns of the inputs to odd columns of the enables
+    foreach i {0 1} {
+        set index 0
+        set ncolumns [lindex $dev(xn$i) 1]
+        set sn_y0 $sn_bar
+        set sn_y1 [expr {$sn_bar + $rule(li_width)}]
+        set sp_y0 $sp_bar
+        set sp_y1 [expr {$sp_bar + $rule(li_width)}]
+        foreach cx $ncolumns {
+            if {$index % 2 == 0} {
+                li_column $cx [expr {$y(ni_bot) + 0.2}] $sn_y1
+                li_column $cx [expr {$pi_seg + 0.2}] $sp_y0
+            } else {
+                li_column $cx [expr {$y(ne_bot) + 0.2}] $sn_y0
+                li_column $cx [expr {$y(pe_top) - 0.2}] $sp_y1
+            }
+            incr index
+        }
+        rect li [lindex $ncolumns 0] $sn_y0 [expr {[lindex $ncolumns end] + $rule(li_width)}] $sn_y1
+        rect li [lindex $ncolumns 0] $sp_y0 [expr {[lindex $ncolumns end] + $rule(li_width)}] $sp_y1
+    }
+
+    # enable gates: a bar beyond the strip and one contact over an odd column
+    foreach i {0 1} {
+        set gates [lindex $dev(xen$i) 0]
+        set cx [expr {[lindex $dev(xen$i) 1 1] + 0.085}]
+        foreach gx $gates {
+            rect poly $gx $y(ne_top) [expr {$gx + $l}] [expr {$y(b) + 0.135}]
+        }
+        rect poly [expr {[lindex $gates 0]}] [expr {$y(b) - 0.135}] [expr {[lindex $gates end] + $l}] [expr {$y(b) + 0.135}]
+        pcon $cx $y(b) x
+        set track [expr {$y(b) + $i * 0.45}]
+        gate_to_m2 $cx $y(b) $track
+        control_line b$i $track $x(width)
+
+        set gates [lindex $dev(xep$i) 0]
+        set cx [expr {[lindex $dev(xep$i) 1 1] + 0.085}]
+        rect poly [lindex $gates 0] [expr {$y(bn) - 0.135}] [expr {[lindex $gates end] + $l}] [expr {$y(bn) + 0.135}]
+        foreach gx $gates {
+            rect poly $gx [expr {$y(bn) - 0.135}] [expr {$gx + $l}] $pe_bot
+        }
+        pcon $cx $y(bn) x
+        set track [expr {$y(bn) + $i * 0.45}]
+        gate_to_m2 $cx $y(bn) $track
+        control_line bn$i $track $x(width)
+    }
+
+    # rails: even columns of the enables, the base and the load source
+    set ptap_bottom [expr {$y(tap0)}]
+    set ntap_top [expr {$y(vdd) + $rule(tap_width) / 2.0}]
+    foreach {name from} [list xen0 $y(ne_bot) xen1 $y(ne_bot) xmn $y(ni_bot)] {
+        set index 0
+        foreach cx [lindex $dev($name) 1] {
+            if {$index % 2 == 0} {
+                li_column $cx [expr {$from + 0.2}] [expr {$ptap_bottom + 0.2}]
+            }
+            incr index
+        }
+    }
+    li_column [lindex $dev(xln) 1 0] [expr {$y(ni_bot) + 0.2}] [expr {$ptap_bottom + 0.2}]
+    foreach {name from} [list xep0 $y(pe_top) xep1 $y(pe_top) xmp $y(pi_top)] {
+        set index 0
+        foreach cx [lindex $dev($name) 1] {
+            if {$index % 2 == 0} {
+                li_column $cx [expr {$from - 0.2}] [expr {$ntap_top - 0.2}]
+            }
+            incr index
+        }
+    }
+    li_column [lindex $dev(xlp) 1 0] [expr {$y(pi_top) - 0.2}] [expr {$ntap_top - 0.2}]
+
+    # n-tap and vdd rail along the foot, nwell under the p rows
+    set ntap_x1 [expr {$x(ntap) + $rule(tap_width)}]
+    set places [tap_strip nsd nsc 0.20 [expr {$y(vdd) - $rule(tap_width) / 2.0}] $ntap_x1 $ntap_top]
+    foreach cx $places {
+        if {$cx < $x(ntap) - 0.3} {
+            mcon_at $cx $y(vdd)
+        }
+    }
+    rect m1 0 [expr {$y(vdd) - 0.22}] $x(width) [expr {$y(vdd) + 0.22}]
+    rect nwell 0 0 $x(width) [expr {$y(pi_top) + $rule(nwell_pdiff)}]
+
+    pin in m1 [expr {$x(in) - $rule(m1_half)}] [expr {$y(gap) - $rule(mcon_m1)}] \
+        [expr {$x(in) + $rule(m1_half)}] [expr {$y(gap) + $rule(mcon_m1)}] input
+    pin out m1 $out_x0 [expr {$out_y - $rule(mcon_m1)}] [expr {$out_x0 + 0.3}] [expr {$out_y + $rule(mcon_m1)}] output
+    pin mon m1 [expr {$mon_x - 0.115}] [expr {$mon_p - 0.145}] [expr {$mon_x + 0.115}] [expr {$mon_p + 0.145}] output
+    pin vdd m1 0 [expr {$y(vdd) - 0.22}] 0.5 [expr {$y(vdd) + 0.22}] inout power
 }
 
-# Vertical places shared by the stage strip and the output buffer
-proc stage_levels {} {
-    global p
-    set y(vss) 0.275
-    set y(yn0) 0.80
-    set y(yn1) [expr {$y(yn0) + max($p(wn_inv), $p(wn_load), $p(wn_buf))}]
-    set y(gate_low) [expr {$y(yn1) + 0.295}]
-    set y(gate_high) [expr {$y(yn1) + 0.725}]
-    set y(yp0) [expr {$y(yn1) + 1.05}]
-    set y(yp1) [expr {$y(yp0) + max($p(wp_inv), $p(wp_load), $p(wp_buf))}]
+# COARSE BANK: one cunit a row, the three ring lines cross every varactor strip
+proc draw_coarse {y_start} {
+    global rule p x y
+    set wmax [expr {max($p(w_cvar), $p(w_csw), $p(w_cpu))}]
+    set pitch [expr {$wmax + $rule(diff_space)}]
+    set group_gap [expr {$rule(pc_space) + $rule(licon) + 0.05 + $rule(poly_gap) + 0.13 + 0.01}]
+    set ring_gates {}
+    set bottom [expr {$y_start}]
+    set yc [expr {$y_start + $wmax / 2.0}]
+    set vss_mcon [expr {$rule(vss_rail) / 2.0}]
+    set ntap_li [expr {$x(ntap) + $rule(tap_width) / 2.0}]
 
-    set y(ys0) 0.80
-    set y(ys1) [expr {$y(ys0) + max($p(w_fsw), $p(w_csw))}]
-    set y(yv0) [expr {$y(ys1) + 0.82}]
-    set y(yv1) [expr {$y(yv0) + max($p(w_fvar), $p(w_cvar))}]
-    set y(out_bar) [expr {$y(yv1) + 0.565}]
+    foreach {name count} [coarse_groups] {
+        set group_bottom [expr {$yc - $wmax / 2.0}]
+        for {set i 0} {$i < $count} {incr i} {
+            set sw [device ndiff nfetlvt ndc $x(csw) [expr {$yc - $p(w_csw) / 2.0}] $p(w_csw) 1 $p(l_sw) 0]
+            set var [device ndiff nfetlvt ndc $x(cv) [expr {$yc - $p(w_cvar) / 2.0}] $p(w_cvar) 3 $p(l_cvar) 0]
+            set pu [device pdiff pfetlvt pdc $x(pu) [expr {$yc - $p(w_cpu) / 2.0}] $p(w_cpu) 1 $p(l_sw) 0]
+            set ring_gates [lindex $var 0]
 
-    set height [expr {max($y(yp1) + 0.94, $y(out_bar) + 0.165 + 1.07)}]
-    set y(height) [expr {ceil($height * 100 - 1e-6) / 100.0}]
-    set y(vdd) [expr {$y(height) - 0.455}]
-    return [array get y]
+            # bank from the switch drain over the varactor to the pull-up drain
+            set swd [lindex $sw 1 1]
+            set pud [lindex $pu 1 0]
+            rect li $swd [expr {$yc - 0.085}] [expr {$pud + $rule(li_width)}] [expr {$yc + 0.085}]
+            # sources to the rails
+            set sws [lindex $sw 1 0]
+            rect li 0.05 [expr {$yc - 0.085}] [expr {$sws + $rule(li_width)}] [expr {$yc + 0.085}]
+            mcon_at $vss_mcon $yc
+            set pus [lindex $pu 1 1]
+            rect li $pus [expr {$yc - 0.085}] [expr {$ntap_li + 0.085}] [expr {$yc + 0.085}]
+            set yc [expr {$yc + $pitch}]
+        }
+        set top [expr {$yc - $pitch + $wmax / 2.0}]
+        set pc_y [expr {$top + $rule(pc_space) + $rule(licon) / 2.0}]
+
+        # switch and pull-up gate lines of the group, contacts above it
+        foreach gate [list $x(csw_gate) $x(pu_gate)] {
+            rect poly [expr {$gate - $p(l_sw) / 2.0}] [expr {$group_bottom - 0.13}] \
+                [expr {$gate + $p(l_sw) / 2.0}] [expr {$pc_y + 0.135}]
+            pcon $gate $pc_y x
+            gate_to_m2 $gate $pc_y $pc_y
+        }
+        control_line $name $pc_y $x(width)
+
+        # ring lines to the spine
+        set centres {}
+        foreach gx $ring_gates {
+            set cx [expr {$gx + $p(l_cvar) / 2.0}]
+            pcon $cx $pc_y x
+            lappend centres $cx
+        }
+        rect li [expr {[lindex $centres 0] - 0.165}] [expr {$pc_y - 0.085}] \
+            [expr {[lindex $centres end] + 0.165}] [expr {$pc_y + 0.085}]
+        mcon_at $x(spine) $pc_y
+        set ring_top [expr {$pc_y + 0.135}]
+
+        set yc [expr {$top + $group_gap + $wmax / 2.0}]
+    }
+    foreach gx $ring_gates {
+        rect poly $gx [expr {$bottom - 0.13}] [expr {$gx + $p(l_cvar)}] $ring_top
+    }
+    set y(coarse_top) [expr {$yc - $wmax / 2.0 - $group_gap + $rule(pc_space) + $rule(licon) + $rule(pc_space)}]
 }
 
-# One bank unit: a strip of nvar varactor fingers over a strip of nsw switch
-# fingers, with the switch gate brought to an m2 control line. kind is
-# switched or dummy. Returns the right end and the control line centre.
-proc bank_unit {kind x0 nvar wvar nsw wsw levels} {
+# FINE BANK: dummy, f0 to f15, dummy; one unit a row on a single ring line
+proc fine_pitch {} {
     global rule p
-    array set y $levels
-    set l $p(l_var)
-    # varactor strips are aligned at the top, so that every gate finger is short
-    set vy0 [expr {$y(yv1) - $wvar}]
-    lassign [strip ndiff nfetlvt ndc $x0 $vy0 $wvar $nvar $l $p(d_end) $p(d_mid)] vgates vcolumns vrows
-    set vtop $y(yv1)
-    set bank_y [expr {$vtop + 0.05}]
-    set vbottom [expr {[lindex $vrows 0] - $rule(li_ext)}]
+    set bank [expr {$p(d_end) / 2.0}]
+    set pu_top [expr {$bank + $p(w_fpu) / 2.0}]
+    set pc_top [expr {$pu_top + $rule(pc_space) + $rule(licon) + 0.05}]
+    set pitch [expr {max(2 * $p(d_end) + $p(l_sw) + $rule(diff_space), \
+        $pc_top + $rule(poly_gap) + 0.13 - $bank + $p(w_fpu) / 2.0, \
+        $p(w_fvar) + 2 * $rule(pc_space) + $rule(licon))}]
+    return [expr {ceil($pitch * 100 - 1e-6) / 100.0}]
+}
 
-    # bank node strap above the varactor strip
-    rect li [lindex $vcolumns 0] $bank_y [expr {[lindex $vcolumns end] + $rule(li_width)}] [expr {$bank_y + 0.17}]
-    foreach cx $vcolumns {
-        rect li $cx [expr {$vtop - 0.2}] [expr {$cx + $rule(li_width)}] [expr {$bank_y + 0.17}]
+proc fine_row {kind name base} {
+    global rule p x y
+    set bank [expr {$base + $p(d_end) / 2.0}]
+    set vss_mcon [expr {$rule(vss_rail) / 2.0}]
+    set ntap_li [expr {$x(ntap) + $rule(tap_width) / 2.0}]
+
+    # switch, gate horizontal, its contact left of the strip
+    lassign [vstrip ndiff nfetlvt ndc $x(fsw) $base $p(w_fsw) $p(l_sw)] columns low high
+    set gate_y0 [expr {$base + $p(d_end)}]
+    set pc_y [expr {$high - $rule(li_space) - $rule(licon) / 2.0 - 0.005}]
+    rect poly [expr {$x(fpc) - 0.165}] $gate_y0 $x(fsw) [expr {$gate_y0 + $p(l_sw)}]
+    pcon $x(fpc) $pc_y x
+    rect li 0.05 $high [expr {[lindex $columns end] + $rule(licon) + $rule(li_ext)}] [expr {$high + $rule(licon)}]
+    mcon_at $vss_mcon [expr {$high + 0.085}]
+
+    # varactor on the spine and the pull-up
+    set var [device ndiff nfetlvt ndc $x(fv) [expr {$bank - $p(w_fvar) / 2.0}] $p(w_fvar) 1 $p(l_fvar) 0]
+    set pu [device pdiff pfetlvt pdc $x(pu) [expr {$bank - $p(w_fpu) / 2.0}] $p(w_fpu) 1 $p(l_sw) 0]
+    set pu_top [expr {$bank + $p(w_fpu) / 2.0}]
+    set pu_pc [expr {$pu_top + $rule(pc_space) + $rule(licon) / 2.0}]
+    rect poly [expr {$x(pu_gate) - $p(l_sw) / 2.0}] [expr {$bank - $p(w_fpu) / 2.0 - 0.13}] \
+        [expr {$x(pu_gate) + $p(l_sw) / 2.0}] [expr {$pu_pc + 0.135}]
+    pcon $x(pu_gate) $pu_pc x
+    set pus [lindex $pu 1 1]
+    set pud [lindex $pu 1 0]
+    rect li $pus [expr {$bank - 0.085}] [expr {$ntap_li + 0.085}] [expr {$bank + 0.085}]
+
+    set var_x1 [expr {[lindex $var 1 end] + $rule(li_width)}]
+    set var_y0 [expr {$bank - $p(w_fvar) / 2.0}]
+    set var_y1 [expr {$bank + $p(w_fvar) / 2.0}]
+    set gx [lindex $var 0 0]
+    if {$kind eq "unit"} {
+        rect li [lindex $columns 0] $low [expr {$pud + $rule(li_width)}] [expr {$low + $rule(licon)}]
+        gate_to_m2 $x(fpc) $pc_y $pc_y
+        gate_to_m2 $x(pu_gate) $pu_pc $pc_y
+        control_line $name $pc_y $x(width)
+        return
     }
 
-    if {$kind eq "dummy"} {
-        # gates and diffusion to vss, the gate through the middle column
-        set middle [lindex $vcolumns 1]
-        set gate_y [expr {$vy0 - 0.295}]
-        foreach gx $vgates {
-            rect poly $gx [expr {$gate_y - 0.165}] [expr {$gx + $l}] [expr {$vtop + $rule(poly_ext)}]
-        }
-        rect poly [lindex $vgates 0] [expr {$gate_y - 0.165}] [expr {[lindex $vgates end] + $l}] [expr {$gate_y + 0.165}]
-        poly_contact [expr {$middle + 0.085}] $gate_y
-        rect li $middle [expr {$y(vss) - 0.085}] [expr {$middle + $rule(li_width)}] $gate_y
-        foreach cx [list [lindex $vcolumns 0] [lindex $vcolumns end]] {
-            rect li $cx [expr {$y(vss) - 0.085}] [expr {$cx + $rule(li_width)}] [expr {$vbottom + 0.1}]
-        }
-        set length [expr {2 * $p(d_end) + $nvar * $l + ($nvar - 1) * $p(d_mid)}]
-        return [list [expr {$x0 + $length}] {}]
+    # dummy: switch, varactor and gate on vss; pull-up wholly on vdd
+    rect li [lindex $columns 0] $low $var_x1 [expr {$low + $rule(licon)}]
+    set right [expr {[lindex $columns end] + $rule(licon) + $rule(li_ext)}]
+    rect li $right $low [expr {$right + $rule(li_width)}] [expr {$high + $rule(licon)}]
+    rect li [expr {$right - 0.1}] $high [expr {$right + $rule(li_width)}] [expr {$high + $rule(licon)}]
+    rect li [expr {$x(fpc) - 0.085}] $pc_y [expr {$x(fpc) + 0.085}] [expr {$high + 0.1}]
+    if {$kind eq "low"} {
+        set var_pc [expr {$var_y0 - 0.20 - $rule(licon) / 2.0}]
+        rect poly $gx [expr {$var_pc - 0.135}] [expr {$gx + $p(l_fvar)}] [expr {$var_y1 + 0.13}]
+    } else {
+        set var_pc [expr {$var_y1 + 0.20 + $rule(licon) / 2.0}]
+        rect poly $gx [expr {$var_y0 - 0.13}] [expr {$gx + $p(l_fvar)}] [expr {$var_pc + 0.135}]
     }
+    pcon $x(spine) $var_pc x
+    set var_x0 [lindex $var 1 0]
+    rect li $var_x0 [expr {min($var_pc, $bank) - 0.085}] $var_x1 [expr {max($var_pc, $bank) + 0.085}]
+    rect li $pud [expr {$bank - 0.085}] [expr {$pus + $rule(li_width)}] [expr {$pu_pc + 0.085}]
+}
 
-    foreach gx $vgates {
-        rect poly $gx [expr {$vy0 - $rule(poly_ext)}] [expr {$gx + $l}] [expr {$y(out_bar) - 0.1}]
+proc draw_fine {y_start} {
+    global rule p x y
+    set pitch [fine_pitch]
+    set base $y_start
+    set rows [list low {}]
+    for {set i 0} {$i < 16} {incr i} {
+        lappend rows unit f$i
     }
-
-    # switch strip and its gate bar
-    lassign [strip ndiff nfetlvt ndc $x0 $y(ys0) $wsw $nsw $p(l_sw) $p(d_end) $p(d_mid)] sgates scolumns srows
-    set stop [expr {$y(ys0) + $wsw}]
-    set gate_y [expr {$stop + 0.295}]
-    foreach gx $sgates {
-        rect poly $gx [expr {$y(ys0) - $rule(poly_ext)}] [expr {$gx + $p(l_sw)}] [expr {$gate_y + 0.1}]
-    }
-    set first [lindex $scolumns 0]
-    rect poly [expr {$first + 0.035}] [expr {$gate_y - 0.165}] \
-        [expr {[lindex $sgates end] + $p(l_sw)}] [expr {$gate_y + 0.165}]
-    set control [expr {$first + 0.085}]
-    poly_contact $control $gate_y
-    via_stack $control $gate_y
-
+    lappend rows high {}
     set index 0
-    foreach cx $scolumns {
-        set sbottom [expr {[lindex $srows 0] - $rule(li_ext)}]
-        if {$index % 2 == 0} {
-            rect li $cx [expr {$y(vss) - 0.085}] [expr {$cx + $rule(li_width)}] [expr {$sbottom + 0.1}]
-        } else {
-            rect li $cx $sbottom [expr {$cx + $rule(li_width)}] [expr {$vbottom + 0.1}]
+    set ring_y0 {}
+    foreach {kind name} $rows {
+        fine_row $kind $name $base
+        set bank [expr {$base + $p(d_end) / 2.0}]
+        if {$kind eq "unit"} {
+            if {$ring_y0 eq ""} {
+                set ring_y0 [expr {$bank - $p(w_fvar) / 2.0 - 0.13}]
+            }
+            set ring_y1 [expr {$bank + $p(w_fvar) / 2.0 + 0.13}]
+            # ring contact to the spine after every fourth unit from f1
+            if {$index % 4 == 2 && $index < 16} {
+                set cy [expr {$bank + $pitch / 2.0}]
+                pcon $x(spine) $cy x
+                mcon_at $x(spine) $cy
+                set y(spine_top) [expr {$cy + 0.2}]
+            }
         }
+        set base [expr {$base + $pitch}]
         incr index
     }
-
-    # varactor gates to the out bar
-    foreach gx $vgates {
-        poly_contact_tall [expr {$gx + $l / 2.0}] $y(out_bar)
-        mcon_at [expr {$gx + $l / 2.0}] $y(out_bar)
-    }
-
-    set length [expr {2 * $p(d_end) + $nvar * $l + ($nvar - 1) * $p(d_mid)}]
-    return [list [expr {$x0 + $length}] $control]
+    rect poly [expr {$x(spine) - $p(l_fvar) / 2.0}] $ring_y0 [expr {$x(spine) + $p(l_fvar) / 2.0}] $ring_y1
+    set y(fine_top) [expr {$base - $pitch + 2 * $p(d_end) + $p(l_sw) + $rule(diff_space)}]
 }
 
 proc draw_dcde {} {
-    global rule p
-    if {abs($p(l_var) - $p(l_sw)) > 1e-9} {
-        error "l_var ($p(l_var)) and l_sw ($p(l_sw)) must be equal, because each switch drain column is drawn under a varactor contact column"
-    }
-    foreach even {nf_inv nf_buf} {
-        if {int($p($even)) % 2 != 0} {
-            error "$even ($p($even)) must be even, so that both ends of the inverter are sources"
+    global rule p x y
+    foreach even {nf_base nf_seg nf_buf} {
+        if {int($p($even)) != $p($even) || int($p($even)) % 2 != 0} {
+            error "$even ($p($even)) must be even, so that both ends of the strip are sources"
         }
     }
-    array set y [stage_levels]
-    set height $y(height)
-    set taps [list $y(vss) $y(vdd)]
+    if {$p(tap_pitch) < $rule(licon_pitch)} {
+        error "tap_pitch ($p(tap_pitch)) must be at least $rule(licon_pitch) um"
+    }
+    array unset x
+    array unset y
+    array set x [stage_columns]
     load dcde
     cellname writeable dcde true
 
-    # inverter and dummy load
-    set x0 0.60
-    lassign [inverter $x0 $y(yn0) $y(yp0) [expr {int($p(nf_inv))}] $p(wn_inv) $p(wp_inv) $y(gate_low) $taps] \
-        sources drains inverter_end
-    set load_x0 [expr {$inverter_end + $rule(diff_space)}]
-    lassign [inverter $load_x0 $y(yn0) $y(yp0) 1 $p(wn_load) $p(wp_load) $y(gate_high) $taps] \
-        load_sources load_drains load_end
-    set nwell_x1 [expr {$load_end + $rule(nwell_pdiff)}]
-    rect nwell [expr {$x0 - $rule(nwell_pdiff)}] [expr {$y(yp0) - $rule(nwell_pdiff)}] $nwell_x1 $height
+    draw_foot
+    set tap0_top [expr {$y(tap0) + $rule(tap_width)}]
+    draw_coarse [expr {$tap0_top + $rule(diff_space)}]
+    set tap1 [on_grid $y(coarse_top)]
+    set tap1_top [expr {$tap1 + $rule(tap_width)}]
+    set fine_base [expr {$tap1_top + $rule(pc_space) + $rule(licon) + 0.20 + $p(w_fvar) / 2.0 - $p(d_end) / 2.0 + 0.01}]
+    draw_fine [on_grid $fine_base]
+    set tap2 [on_grid $y(fine_top)]
+    set height [expr {ceil(($tap2 + $rule(tap_width) + 0.2) * 100 - 1e-6) / 100.0}]
 
-    # in line, out line and mon line
-    set half $rule(mcon_m1)
-    foreach cx $sources {
-        mcon_at [expr {$cx + 0.085}] $y(gate_low)
+    # p-tap rows and the vss rail on the left edge
+    foreach yt [list $y(tap0) $tap1 $tap2] {
+        set places [tap_strip psd psc 0 $yt $x(ptap1) [expr {$yt + $rule(tap_width)}]]
+        mcon_at [expr {$rule(vss_rail) / 2.0}] [expr {$yt + $rule(tap_width) / 2.0}]
     }
-    set in_x1 [expr {[lindex $sources end] + 0.085 + $rule(m1_half)}]
-    rect m1 0 [expr {$y(gate_low) - $half}] $in_x1 [expr {$y(gate_low) + $half}]
-    foreach cx $drains {
-        mcon_at [expr {$cx + 0.085}] $y(gate_high)
+    rect m1 0 $y(tap0) $rule(vss_rail) [expr {$tap2 + $rule(tap_width)}]
+
+    # n-tap on the outer edge, nwell strip, vdd rail
+    set ntap_y0 [expr {$y(vdd) - $rule(tap_width) / 2.0}]
+    set ntap_y1 [expr {$height - $rule(nwell_pdiff)}]
+    set places [tap_strip nsd nsc $x(ntap) $ntap_y0 [expr {$x(ntap) + $rule(tap_width)}] $ntap_y1]
+    set ntap_c [expr {$x(ntap) + $rule(tap_width) / 2.0}]
+    foreach cy $places {
+        mcon_at $ntap_c $cy
     }
-    mcon_at [expr {[lindex $load_sources 0] + 0.085}] $y(gate_high)
-    set mon_y [expr {$y(yp0) + $p(wp_load) / 2.0}]
-    set mon_x [expr {[lindex $load_drains 0] + 0.085}]
-    mcon_at $mon_x $mon_y
-    rect m1 0 [expr {$mon_y - $half}] [expr {$mon_x + $rule(m1_half)}] [expr {$mon_y + $half}]
+    rect nwell $x(nwell) 0 $x(width) $height
+    rect m1 [expr {$x(ntap) - 0.05}] [expr {$y(vdd) - 0.22}] $x(width) $height
 
-    set jog_x [expr {$nwell_x1 + 0.10}]
-    rect m1 0 [expr {$y(gate_high) - $half}] [expr {$jog_x + 0.29}] [expr {$y(gate_high) + $half}]
-    rect m1 $jog_x [expr {$y(gate_high) - $half}] [expr {$jog_x + 0.29}] [expr {$y(out_bar) + $half}]
+    # spine from the drive up to the last ring contact
+    rect m1 [expr {$x(spine) - 0.15}] [expr {$y(out) - 0.145}] [expr {$x(spine) + 0.15}] $y(spine_top)
 
-    # banks: dummy, f0 to f15, dummy, then c0 to c4
-    set units {}
-    lappend units [list dummy 2 $p(w_fvar) 0 0 {}]
-    for {set i 0} {$i < 16} {incr i} {
-        lappend units [list switched 2 $p(w_fvar) 1 $p(w_fsw) f$i]
-    }
-    lappend units [list dummy 2 $p(w_fvar) 0 0 {}]
-    for {set k 0} {$k < 5} {incr k} {
-        lappend units [list switched [expr {2 << $k}] $p(w_cvar) [expr {1 << $k}] $p(w_csw) c$k]
-    }
-    set bank_x0 [expr {max($jog_x + 0.29 + 0.30, $nwell_x1 + $rule(nwell_ndiff))}]
-    set x $bank_x0
-    set controls {}
-    foreach unit $units {
-        lassign $unit kind nvar wvar nsw wsw name
-        lassign [bank_unit $kind $x $nvar $wvar $nsw $wsw [array get y]] x_end control
-        if {$name ne ""} {
-            lappend controls $name $control
-        }
-        set x [expr {$x_end + $rule(diff_space)}]
-    }
-    set bank_x1 [expr {$x - $rule(diff_space)}]
-    set width [expr {ceil(($bank_x1 + 0.30) * 100) / 100.0}]
+    pin vss m1 0 $y(tap0) $rule(vss_rail) [expr {$y(tap0) + $rule(tap_width)}] inout ground
 
-    # out bus over the varactor gate contacts
-    rect m1 $jog_x [expr {$y(out_bar) - 0.115}] $bank_x1 [expr {$y(out_bar) + 0.115}]
-
-    # control lines
-    foreach {name cx} $controls {
-        rect m2 [expr {$cx - $rule(m2_half)}] 0 [expr {$cx + $rule(m2_half)}] $height
-        pin $name m2 [expr {$cx - $rule(m2_half)}] [expr {$height - 0.3}] [expr {$cx + $rule(m2_half)}] $height input
-    }
-
-    # taps and rails, vdd over the inverters only to keep it off the out bus
-    tap_row psd psc 0 $width $y(vss) 0 $rule(rail) 0 0.48
-    tap_row nsd nsc [expr {$x0 - $rule(nwell_pdiff) + 0.18}] [expr {$nwell_x1 - 0.18}] $y(vdd) [expr {$height - 0.62}] $height
-    rect m1 0 [expr {$height - 0.62}] $nwell_x1 $height
-
-    pin in m1 0 [expr {$y(gate_low) - $half}] 0.3 [expr {$y(gate_low) + $half}] input
-    pin out m1 0 [expr {$y(gate_high) - $half}] 0.3 [expr {$y(gate_high) + $half}] output
-    pin mon m1 0 [expr {$mon_y - $half}] 0.3 [expr {$mon_y + $half}] output
-    pin vdd m1 0 [expr {$height - 0.62}] 0.5 $height inout power
-    pin vss m1 0 0 0.5 $rule(rail) inout ground
-
-    set ::dcde_size [list $width $height]
-    set ::dcde_pins [list in $y(gate_low) out $y(gate_high) mon $mon_y]
-    set ::dcde_controls $controls
+    set ::dcde_size [list $x(width) $height]
+    set ::dcde_x [array get x]
+    set ::dcde_y [array get y]
 }

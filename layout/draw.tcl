@@ -21,11 +21,20 @@ array set rule {
     nwell_ndiff 0.34
     tap_height  0.41
     rail        0.55
+    pc_space    0.24
+    poly_gap    0.21
+    ptap_nwell  0.15
+    tap_width   0.41
+    tap_end     0.12
+    m1_space    0.14
+    li_space    0.17
+    vss_rail    0.50
 }
 # licon_gate (licon.11) keeps 0.055 to the gate, rounded up to the grid
 # licon_pdiff (licon.14) is poly contact to diffusion
 # mcon_m1 is half the height of an m1 pad over one mcon (m1.5)
 # via_half, m1_half, m2_half size a via1 stack on one mcon (via.4a, via.5a, m2.4)
+# pc_space is licon.9 with psdm.5a, the larger of the poly contact spacings to diffusion
 
 proc on_grid {value} {
     global rule
@@ -157,4 +166,113 @@ proc pin {name layer x0 y0 x1 y1 {class inout} {use signal}} {
     port make
     port class $class
     port use $use
+}
+
+proc device_length {nf l} {
+    global p
+    return [expr {2 * $p(d_end) + $nf * $l + ($nf - 1) * $p(d_mid)}]
+}
+
+# Strip of nf vertical gates with its poly carried ext beyond the diffusion
+proc device {diff fet contact x0 y0 w nf l {ext 0.13}} {
+    global p
+    set result [strip $diff $fet $contact $x0 $y0 $w $nf $l $p(d_end) $p(d_mid)]
+    foreach gx [lindex $result 0] {
+        rect poly $gx [expr {$y0 - $ext}] [expr {$gx + $l}] [expr {$y0 + $w + $ext}]
+    }
+    return $result
+}
+
+# One finger with a horizontal gate: w across, contact rows below and above the
+# gate. Returns the contact x edges and the bottom edges of the two rows.
+proc vstrip {diff fet contact x0 y0 w l} {
+    global rule p
+    set d $p(d_end)
+    set y1 [expr {$y0 + 2 * $d + $l}]
+    rect $diff $x0 $y0 [expr {$x0 + $w}] $y1
+    rect poly [expr {$x0 - 0.13}] [expr {$y0 + $d}] [expr {$x0 + $w + 0.13}] [expr {$y0 + $d + $l}]
+    rect $fet $x0 [expr {$y0 + $d}] [expr {$x0 + $w}] [expr {$y0 + $d + $l}]
+    set columns [contact_rows $x0 $w]
+    set low [expr {$y0 + ($d - $rule(licon)) / 2.0}]
+    set high [expr {$y1 - $d + ($d - $rule(licon)) / 2.0}]
+    foreach cy [list $low $high] {
+        foreach cx $columns {
+            rect $contact $cx $cy [expr {$cx + $rule(licon)}] [expr {$cy + $rule(licon)}]
+        }
+        rect li [expr {[lindex $columns 0] - $rule(li_ext)}] $cy \
+            [expr {[lindex $columns end] + $rule(licon) + $rule(li_ext)}] [expr {$cy + $rule(licon)}]
+    }
+    return [list $columns $low $high]
+}
+
+# Poly contact centred at cx cy, both pads stretched along dir (x or y)
+proc pcon {cx cy {dir x}} {
+    global rule
+    set half [expr {$rule(licon) / 2.0}]
+    if {$dir eq "x"} {
+        lassign {0.08 0.05} ex ey
+    } else {
+        lassign {0.05 0.08} ex ey
+    }
+    rect poly [expr {$cx - $half - $ex}] [expr {$cy - $half - $ey}] [expr {$cx + $half + $ex}] [expr {$cy + $half + $ey}]
+    rect pc [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
+    if {$dir eq "x"} {
+        rect li [expr {$cx - $half - $rule(li_ext)}] [expr {$cy - $half}] [expr {$cx + $half + $rule(li_ext)}] [expr {$cy + $half}]
+    } else {
+        rect li [expr {$cx - $half}] [expr {$cy - $half - $rule(li_ext)}] [expr {$cx + $half}] [expr {$cy + $half + $rule(li_ext)}]
+    }
+}
+
+# Centres of contacts spread over a run from a to b, tap_pitch apart
+proc tap_places {a b} {
+    global rule p
+    set room [expr {$b - $a - 2 * $rule(tap_end) - $rule(licon)}]
+    if {$room < 0} {
+        error "tap run of [expr {$b - $a}] um is too short for one contact"
+    }
+    set count [expr {int($room / $p(tap_pitch) + 1e-6) + 1}]
+    set span [expr {($count - 1) * $p(tap_pitch)}]
+    set first [expr {($a + $b) / 2.0 - $span / 2.0}]
+    set places {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend places [on_grid [expr {$first + $i * $p(tap_pitch)}]]
+    }
+    return $places
+}
+
+# Tap strip between x0 y0 and x1 y1 with contacts every tap_pitch along its long
+# side and one li line over them. Returns the contact centres along the strip.
+proc tap_strip {tap contact x0 y0 x1 y1} {
+    global rule
+    set half [expr {$rule(licon) / 2.0}]
+    rect $tap $x0 $y0 $x1 $y1
+    if {$x1 - $x0 >= $y1 - $y0} {
+        set yc [expr {($y0 + $y1) / 2.0}]
+        set places [tap_places $x0 $x1]
+        foreach cx $places {
+            rect $contact [expr {$cx - $half}] [expr {$yc - $half}] [expr {$cx + $half}] [expr {$yc + $half}]
+        }
+        rect li [expr {$x0 + 0.04}] [expr {$yc - $half}] [expr {$x1 - 0.04}] [expr {$yc + $half}]
+    } else {
+        set xc [expr {($x0 + $x1) / 2.0}]
+        set places [tap_places $y0 $y1]
+        foreach cy $places {
+            rect $contact [expr {$xc - $half}] [expr {$cy - $half}] [expr {$xc + $half}] [expr {$cy + $half}]
+        }
+        rect li [expr {$xc - $half}] [expr {$y0 + 0.04}] [expr {$xc + $half}] [expr {$y1 - 0.04}]
+    }
+    return $places
+}
+
+# li from a contact column (left edge cx) between y0 and y1
+proc li_column {cx y0 y1} {
+    global rule
+    rect li $cx [expr {min($y0, $y1)}] [expr {$cx + $rule(li_width)}] [expr {max($y0, $y1)}]
+}
+
+# Vertical place of the first and last contact of a strip of width w at y0
+proc contact_span {y0 w} {
+    global rule
+    set rows [contact_rows $y0 $w]
+    return [list [lindex $rows 0] [expr {[lindex $rows end] + $rule(licon)}]]
 }

@@ -21,9 +21,9 @@ test layout-incomplete {a parameter file without a size the layout needs is name
 test layout-odd-fingers {an odd finger count is refused, not drawn} -body {
     set copy [file join $::scratch odd.param]
     set text [readText cells/dco.param]
-    regsub -line {^(\.param\s+nf_inv\s*=\s*)\S+} $text {\13} text
+    regsub -line {^(\.param\s+nf_base\s*=\s*)\S+} $text {\13} text
     writeText $copy $text
     dict get [layoutRun $copy odd] message
-} -match glob -result {layout: nf_inv (3*) must be even*}
+} -match glob -result {layout: nf_base (3*) must be even*}
 
 finish
