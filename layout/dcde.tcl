@@ -70,6 +70,9 @@ proc gate_to_m2 {cx pc_y track_y} {
 proc control_line {name y width} {
     global rule
     rect m2 0 [expr {$y - $rule(m2_half)}] $width [expr {$y + $rule(m2_half)}]
+    if {![string match b* $name]} {
+        lappend ::dcde_controls $name $y
+    }
     pin $name m2 0 [expr {$y - $rule(m2_half)}] 0.3 [expr {$y + $rule(m2_half)}] input
 }
 
@@ -173,6 +176,7 @@ proc draw_foot {} {
     mcon_at $mon_x $mon_p
     rect m1 [expr {$mon_x - 0.115}] [expr {$mon_p - 0.145}] [expr {$mon_x + 0.115}] [expr {$mon_n + 0.145}]
     set x(mon) $mon_x
+    set y(mon) [on_grid [expr {($mon_n + $mon_p) / 2.0}]]
 
     # sn and sp: even columns of the inputs to odd columns of the enables
     foreach i {0 1} {
@@ -289,7 +293,7 @@ proc draw_coarse {y_start} {
             rect li $swd [expr {$yc - 0.085}] [expr {$pud + $rule(li_width)}] [expr {$yc + 0.085}]
             # sources to the rails
             set sws [lindex $sw 1 0]
-            rect li 0.05 [expr {$yc - 0.085}] [expr {$sws + $rule(li_width)}] [expr {$yc + 0.085}]
+            rect li 0 [expr {$yc - 0.085}] [expr {$sws + $rule(li_width)}] [expr {$yc + 0.085}]
             mcon_at $vss_mcon $yc
             set pus [lindex $pu 1 1]
             rect li $pus [expr {$yc - 0.085}] [expr {$ntap_li + 0.085}] [expr {$yc + 0.085}]
@@ -351,7 +355,7 @@ proc fine_row {kind name base} {
     set pc_y [expr {$high - $rule(li_space) - $rule(licon) / 2.0 - 0.005}]
     rect poly [expr {$x(fpc) - 0.165}] $gate_y0 $x(fsw) [expr {$gate_y0 + $p(l_sw)}]
     pcon $x(fpc) $pc_y x
-    rect li 0.05 $high [expr {[lindex $columns end] + $rule(licon) + $rule(li_ext)}] [expr {$high + $rule(licon)}]
+    rect li 0 $high [expr {[lindex $columns end] + $rule(licon) + $rule(li_ext)}] [expr {$high + $rule(licon)}]
     mcon_at $vss_mcon [expr {$high + 0.085}]
 
     # varactor on the spine and the pull-up
@@ -443,6 +447,7 @@ proc draw_dcde {} {
     }
     array unset x
     array unset y
+    set ::dcde_controls {}
     array set x [stage_columns]
     load dcde
     cellname writeable dcde true

@@ -1,173 +1,209 @@
-# DCO: five DCDE strips, the output buffer, the ring channel and a guard ring
+# DCO: five dcde columns side by side, band inverters and output buffer on the
+# port side, ring on m3 over the feet, p+ guard ring on vss
 
-# Output buffer strip, drawn like the stage inverter
-proc draw_buffer {} {
-    global rule p
-    array set y [stage_levels]
-    set height $y(height)
-    load dcobuf
-    cellname writeable dcobuf true
-
-    set x0 0.60
-    lassign [inverter $x0 $y(yn0) $y(yp0) [expr {int($p(nf_buf))}] $p(wn_buf) $p(wp_buf) $y(gate_low) \
-        [list $y(vss) $y(vdd)]] sources drains x_end
-    set width [expr {ceil(($x_end + 0.60) * 100) / 100.0}]
-    rect nwell [expr {$x0 - $rule(nwell_pdiff)}] [expr {$y(yp0) - $rule(nwell_pdiff)}] \
-        [expr {$x_end + $rule(nwell_pdiff)}] $height
-
-    set half $rule(mcon_m1)
-    foreach cx $sources {
-        mcon_at [expr {$cx + 0.085}] $y(gate_low)
-    }
-    rect m1 0 [expr {$y(gate_low) - $half}] [expr {[lindex $sources end] + 0.085 + $rule(m1_half)}] \
-        [expr {$y(gate_low) + $half}]
-    foreach cx $drains {
-        mcon_at [expr {$cx + 0.085}] $y(gate_high)
-    }
-    rect m1 0 [expr {$y(gate_high) - $half}] [expr {[lindex $drains end] + 0.085 + $rule(m1_half)}] \
-        [expr {$y(gate_high) + $half}]
-
-    tap_row psd psc 0 $width $y(vss) 0 $rule(rail) 0 0.48
-    tap_row nsd nsc $x0 $x_end $y(vdd) [expr {$height - 0.62}] $height
-    rect m1 0 [expr {$height - 0.62}] $width $height
-
-    pin in m1 0 [expr {$y(gate_low) - $half}] 0.3 [expr {$y(gate_low) + $half}] input
-    pin out m1 0 [expr {$y(gate_high) - $half}] 0.3 [expr {$y(gate_high) + $half}] output
-    pin vdd m1 0 [expr {$height - 0.62}] 0.5 $height inout power
-    pin vss m1 0 0 0.5 $rule(rail) inout ground
-    return $width
+# Columns from the left; odd columns are mirrored so that neighbours share wells and rails
+proc column_order {} {
+    return {x0 x4 x1 x3 x2}
 }
 
-# Place a cell over the row from y to y + height, flipped about the x axis if asked
-proc place {cell name y height flip} {
-    if {$flip} {
-        getcell $cell v child 0 [on_grid $height]um parent 0 [on_grid $y]um
-    } else {
-        getcell $cell child 0 0 parent 0 [on_grid $y]um
+# x in dco of a point at x in column i
+proc column_x {i x} {
+    lassign $::dcde_size width
+    if {$i % 2} {
+        return [expr {($i + 1) * $width - $x}]
     }
-    identify $name
+    return [expr {$i * $width + $x}]
+}
+
+# Stack from an m1 pad at x y to an m3 track at y3, m2 run between
+proc m1_to_m3 {x y y3} {
+    global rule
+    rect m1 [expr {$x - $rule(m1_half)}] [expr {$y - $rule(mcon_m1)}] [expr {$x + $rule(m1_half)}] [expr {$y + $rule(mcon_m1)}]
+    via1_at $x $y
+    rect m2 [expr {$x - 0.17}] [expr {min($y, $y3) - 0.2}] [expr {$x + 0.17}] [expr {max($y, $y3) + 0.2}]
+    rect via2 [expr {$x - 0.14}] [expr {$y3 - 0.14}] [expr {$x + 0.14}] [expr {$y3 + 0.14}]
+}
+
+proc m3_track {x0 x1 y} {
+    rect m3 [expr {min($x0, $x1) - 0.17}] [expr {$y - 0.17}] [expr {max($x0, $x1) + 0.17}] [expr {$y + 0.17}]
+}
+
+# Inverter of nf fingers with its p strip under the gap and its n strip over it.
+# Gate contact left of the strips at the gap; drains joined in m1 over the n strip.
+# Returns the gate x and the x of the first drain column.
+proc aux_inverter {x0 nf wn wp} {
+    global rule p y
+    set l $p(l_inv)
+    set xs [expr {$x0 + 0.40}]
+    set n [device ndiff nfetlvt ndc $xs $y(ni_bot) $wn $nf $l]
+    set pfet [device pdiff pfetlvt pdc $xs [expr {$y(pi_top) - $wp}] $wp $nf $l]
+    set gates [lindex $n 0]
+    foreach gx $gates {
+        rect poly $gx [expr {$y(pi_top) - 0.1}] [expr {$gx + $l}] [expr {$y(ni_bot) + 0.1}]
+    }
+    rect poly [expr {$x0 - 0.165}] [expr {$y(gap) - 0.135}] [expr {[lindex $gates end] + $l}] [expr {$y(gap) + 0.135}]
+    pcon $x0 $y(gap) x
+    mcon_at $x0 $y(gap)
+
+    set n_mid [expr {$y(ni_bot) + $wn / 2.0}]
+    set p_mid [expr {$y(pi_top) - $wp / 2.0}]
+    set ntap_top [expr {$y(vdd) + $rule(tap_width) / 2.0}]
+    set drains {}
+    set index 0
+    foreach cx [lindex $n 1] {
+        set mx [expr {$cx + 0.085}]
+        if {$index % 2} {
+            mcon_at $mx $n_mid
+            mcon_at $mx $p_mid
+            rect m1 [expr {$mx - 0.115}] [expr {$p_mid - 0.145}] [expr {$mx + 0.115}] [expr {$n_mid + 0.145}]
+            lappend drains $mx
+        } else {
+            li_column $cx [expr {$y(ni_bot) + 0.2}] [expr {$y(tap0) + 0.2}]
+            li_column $cx [expr {$y(pi_top) - 0.2}] [expr {$ntap_top - 0.2}]
+        }
+        incr index
+    }
+    rect m1 [expr {[lindex $drains 0] - 0.115}] [expr {$n_mid - 0.145}] [expr {[lindex $drains end] + 0.115}] [expr {$n_mid + 0.145}]
+    return [list $x0 [lindex $drains 0] [expr {$xs + [device_length $nf $l]}]]
 }
 
 proc draw_dco {} {
-    global rule p
-    array set y [stage_levels]
-    set height $y(height)
-    lassign $::dcde_size width
-    array set pinY $::dcde_pins
-    set buffer_width [draw_buffer]
+    global rule p x y
+    lassign $::dcde_size width height
+    array set x $::dcde_x
+    array set y $::dcde_y
 
     load dco
     cellname writeable dco true
 
-    # rows 0 to 4 are the stages, row 5 the buffer; odd rows are flipped so
-    # that neighbours share their rails and wells
+    set order [column_order]
     for {set i 0} {$i < 5} {incr i} {
-        place dcde x$i [expr {$i * $height}] $height [expr {$i % 2}]
-    }
-    place dcobuf xbuf [expr {5 * $height}] $height 1
-
-    # ring channel, one m2 track per net, left of the rows
-    set track(n0) -0.60
-    set track(odd) -1.20
-    set track(even) -1.80
-    set track(mon) -2.40
-    set track(vdd) -3.00
-    set channel_x0 -3.40
-    set half $rule(mcon_m1)
-    set wires {}
-    lappend wires n0 n0 4 out 0 in
-    lappend wires n1 odd 0 out 1 in
-    lappend wires n2 even 1 out 2 in
-    lappend wires n3 odd 2 out 3 in
-    lappend wires n4 even 3 out 4 in
-    foreach {net name row_a pin_a row_b pin_b} $wires {
-        set tx $track($name)
-        set ya [row_y $row_a $pinY($pin_a) $height]
-        set yb [row_y $row_b $pinY($pin_b) $height]
-        rect m2 [expr {$tx - $rule(m2_half)}] [expr {min($ya, $yb) - 0.3}] \
-            [expr {$tx + $rule(m2_half)}] [expr {max($ya, $yb) + 0.3}]
-        foreach yy [list $ya $yb] {
-            rect m1 [expr {$tx - $rule(m1_half)}] [expr {$yy - $half}] 0.3 [expr {$yy + $half}]
-            via1_at $tx $yy
+        set name [lindex $order $i]
+        if {$i % 2} {
+            getcell dcde h child 0 0 parent [on_grid [expr {($i + 1) * $width}]]um 0
+        } else {
+            getcell dcde child 0 0 parent [on_grid [expr {$i * $width}]]um 0
         }
+        identify $name
+        set column($name) $i
     }
 
-    # mon of x4 to the buffer input
-    set tx $track(mon)
-    set ya [row_y 4 $pinY(mon) $height]
-    set yb [row_y 5 $y(gate_low) $height]
-    rect m2 [expr {$tx - $rule(m2_half)}] [expr {$ya - 0.3}] [expr {$tx + $rule(m2_half)}] [expr {$yb + 0.3}]
-    foreach yy [list $ya $yb] {
-        rect m1 [expr {$tx - $rule(m1_half)}] [expr {$yy - $half}] 0.3 [expr {$yy + $half}]
-        via1_at $tx $yy
+    # RING
+    # Every connection spans two columns at most; three m3 tracks under the gap.
+    set track(1) [expr {$y(gap) - 0.55}]
+    set track(2) [expr {$y(gap) - 1.25}]
+    set track(3) [expr {$y(gap) - 1.95}]
+    set track(mon) [expr {$y(gap) - 2.65}]
+    set links {x0 x1 1  x1 x2 2  x2 x3 1  x3 x4 3  x4 x0 2}
+    foreach {from to t} $links {
+        set xa [column_x $column($from) $x(spine)]
+        set xb [column_x $column($to) $x(in)]
+        m1_to_m3 $xa $y(out) $track($t)
+        m1_to_m3 $xb $y(gap) $track($t)
+        m3_track $xa $xb $track($t)
     }
 
-    # buffer output
-    set yout [row_y 5 $y(gate_high) $height]
-    rect m1 [expr {$track(vdd) - 0.3}] [expr {$yout - $half}] 0.3 [expr {$yout + $half}]
-    pin out m1 [expr {$track(vdd) - 0.3}] [expr {$yout - $half}] [expr {$track(vdd)}] [expr {$yout + $half}] output
+    # PORT SIDE: output buffer, then the two band inverters, left of column 0
+    set ntap_y0 [expr {$y(vdd) - $rule(tap_width) / 2.0}]
+    set ntap_y1 [expr {$y(vdd) + $rule(tap_width) / 2.0}]
+    set pitch_b1 0.45
+    set nf_buf [expr {int($p(nf_buf))}]
+    set buffer_width [expr {0.40 + [device_length $nf_buf $p(l_inv)]}]
+    set band_width [expr {0.40 + [device_length 1 $p(l_inv)]}]
+    set aux_x0 [expr {-(0.6 + $buffer_width + 0.9 + 2 * ($band_width + 0.9))}]
+    set aux_x0 [expr {floor($aux_x0 * 100) / 100.0}]
+    set gx [expr {$aux_x0 + 0.6}]
+    lassign [aux_inverter $gx $nf_buf $p(wn_buf) $p(wp_buf)] buf_gate buf_drain buf_end
+    set gx [expr {$buf_end + 0.9}]
+    lassign [aux_inverter $gx 1 $p(wn_band) $p(wp_band)] b0_gate b0_drain b0_end
+    set gx [expr {$b0_end + 0.9}]
+    lassign [aux_inverter $gx 1 $p(wn_band) $p(wp_band)] b1_gate b1_drain b1_end
 
-    # vdd rails at H, 3H and 5H to one track
-    set tx $track(vdd)
-    rect m2 [expr {$tx - $rule(m2_half)}] [expr {$height - 0.45}] [expr {$tx + $rule(m2_half)}] [expr {5 * $height + 0.45}]
-    foreach row {1 3 5} {
-        set yy [expr {$row * $height}]
-        rect m1 [expr {$tx - $rule(m1_half)}] [expr {$yy - 0.45}] 0.3 [expr {$yy + 0.45}]
-        via1_at $tx [expr {$yy - 0.22}]
-        via1_at $tx [expr {$yy + 0.22}]
-    }
-    pin vdd m2 [expr {$tx - $rule(m2_half)}] [expr {$height - 0.45}] [expr {$tx + $rule(m2_half)}] [expr {$height + 0.45}] inout power
+    # mon of x4 to the buffer gate
+    set xm [column_x $column(x4) $x(mon)]
+    m1_to_m3 $xm $y(mon) $track(mon)
+    m1_to_m3 $buf_gate $track(mon) $track(mon)
+    rect m1 [expr {$buf_gate - $rule(m1_half)}] $track(mon) [expr {$buf_gate + $rule(m1_half)}] [expr {$y(gap) + $rule(mcon_m1)}]
+    m3_track $xm $buf_gate $track(mon)
 
-    # guard ring, p+ tap on vss, joined to the vss rails at 0, 2H, 4H and 6H
-    set gx0 [expr {$channel_x0 - 1.0}]
-    set gx1 [expr {$width + 1.0}]
-    set gy0 -1.0
-    set gy1 [expr {6 * $height + 1.0}]
-    tap_row psd psc $gx0 $gx1 [expr {$gy0 + 0.275}] $gy0 [expr {$gy0 + 0.55}]
-    tap_row psd psc $gx0 $gx1 [expr {$gy1 - 0.275}] [expr {$gy1 - 0.55}] $gy1
-    ring_side $gx0 [expr {$gy0 + 0.55}] [expr {$gy1 - 0.55}]
-    ring_side [expr {$gx1 - 0.55}] [expr {$gy0 + 0.55}] [expr {$gy1 - 0.55}]
-    rect m1 $gx0 [expr {$gy0 + 0.5}] $gx1 0.2
-    foreach row {2 4} {
-        set yy [expr {$row * $height}]
-        rect m1 $gx0 [expr {$yy - 0.45}] 0.3 [expr {$yy + 0.45}]
-        rect m1 [expr {$width - 0.3}] [expr {$yy - 0.45}] $gx1 [expr {$yy + 0.45}]
+    # band inverters: gates to b0 and b1, drains to bn0 and bn1
+    foreach {gate drain i} [list $b0_gate $b0_drain 0 $b1_gate $b1_drain 1] {
+        set yb [expr {$y(b) + $i * $pitch_b1}]
+        set ybn [expr {$y(bn) + $i * $pitch_b1}]
+        rect m1 [expr {$gate - $rule(m1_half)}] [expr {$y(gap) - $rule(mcon_m1)}] [expr {$gate + $rule(m1_half)}] [expr {$yb + $rule(mcon_m1)}]
+        via1_at $gate $yb
+        rect m1 [expr {$drain - 0.115}] [expr {$ybn - $rule(mcon_m1)}] [expr {$drain + 0.115}] [expr {$y(pi_top) - 0.2}]
+        rect m1 [expr {$drain - $rule(m1_half)}] [expr {$ybn - $rule(mcon_m1)}] [expr {$drain + $rule(m1_half)}] [expr {$ybn + $rule(mcon_m1)}]
+        via1_at $drain $ybn
     }
-    set yy [expr {6 * $height}]
-    rect m1 $gx0 [expr {$yy - 0.45}] [expr {$buffer_width}] [expr {$gy1 - 0.5}]
-    pin vss m1 $gx0 $gy0 [expr {$gx0 + 0.55}] [expr {$gy0 + 0.55}] inout ground
 
-    # control lines to the top edge
-    foreach {name cx} $::dcde_controls {
-        rect m2 [expr {$cx - $rule(m2_half)}] [expr {5 * $height - 0.1}] [expr {$cx + $rule(m2_half)}] $gy1
-        pin $name m2 [expr {$cx - $rule(m2_half)}] [expr {$gy1 - 0.3}] [expr {$cx + $rule(m2_half)}] $gy1 input
+    # wells, taps and rails of the port side, joined to those of column 0
+    rect nwell $aux_x0 0 0 [expr {$y(pi_top) + $rule(nwell_pdiff)}]
+    set places [tap_strip nsd nsc [expr {$aux_x0 + 0.25}] $ntap_y0 0.20 $ntap_y1]
+    foreach cx $places {
+        mcon_at $cx $y(vdd)
     }
+    rect m1 [expr {$aux_x0 + 0.2}] [expr {$y(vdd) - 0.22}] 0 [expr {$y(vdd) + 0.22}]
+    tap_strip psd psc [expr {$aux_x0 + 0.25}] $y(tap0) 0 [expr {$y(tap0) + $rule(tap_width)}]
+
+    # GUARD RING
+    set gx0 [expr {$aux_x0 - 0.90}]
+    set gx1 [expr {5 * $width + 0.90}]
+    set gy0 -0.90
+    set gy1 [expr {$height + 0.90}]
+    set side 0.50
+    foreach {x0 y0 x1 y1} [list \
+        $gx0 $gy0 $gx1 [expr {$gy0 + $side}] \
+        $gx0 [expr {$gy1 - $side}] $gx1 $gy1 \
+        $gx0 $gy0 [expr {$gx0 + $side}] $gy1 \
+        [expr {$gx1 - $side}] $gy0 $gx1 $gy1] {
+        set inset [expr {($side - $rule(tap_width)) / 2.0}]
+        set tx0 [expr {$x0 + $inset}]
+        set ty0 [expr {$y0 + $inset}]
+        set tx1 [expr {$x1 - $inset}]
+        set ty1 [expr {$y1 - $inset}]
+        if {$tx1 - $tx0 < $ty1 - $ty0} {
+            rect psd $tx0 $ty0 $tx1 $ty1
+            set ty0 [expr {$ty0 + $side + 0.2}]
+            set ty1 [expr {$ty1 - $side - 0.2}]
+        }
+        set places [tap_strip psd psc $tx0 $ty0 $tx1 $ty1]
+        if {$tx1 - $tx0 >= $ty1 - $ty0} {
+            foreach cx $places {
+                mcon_at $cx [expr {($ty0 + $ty1) / 2.0}]
+            }
+        } else {
+            foreach cy $places {
+                mcon_at [expr {($tx0 + $tx1) / 2.0}] $cy
+            }
+        }
+        rect m1 $x0 $y0 $x1 $y1
+    }
+
+    # vss rails of the columns up to the ring
+    set tap2_top [expr {$height - 0.2}]
+    foreach xr [list 0 [expr {2 * $width}] [expr {4 * $width}]] {
+        rect m1 [expr {max($xr - $rule(vss_rail), 0)}] [expr {$tap2_top - 0.2}] [expr {$xr + $rule(vss_rail)}] [expr {$gy1 - $side + 0.01}]
+    }
+
+    # control lines out to the left edge
+    set lines [list b0 $y(b) b1 [expr {$y(b) + $pitch_b1}]]
+    foreach {name line_y} $::dcde_controls {
+        lappend lines $name $line_y
+    }
+    foreach {name line_y} $lines {
+        rect m2 $gx0 [expr {$line_y - $rule(m2_half)}] 0 [expr {$line_y + $rule(m2_half)}]
+        pin $name m2 $gx0 [expr {$line_y - $rule(m2_half)}] [expr {$gx0 + 0.3}] [expr {$line_y + $rule(m2_half)}] input
+    }
+    foreach i {0 1} {
+        set line_y [expr {$y(bn) + $i * $pitch_b1}]
+        set drain [expr {$i ? $b1_drain : $b0_drain}]
+        rect m2 [expr {$drain - 0.2}] [expr {$line_y - $rule(m2_half)}] 0 [expr {$line_y + $rule(m2_half)}]
+    }
+
+    set n_mid [expr {$y(ni_bot) + $p(wn_buf) / 2.0}]
+    pin out m1 [expr {$buf_drain - 0.115}] [expr {$n_mid - 0.145}] [expr {$buf_drain + 0.115}] [expr {$n_mid + 0.145}] output
+    pin vdd m1 [expr {$aux_x0 + 0.2}] [expr {$y(vdd) - 0.22}] [expr {$aux_x0 + 0.7}] [expr {$y(vdd) + 0.22}] inout power
+    pin vss m1 $gx0 $gy0 [expr {$gx0 + $side}] [expr {$gy0 + $side}] inout ground
     set ::dco_size [list [expr {$gx1 - $gx0}] [expr {$gy1 - $gy0}]]
-}
-
-# y of a pin of row i, whose odd rows are flipped
-proc row_y {i value height} {
-    if {$i % 2} {
-        return [expr {($i + 1) * $height - $value}]
-    }
-    return [expr {$i * $height + $value}]
-}
-
-# Vertical side of the guard ring, tap and m1
-proc ring_side {x0 y0 y1} {
-    global rule
-    set half [expr {$rule(licon) / 2.0}]
-    set xc [expr {$x0 + 0.275}]
-    rect psd [expr {$xc - 0.205}] [expr {$y0 - 0.48}] [expr {$xc + 0.205}] [expr {$y1 + 0.48}]
-    set pitch 0.51
-    set count [expr {int(($y1 - $y0 - 0.24 - $rule(licon)) / $pitch) + 1}]
-    set first [expr {($y0 + $y1) / 2.0 - (($count - 1) * $pitch + $rule(licon)) / 2.0}]
-    for {set i 0} {$i < $count} {incr i} {
-        set cy [expr {$first + $i * $pitch}]
-        rect psc [expr {$xc - $half}] $cy [expr {$xc + $half}] [expr {$cy + $rule(licon)}]
-        rect mcon [expr {$xc - $half}] $cy [expr {$xc + $half}] [expr {$cy + $rule(licon)}]
-    }
-    rect li [expr {$xc - $half}] [expr {$first - $rule(li_ext)}] [expr {$xc + $half}] \
-        [expr {$first + ($count - 1) * $pitch + $rule(licon) + $rule(li_ext)}]
-    rect m1 $x0 $y0 [expr {$x0 + 0.55}] $y1
 }

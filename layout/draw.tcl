@@ -252,7 +252,7 @@ proc tap_strip {tap contact x0 y0 x1 y1} {
         foreach cx $places {
             rect $contact [expr {$cx - $half}] [expr {$yc - $half}] [expr {$cx + $half}] [expr {$yc + $half}]
         }
-        rect li [expr {$x0 + 0.04}] [expr {$yc - $half}] [expr {$x1 - 0.04}] [expr {$yc + $half}]
+        rect li $x0 [expr {$yc - $half}] $x1 [expr {$yc + $half}]
     } else {
         set xc [expr {($x0 + $x1) / 2.0}]
         set places [tap_places $y0 $y1]
