@@ -4,6 +4,7 @@ set pdkRoot [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set rcfile [file join $pdkRoot sky130A libs.tech magic sky130A.magicrc]
 set step 0.10                           ;# um added to w_fsw
 set fineUnits 16
+set fineDummies 2                       ;# their switches are drawn at w_fsw too
 
 # COPY WITH A WIDER FINE SWITCH
 proc widerCopy {} {
@@ -140,10 +141,10 @@ test width-layout {a wider w_fsw reaches the 16 fine switches of the dcde layout
     set wider [extractDevices [drawLayout [widerCopy] [file join $scratch wider]] \
         [file join $scratch wider]]
 
-    # The fine switches are found by their gates f0 to f15.
+    # The fine switches are found by their gates f0 to f15; the pull-up on the same gate is a pfet.
     set switches 0
     for {set i 0} {$i < $fineUnits} {incr i} {
-        set found [lsearch -all -inline -index 0 $wider f$i]
+        set found [lsearch -all -inline -index 1 [lsearch -all -inline -index 0 $wider f$i] sky130_fd_pr__nfet_01v8_lvt]
         if {[llength $found] == 1 && [lindex $found 0 2] eq [format %.3f $new]} {
             incr switches
         }
@@ -154,6 +155,7 @@ test width-layout {a wider w_fsw reaches the 16 fine switches of the dcde layout
         gained [expr {[countWidth $wider $new] - [countWidth $base $new]}] \
         lost [expr {[countWidth $base $old] - [countWidth $wider $old]}] \
         devices [expr {[llength $wider] - [llength $base]}]
-} -result [list switches $fineUnits gained $fineUnits lost $fineUnits devices 0]
+} -result [list switches $fineUnits gained [expr {$fineUnits + $fineDummies}] \
+    lost [expr {$fineUnits + $fineDummies}] devices 0]
 
 finish
