@@ -178,6 +178,83 @@ their short runs of single devices and small rings.
      - range_overlap at every corner.
      - to come (sizing and range overlap issue)
 
+Band stage review
+-----------------
+
+The review of the band stage read the requirements and the changed plan and
+worked its cases on a study stage in schematic. Its findings, with the test or
+run that covers each one in this landing:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 24 21 12
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - R16
+     - high
+     - The budget counted mono as one extracted stage, but its driver and
+       load are dcde instances that signoff extracts too, and the
+       ring_node_open fault ran the whole chain. That came to about 138 CPU
+       minutes, 69 minutes on two cores.
+     - range and chain are separate benches, mono's driver and load are a
+       renamed schematic copy of the stage, and the budget is measured on
+       the first redrawn layout with CI held to two cores.
+     - The extracted cost of the redrawn dco at a 20 ps and a 50 ps step in
+       doc/budget.md (``make study``). CI's time per check on two cores
+       comes with the range bench (issue 9).
+     - partly covered (extracted cost measured, CI time per check to come)
+   * - R17
+     - medium
+     - At tt 125 MHz lies in all three bands, and band 2 fails the current
+       row. A chain inside one band can stop short of 150 MHz with no printed
+       figure showing it.
+     - Fine, LSB and current use the lowest band that holds 125 MHz. The
+       chain may span bands, and its two ends are printed as overlaps past
+       100 and 150 MHz.
+     - The chain bench at every corner and its tests with a missing band
+       edge (issue 9). The band table of doc/budget.md shows which bands
+       hold 125 MHz at each corner in schematic.
+     - to come (issue 9)
+   * - R18
+     - medium
+     - The study drew coarse bit k as one wide device, but the layout draws
+       0.42 um fingers, which carry 12.5 to 13% less on/off charge. With
+       fingers the slowest ff_cold code rises to 101.4 MHz with no wiring,
+       so a better layout breaks range_low.
+     - The schematic writes every coarse finger as drawn, and the coarse
+       bank is sized for 10 fF a node.
+     - netlist.test checks that every coarse varactor is one finger of
+       w_cvar by l_cvar and that bit k holds 2^k units. The slowest code at
+       ff_cold on the extracted netlist is in doc/budget.md (``make study``).
+     - covered
+   * - R19
+     - medium
+     - Rise 3 of out falls 2.13 to 2.27 periods after the start, so a stop
+       time of 2.6 predicted periods fails whenever the prediction is more
+       than 14.5% high, and signoff voids the whole run.
+     - Stop times count periods of a frequency well below the prediction,
+       f is taken over the last full period, and a run with too few
+       crossings is repeated once with twice the stop time.
+     - The range bench's case with a prediction 30% high and its short-stop
+       case (issue 9).
+     - to come (issue 9)
+   * - R20
+     - medium
+     - One fine unit's step is 0.485 fF, so LSB x I = 94 dC_u gives 45.6
+       where the ring gives 56 to 60. Sized through the relation, a 0.7 MHz
+       aim lands near 0.91 MHz.
+     - The relation is a first estimate only. ``size`` works from
+       ``predict``, which weighs the load by edge and counts the buffer and
+       crowbar current.
+     - The model proof at tt and the lsb row at every corner (sizing and
+       fine bench issues).
+     - to come
+
 Second review
 -------------
 
