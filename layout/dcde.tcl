@@ -66,6 +66,15 @@ proc gate_to_m2 {cx pc_y track_y} {
     via1_at $cx $track_y
 }
 
+# mcon and via1 on a contact column, with the m1 pad no wider than the via so
+# that it keeps clear of the ring gates on both sides
+proc bank_via {cx cy} {
+    global rule
+    mcon_at $cx $cy
+    rect m1 [expr {$cx - $rule(via_half)}] [expr {$cy - 0.165}] [expr {$cx + $rule(via_half)}] [expr {$cy + 0.165}]
+    via1_at $cx $cy
+}
+
 # m2 control line across the column, labelled at its left end
 proc control_line {name y width} {
     global rule
@@ -287,10 +296,17 @@ proc draw_coarse {y_start} {
             set pu [device pdiff pfetlvt pdc $x(pu) [expr {$yc - $p(w_cpu) / 2.0}] $p(w_cpu) 1 $p(l_sw) 0]
             set ring_gates [lindex $var 0]
 
-            # bank from the switch drain over the varactor to the pull-up drain
+            # bank: li from the switch drain and to the pull-up drain, m2 over the ring gates
             set swd [lindex $sw 1 1]
             set pud [lindex $pu 1 0]
-            rect li $swd [expr {$yc - 0.085}] [expr {$pud + $rule(li_width)}] [expr {$yc + 0.085}]
+            set columns [lindex $var 1]
+            rect li $swd [expr {$yc - 0.085}] [expr {[lindex $columns 0] + $rule(li_width)}] [expr {$yc + 0.085}]
+            rect li [lindex $columns end] [expr {$yc - 0.085}] [expr {$pud + $rule(li_width)}] [expr {$yc + 0.085}]
+            foreach cx $columns {
+                bank_via [expr {$cx + $rule(li_width) / 2.0}] $yc
+            }
+            rect m2 [expr {[lindex $columns 0] + $rule(li_width) / 2.0 - $rule(via_half) - 0.04}] [expr {$yc - $rule(via_half)}] \
+                [expr {[lindex $columns end] + $rule(li_width) / 2.0 + $rule(via_half) + 0.04}] [expr {$yc + $rule(via_half)}]
             # sources to the rails
             set sws [lindex $sw 1 0]
             rect li 0 [expr {$yc - 0.085}] [expr {$sws + $rule(li_width)}] [expr {$yc + 0.085}]
