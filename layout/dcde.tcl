@@ -75,6 +75,12 @@ proc bank_via {cx cy} {
     via1_at $cx $cy
 }
 
+# mcon on the spine with its m1 pad
+proc spine_contact {cx cy} {
+    mcon_at $cx $cy
+    rect m1 [expr {$cx - 0.115}] [expr {$cy - 0.145}] [expr {$cx + 0.115}] [expr {$cy + 0.145}]
+}
+
 # m2 control line across the column, labelled at its left end
 proc control_line {name y width} {
     global rule
@@ -336,7 +342,7 @@ proc draw_coarse {y_start} {
         }
         rect li [expr {[lindex $centres 0] - 0.165}] [expr {$pc_y - 0.085}] \
             [expr {[lindex $centres end] + 0.165}] [expr {$pc_y + 0.085}]
-        mcon_at $x(spine) $pc_y
+        spine_contact $x(spine) $pc_y
         set ring_top [expr {$pc_y + 0.135}]
 
         set yc [expr {$top + $group_gap + $wmax / 2.0}]
@@ -440,7 +446,7 @@ proc draw_fine {y_start} {
             if {$index % 4 == 2 && $index < 16} {
                 set cy [expr {$bank + $pitch / 2.0}]
                 pcon $x(spine) $cy x
-                mcon_at $x(spine) $cy
+                spine_contact $x(spine) $cy
                 set y(spine_top) [expr {$cy + 0.2}]
             }
         }
@@ -496,8 +502,9 @@ proc draw_dcde {} {
     rect nwell $x(nwell) 0 $x(width) $height
     rect m1 [expr {$x(ntap) - 0.05}] [expr {$y(vdd) - 0.22}] $x(width) $height
 
-    # spine from the drive up to the last ring contact
-    rect m1 [expr {$x(spine) - 0.15}] [expr {$y(out) - 0.145}] [expr {$x(spine) + 0.15}] $y(spine_top)
+    # spine from the drive up to the last ring contact, at m1's minimum width
+    # because every bank line and control line crosses it
+    rect m1 [expr {$x(spine) - 0.07}] [expr {$y(out) - 0.145}] [expr {$x(spine) + 0.07}] $y(spine_top)
 
     pin vss m1 0 $y(tap0) $rule(vss_rail) [expr {$y(tap0) + $rule(tap_width)}] inout ground
 
