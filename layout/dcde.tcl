@@ -66,6 +66,21 @@ proc gate_to_m2 {cx pc_y track_y} {
     via1_at $cx $track_y
 }
 
+# mcon and via1 on a contact column, with the m1 pad no wider than the via so
+# that it keeps clear of the ring gates on both sides
+proc bank_via {cx cy} {
+    global rule
+    mcon_at $cx $cy
+    rect m1 [expr {$cx - $rule(via_half)}] [expr {$cy - 0.165}] [expr {$cx + $rule(via_half)}] [expr {$cy + 0.165}]
+    via1_at $cx $cy
+}
+
+# mcon on the spine with its m1 pad
+proc spine_contact {cx cy} {
+    mcon_at $cx $cy
+    rect m1 [expr {$cx - 0.115}] [expr {$cy - 0.145}] [expr {$cx + 0.115}] [expr {$cy + 0.145}]
+}
+
 # m2 control line across the column, labelled at its left end
 proc control_line {name y width} {
     global rule
@@ -287,10 +302,17 @@ proc draw_coarse {y_start} {
             set pu [device pdiff pfetlvt pdc $x(pu) [expr {$yc - $p(w_cpu) / 2.0}] $p(w_cpu) 1 $p(l_sw) 0]
             set ring_gates [lindex $var 0]
 
-            # bank from the switch drain over the varactor to the pull-up drain
+            # bank: li from the switch drain and to the pull-up drain, m2 over the ring gates
             set swd [lindex $sw 1 1]
             set pud [lindex $pu 1 0]
-            rect li $swd [expr {$yc - 0.085}] [expr {$pud + $rule(li_width)}] [expr {$yc + 0.085}]
+            set columns [lindex $var 1]
+            rect li $swd [expr {$yc - 0.085}] [expr {[lindex $columns 0] + $rule(li_width)}] [expr {$yc + 0.085}]
+            rect li [lindex $columns end] [expr {$yc - 0.085}] [expr {$pud + $rule(li_width)}] [expr {$yc + 0.085}]
+            foreach cx $columns {
+                bank_via [expr {$cx + $rule(li_width) / 2.0}] $yc
+            }
+            rect m2 [expr {[lindex $columns 0] + $rule(li_width) / 2.0 - $rule(via_half) - 0.04}] [expr {$yc - $rule(via_half)}] \
+                [expr {[lindex $columns end] + $rule(li_width) / 2.0 + $rule(via_half) + 0.04}] [expr {$yc + $rule(via_half)}]
             # sources to the rails
             set sws [lindex $sw 1 0]
             rect li 0 [expr {$yc - 0.085}] [expr {$sws + $rule(li_width)}] [expr {$yc + 0.085}]
@@ -320,7 +342,7 @@ proc draw_coarse {y_start} {
         }
         rect li [expr {[lindex $centres 0] - 0.165}] [expr {$pc_y - 0.085}] \
             [expr {[lindex $centres end] + 0.165}] [expr {$pc_y + 0.085}]
-        mcon_at $x(spine) $pc_y
+        spine_contact $x(spine) $pc_y
         set ring_top [expr {$pc_y + 0.135}]
 
         set yc [expr {$top + $group_gap + $wmax / 2.0}]
@@ -424,7 +446,7 @@ proc draw_fine {y_start} {
             if {$index % 4 == 2 && $index < 16} {
                 set cy [expr {$bank + $pitch / 2.0}]
                 pcon $x(spine) $cy x
-                mcon_at $x(spine) $cy
+                spine_contact $x(spine) $cy
                 set y(spine_top) [expr {$cy + 0.2}]
             }
         }
@@ -480,8 +502,9 @@ proc draw_dcde {} {
     rect nwell $x(nwell) 0 $x(width) $height
     rect m1 [expr {$x(ntap) - 0.05}] [expr {$y(vdd) - 0.22}] $x(width) $height
 
-    # spine from the drive up to the last ring contact
-    rect m1 [expr {$x(spine) - 0.15}] [expr {$y(out) - 0.145}] [expr {$x(spine) + 0.15}] $y(spine_top)
+    # spine from the drive up to the last ring contact, at m1's minimum width
+    # because every bank line and control line crosses it
+    rect m1 [expr {$x(spine) - 0.07}] [expr {$y(out) - 0.145}] [expr {$x(spine) + 0.07}] $y(spine_top)
 
     pin vss m1 0 $y(tap0) $rule(vss_rail) [expr {$y(tap0) + $rule(tap_width)}] inout ground
 
