@@ -24,13 +24,11 @@ xpu vdd vdd vdd vdd sky130_fd_pr__pfet_01v8_lvt l={l_sw} w={w_fpu}
 + as={w_fpu*d_end} ad={w_fpu*d_end} ps={2*(w_fpu+d_end)} pd={2*(w_fpu+d_end)}
 .ends fdummy
 
-* COARSE UNIT: three varactor fingers on one strip, a switch and a pull-up
+* COARSE UNIT: a pair of varactor fingers on one strip, a switch and a pull-up
 .subckt cunit g ctl vdd vss
 xva bank g bank vss sky130_fd_pr__nfet_01v8_lvt l={l_cvar} w={w_cvar}
 + as={w_cvar*d_end} ad={w_cvar*d_mid/2} ps={2*(w_cvar+d_end)} pd={w_cvar+d_mid}
 xvb bank g bank vss sky130_fd_pr__nfet_01v8_lvt l={l_cvar} w={w_cvar}
-+ as={w_cvar*d_mid/2} ad={w_cvar*d_mid/2} ps={w_cvar+d_mid} pd={w_cvar+d_mid}
-xvc bank g bank vss sky130_fd_pr__nfet_01v8_lvt l={l_cvar} w={w_cvar}
 + as={w_cvar*d_end} ad={w_cvar*d_mid/2} ps={2*(w_cvar+d_end)} pd={w_cvar+d_mid}
 xsw bank ctl vss vss sky130_fd_pr__nfet_01v8_lvt l={l_sw} w={w_csw}
 + as={w_csw*d_end} ad={w_csw*d_end} ps={2*(w_csw+d_end)} pd={2*(w_csw+d_end)}

@@ -14,7 +14,7 @@ if {[catch {
     array set p [::murex::param::read $params_file]
     foreach name {l_inv nf_base wn_base wp_base nf_seg wn_seg wp_seg wn_en wp_en
                   wn_load wp_load wn_band wp_band nf_buf wn_buf wp_buf
-                  l_fvar w_fvar l_cvar w_cvar l_sw w_fsw w_fpu w_csw w_cpu
+                  l_fvar w_fvar l_cvar w_cvar nf_cvar l_sw w_fsw w_fpu w_csw w_cpu
                   d_end d_mid tap_pitch} {
         if {![info exists p($name)]} {
             error "$params_file does not set $name"

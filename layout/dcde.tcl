@@ -10,14 +10,17 @@ proc coarse_groups {} {
 }
 
 # HORIZONTAL PLAN
-# x(spine) is the centre of the base inverter and of every varactor strip.
+# x(spine) is the centre of the base inverter and of a gate of every varactor strip.
 proc stage_columns {} {
     global rule p
     set s $rule(diff_space)
     set x(seg) [device_length $p(nf_seg) $p(l_inv)]
     set x(base) [device_length $p(nf_base) $p(l_inv)]
     set x(load) [device_length 1 $p(l_inv)]
-    set x(cvar) [device_length 3 $p(l_cvar)]
+    set x(cvar) [device_length [expr {int($p(nf_cvar))}] $p(l_cvar)]
+    # a coarse gate, not a contact column, must lie under the spine
+    set centre [expr {(int($p(nf_cvar)) - 1) / 2}]
+    set cvar_left [expr {$p(d_end) + $centre * ($p(l_cvar) + $p(d_mid)) + $p(l_cvar) / 2.0}]
     set x(fvar) [device_length 1 $p(l_fvar)]
     set x(sw) [device_length 1 $p(l_sw)]
     set x(pu) [device_length 1 $p(l_sw)]
@@ -33,14 +36,14 @@ proc stage_columns {} {
 
     # coarse switch: right next to its varactor strip, gate contact clear of the rail
     set gate_offset [expr {$s + $x(sw) - $p(d_end) - $p(l_sw) / 2.0}]
-    set spine [expr {max($spine, $rule(vss_rail) + $rule(m1_space) + $rule(m1_half) + $gate_offset + $x(cvar) / 2.0)}]
+    set spine [expr {max($spine, $rule(vss_rail) + $rule(m1_space) + $rule(m1_half) + $gate_offset + $cvar_left)}]
     set x(spine) [expr {ceil($spine * 200 - 1e-6) / 200.0}]
 
     set x(n0) [expr {$x(spine) - $base_offset}]
     set x(n1) [expr {$x(n0) + $x(seg) + $s}]
     set x(mn) [expr {$x(n1) + $x(seg) + $s}]
     set x(ln) [expr {$x(mn) + $x(base) + $s}]
-    set x(cv) [expr {$x(spine) - $x(cvar) / 2.0}]
+    set x(cv) [expr {$x(spine) - $cvar_left}]
     set x(fv) [expr {$x(spine) - $x(fvar) / 2.0}]
     set x(csw) [expr {$x(cv) - $s - $x(sw)}]
     set x(csw_gate) [expr {$x(csw) + $p(d_end) + $p(l_sw) / 2.0}]
@@ -282,7 +285,7 @@ proc draw_foot {} {
     pin vdd m1 0 [expr {$y(vdd) - 0.22}] 0.5 [expr {$y(vdd) + 0.22}] inout power
 }
 
-# COARSE BANK: one cunit a row, the three ring lines cross every varactor strip
+# COARSE BANK: one cunit a row, the ring lines cross every varactor strip
 proc draw_coarse {y_start} {
     global rule p x y
     set wmax [expr {max($p(w_cvar), $p(w_csw), $p(w_cpu))}]
@@ -298,7 +301,7 @@ proc draw_coarse {y_start} {
         set group_bottom [expr {$yc - $wmax / 2.0}]
         for {set i 0} {$i < $count} {incr i} {
             set sw [device ndiff nfetlvt ndc $x(csw) [expr {$yc - $p(w_csw) / 2.0}] $p(w_csw) 1 $p(l_sw) 0]
-            set var [device ndiff nfetlvt ndc $x(cv) [expr {$yc - $p(w_cvar) / 2.0}] $p(w_cvar) 3 $p(l_cvar) 0]
+            set var [device ndiff nfetlvt ndc $x(cv) [expr {$yc - $p(w_cvar) / 2.0}] $p(w_cvar) [expr {int($p(nf_cvar))}] $p(l_cvar) 0]
             set pu [device pdiff pfetlvt pdc $x(pu) [expr {$yc - $p(w_cpu) / 2.0}] $p(w_cpu) 1 $p(l_sw) 0]
             set ring_gates [lindex $var 0]
 

@@ -26,7 +26,7 @@ echo "f_max_mhz = $&f_max_mhz"
 * SLOWEST CODE: band 0, coarse and fine full
 alter vband dc=0
 alter vcode dc=1.2
-tran @STEP@ 80n
+tran @STEP@ 160n
 meas tran t_a when v(out)=0.6 rise=3
 meas tran t_b when v(out)=0.6 rise=4
 let f_min_mhz = 1 / (t_b - t_a) / 1e6
