@@ -84,6 +84,75 @@ proc spine_contact {cx cy} {
     rect m1 [expr {$cx - 0.115}] [expr {$cy - 0.145}] [expr {$cx + 0.115}] [expr {$cy + 0.145}]
 }
 
+# Source column (left edge cx, contact rows) to a rail edge at y_rail: mcons on
+# the li of the column at their own pitch, above floor where one is given, and
+# one m1 strap. Without room above floor the li climbs to a single mcon.
+proc source_strap {cx rows y_rail {floor {}}} {
+    global rule
+    set mx [expr {$cx + $rule(li_width) / 2.0}]
+    set half [expr {$rule(licon) / 2.0}]
+    set low [lindex $rows 0]
+    set high [expr {[lindex $rows end] + $rule(licon)}]
+    if {$floor ne ""} {
+        set low [expr {max($low, $floor + 0.06)}]
+    }
+    set centres {}
+    if {$high - $low >= $rule(licon)} {
+        set count [expr {int(($high - $low - $rule(licon)) / 0.36 + 1e-6) + 1}]
+        set first [expr {($low + $high) / 2.0 - ($count - 1) * 0.18}]
+        for {set i 0} {$i < $count} {incr i} {
+            lappend centres [expr {$first + $i * 0.36}]
+        }
+    } else {
+        set yc [expr {$low + $half}]
+        li_column $cx [lindex $rows end] [expr {$yc + $half + $rule(li_ext)}]
+        lappend centres $yc
+    }
+    foreach yc $centres {
+        mcon_at $mx $yc
+    }
+    if {$y_rail < [lindex $rows 0]} {
+        set y0 [expr {$y_rail - 0.05}]
+        set y1 [expr {[lindex $centres end] + $half + 0.06}]
+    } else {
+        set y0 [expr {[lindex $centres 0] - $half - 0.06}]
+        set y1 [expr {$y_rail + 0.05}]
+    }
+    rect m1 [expr {$mx - 0.115}] $y0 [expr {$mx + 0.115}] $y1
+}
+
+# VSS RAIL OF THE FOOT
+# m1 over the first p-tap row, in two pieces either side of the spine that an
+# m2 bridge joins; an mcon on every tap contact clear of the left rail and the spine
+proc foot_vss {places} {
+    global rule x y
+    set yc [expr {$y(tap0) + $rule(tap_width) / 2.0}]
+    set cut0 [expr {$x(spine) - 0.07 - $rule(m1_space)}]
+    set cut1 [expr {$x(spine) + 0.07 + $rule(m1_space)}]
+    rect m1 0 $y(vss0) $cut0 $y(vss1)
+    rect m1 $cut1 $y(vss0) $x(ptap1) $y(vss1)
+    foreach cx $places {
+        if {$cx > $rule(vss_rail) / 2.0 + 0.36 && ($cx < $cut0 - 0.115 || $cx > $cut1 + 0.115)} {
+            mcon_at $cx $yc
+        }
+    }
+    set bridge {}
+    foreach dx {0.2 0.55} {
+        lappend bridge [expr {$cut0 - $dx}] [expr {$cut1 + $dx}]
+    }
+    foreach vx $bridge {
+        via1_at $vx $yc
+    }
+    rect m2 [expr {$cut0 - 0.75}] [expr {$yc - 0.2}] [expr {$cut1 + 0.75}] [expr {$yc + 0.2}]
+}
+
+# n-tap mcon for a pull-up source at y, on the vdd rail over the outer n-tap
+proc pullup_tap {cy} {
+    global rule x
+    mcon_at [expr {$x(ntap) + $rule(tap_width) / 2.0}] $cy
+    lappend ::ntap_mcons $cy
+}
+
 # m2 control line across the column, labelled at its left end
 proc control_line {name y width} {
     global rule
@@ -227,7 +296,7 @@ proc draw_foot {} {
         }
         rect poly [expr {[lindex $gates 0]}] [expr {$y(b) - 0.135}] [expr {[lindex $gates end] + $l}] [expr {$y(b) + 0.135}]
         pcon $cx $y(b) x
-        set track [expr {$y(b) + $i * 0.45}]
+        set track [expr {$y(b) - $i * 0.45}]
         gate_to_m2 $cx $y(b) $track
         control_line b$i $track $x(width)
 
@@ -244,28 +313,23 @@ proc draw_foot {} {
     }
 
     # rails: even columns of the enables, the base and the load source
-    set ptap_bottom [expr {$y(tap0)}]
-    set ntap_top [expr {$y(vdd) + $rule(tap_width) / 2.0}]
-    foreach {name from} [list xen0 $y(ne_bot) xen1 $y(ne_bot) xmn $y(ni_bot)] {
+    set y(vdd0) 0.0
+    set y(vdd1) [on_grid [expr {$y(bn) - 0.145 - $rule(m1_space)}]]
+    set y(vss0) [on_grid [expr {$y(b) + 0.145 + $rule(m1_space)}]]
+    set y(vss1) [on_grid [expr {$y(tap0) + $rule(tap_width) + 0.185}]]
+    set clear_out [expr {$out_y + $rule(mcon_m1) + $rule(m1_space)}]
+    foreach {name rail} [list xen0 $y(vss0) xen1 $y(vss0) xmn $y(vss0) xln $y(vss0) \
+                             xep0 $y(vdd1) xep1 $y(vdd1) xmp $y(vdd1) xlp $y(vdd1)] {
+        set rows [lindex $dev($name) 2]
         set index 0
         foreach cx [lindex $dev($name) 1] {
             if {$index % 2 == 0} {
-                li_column $cx [expr {$from + 0.2}] [expr {$ptap_bottom + 0.2}]
+                set floor [expr {$name eq "xmn" && $index == 0 ? $clear_out : {}}]
+                source_strap $cx $rows $rail $floor
             }
             incr index
         }
     }
-    li_column [lindex $dev(xln) 1 0] [expr {$y(ni_bot) + 0.2}] [expr {$ptap_bottom + 0.2}]
-    foreach {name from} [list xep0 $y(pe_top) xep1 $y(pe_top) xmp $y(pi_top)] {
-        set index 0
-        foreach cx [lindex $dev($name) 1] {
-            if {$index % 2 == 0} {
-                li_column $cx [expr {$from - 0.2}] [expr {$ntap_top - 0.2}]
-            }
-            incr index
-        }
-    }
-    li_column [lindex $dev(xlp) 1 0] [expr {$y(pi_top) - 0.2}] [expr {$ntap_top - 0.2}]
 
     # n-tap and vdd rail along the foot, nwell under the p rows
     set ntap_x1 [expr {$x(ntap) + $rule(tap_width)}]
@@ -275,14 +339,14 @@ proc draw_foot {} {
             mcon_at $cx $y(vdd)
         }
     }
-    rect m1 0 [expr {$y(vdd) - 0.22}] $x(width) [expr {$y(vdd) + 0.22}]
+    rect m1 0 $y(vdd0) $x(width) $y(vdd1)
     rect nwell 0 0 $x(width) [expr {$y(pi_top) + $rule(nwell_pdiff)}]
 
     pin in m1 [expr {$x(in) - $rule(m1_half)}] [expr {$y(gap) - $rule(mcon_m1)}] \
         [expr {$x(in) + $rule(m1_half)}] [expr {$y(gap) + $rule(mcon_m1)}] input
     pin out m1 $out_x0 [expr {$out_y - $rule(mcon_m1)}] [expr {$out_x0 + 0.3}] [expr {$out_y + $rule(mcon_m1)}] output
     pin mon m1 [expr {$mon_x - 0.115}] [expr {$mon_p - 0.145}] [expr {$mon_x + 0.115}] [expr {$mon_p + 0.145}] output
-    pin vdd m1 0 [expr {$y(vdd) - 0.22}] 0.5 [expr {$y(vdd) + 0.22}] inout power
+    pin vdd m1 0 $y(vdd0) 0.5 $y(vdd1) inout power
 }
 
 # COARSE BANK: one cunit a row, the ring lines cross every varactor strip
@@ -322,6 +386,7 @@ proc draw_coarse {y_start} {
             mcon_at $vss_mcon $yc
             set pus [lindex $pu 1 1]
             rect li $pus [expr {$yc - 0.085}] [expr {$ntap_li + 0.085}] [expr {$yc + 0.085}]
+            pullup_tap $yc
             set yc [expr {$yc + $pitch}]
         }
         set top [expr {$yc - $pitch + $wmax / 2.0}]
@@ -394,6 +459,7 @@ proc fine_row {kind name base} {
     set pus [lindex $pu 1 1]
     set pud [lindex $pu 1 0]
     rect li $pus [expr {$bank - 0.085}] [expr {$ntap_li + 0.085}] [expr {$bank + 0.085}]
+    pullup_tap $bank
 
     set var_x1 [expr {[lindex $var 1 end] + $rule(li_width)}]
     set var_y0 [expr {$bank - $p(w_fvar) / 2.0}]
@@ -473,6 +539,7 @@ proc draw_dcde {} {
     array unset x
     array unset y
     set ::dcde_controls {}
+    set ::ntap_mcons {}
     array set x [stage_columns]
     load dcde
     cellname writeable dcde true
@@ -492,6 +559,7 @@ proc draw_dcde {} {
         set places [tap_strip psd psc 0 $yt $x(ptap1) [expr {$yt + $rule(tap_width)}]]
         mcon_at [expr {$rule(vss_rail) / 2.0}] [expr {$yt + $rule(tap_width) / 2.0}]
     }
+    foot_vss [tap_places 0 $x(ptap1)]
     rect m1 0 $y(tap0) $rule(vss_rail) [expr {$tap2 + $rule(tap_width)}]
 
     # n-tap on the outer edge, nwell strip, vdd rail
@@ -500,7 +568,15 @@ proc draw_dcde {} {
     set places [tap_strip nsd nsc $x(ntap) $ntap_y0 [expr {$x(ntap) + $rule(tap_width)}] $ntap_y1]
     set ntap_c [expr {$x(ntap) + $rule(tap_width) / 2.0}]
     foreach cy $places {
-        mcon_at $ntap_c $cy
+        set free 1
+        foreach taken $::ntap_mcons {
+            if {abs($cy - $taken) < 0.36} {
+                set free 0
+            }
+        }
+        if {$free} {
+            mcon_at $ntap_c $cy
+        }
     }
     rect nwell $x(nwell) 0 $x(width) $height
     rect m1 [expr {$x(ntap) - 0.05}] [expr {$y(vdd) - 0.22}] $x(width) $height

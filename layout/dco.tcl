@@ -128,7 +128,7 @@ proc draw_dco {} {
 
     # band inverters: gates to b0 and b1, drains to bn0 and bn1
     foreach {gate drain i} [list $b0_gate $b0_drain 0 $b1_gate $b1_drain 1] {
-        set yb [expr {$y(b) + $i * $pitch_b1}]
+        set yb [expr {$y(b) - $i * $pitch_b1}]
         set ybn [expr {$y(bn) + $i * $pitch_b1}]
         rect m1 [expr {$gate - $rule(m1_half)}] [expr {$y(gap) - $rule(mcon_m1)}] [expr {$gate + $rule(m1_half)}] [expr {$yb + $rule(mcon_m1)}]
         via1_at $gate $yb
@@ -143,7 +143,7 @@ proc draw_dco {} {
     foreach cx $places {
         mcon_at $cx $y(vdd)
     }
-    rect m1 [expr {$aux_x0 + 0.2}] [expr {$y(vdd) - 0.22}] 0 [expr {$y(vdd) + 0.22}]
+    rect m1 [expr {$aux_x0 + 0.2}] $y(vdd0) 0 $y(vdd1)
     tap_strip psd psc [expr {$aux_x0 + 0.25}] $y(tap0) 0 [expr {$y(tap0) + $rule(tap_width)}]
 
     # GUARD RING
@@ -187,7 +187,7 @@ proc draw_dco {} {
     }
 
     # control lines out to the left edge
-    set lines [list b0 $y(b) b1 [expr {$y(b) + $pitch_b1}]]
+    set lines [list b0 $y(b) b1 [expr {$y(b) - $pitch_b1}]]
     foreach {name line_y} $::dcde_controls {
         lappend lines $name $line_y
     }
@@ -203,7 +203,7 @@ proc draw_dco {} {
 
     set n_mid [expr {$y(ni_bot) + $p(wn_buf) / 2.0}]
     pin out m1 [expr {$buf_drain - 0.115}] [expr {$n_mid - 0.145}] [expr {$buf_drain + 0.115}] [expr {$n_mid + 0.145}] output
-    pin vdd m1 [expr {$aux_x0 + 0.2}] [expr {$y(vdd) - 0.22}] [expr {$aux_x0 + 0.7}] [expr {$y(vdd) + 0.22}] inout power
+    pin vdd m1 [expr {$aux_x0 + 0.2}] $y(vdd0) [expr {$aux_x0 + 0.7}] $y(vdd1) inout power
     pin vss m1 $gx0 $gy0 [expr {$gx0 + $side}] [expr {$gy0 + $side}] inout ground
     set ::dco_size [list [expr {$gx1 - $gx0}] [expr {$gy1 - $gy0}]]
 }
