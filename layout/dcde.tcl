@@ -146,11 +146,10 @@ proc foot_vss {places} {
     rect m2 [expr {$cut0 - 0.75}] [expr {$yc - 0.2}] [expr {$cut1 + 0.75}] [expr {$yc + 0.2}]
 }
 
-# n-tap mcon for a pull-up source at y, on the vdd rail over the outer n-tap
+# mcon for a pull-up source at y, on the vdd rail just inside the outer n-tap
 proc pullup_tap {cy} {
-    global rule x
-    mcon_at [expr {$x(ntap) + $rule(tap_width) / 2.0}] $cy
-    lappend ::ntap_mcons $cy
+    global x
+    mcon_at [expr {$x(ntap) - 0.185}] $cy
 }
 
 # m2 control line across the column, labelled at its left end
@@ -359,7 +358,6 @@ proc draw_coarse {y_start} {
     set bottom [expr {$y_start}]
     set yc [expr {$y_start + $wmax / 2.0}]
     set vss_mcon [expr {$rule(vss_rail) / 2.0}]
-    set ntap_li [expr {$x(ntap) + $rule(tap_width) / 2.0}]
 
     foreach {name count} [coarse_groups] {
         set group_bottom [expr {$yc - $wmax / 2.0}]
@@ -385,7 +383,7 @@ proc draw_coarse {y_start} {
             rect li 0 [expr {$yc - 0.085}] [expr {$sws + $rule(li_width)}] [expr {$yc + 0.085}]
             mcon_at $vss_mcon $yc
             set pus [lindex $pu 1 1]
-            rect li $pus [expr {$yc - 0.085}] [expr {$ntap_li + 0.085}] [expr {$yc + 0.085}]
+            rect li $pus [expr {$yc - 0.085}] [expr {$x(ntap) - 0.10}] [expr {$yc + 0.085}]
             pullup_tap $yc
             set yc [expr {$yc + $pitch}]
         }
@@ -437,7 +435,6 @@ proc fine_row {kind name base} {
     global rule p x y
     set bank [expr {$base + $p(d_end) / 2.0}]
     set vss_mcon [expr {$rule(vss_rail) / 2.0}]
-    set ntap_li [expr {$x(ntap) + $rule(tap_width) / 2.0}]
 
     # switch, gate horizontal, its contact left of the strip
     lassign [vstrip ndiff nfetlvt ndc $x(fsw) $base $p(w_fsw) $p(l_sw)] columns low high
@@ -458,7 +455,7 @@ proc fine_row {kind name base} {
     pcon $x(pu_gate) $pu_pc x
     set pus [lindex $pu 1 1]
     set pud [lindex $pu 1 0]
-    rect li $pus [expr {$bank - 0.085}] [expr {$ntap_li + 0.085}] [expr {$bank + 0.085}]
+    rect li $pus [expr {$bank - 0.085}] [expr {$x(ntap) - 0.10}] [expr {$bank + 0.085}]
     pullup_tap $bank
 
     set var_x1 [expr {[lindex $var 1 end] + $rule(li_width)}]
@@ -539,7 +536,6 @@ proc draw_dcde {} {
     array unset x
     array unset y
     set ::dcde_controls {}
-    set ::ntap_mcons {}
     array set x [stage_columns]
     load dcde
     cellname writeable dcde true
@@ -565,21 +561,14 @@ proc draw_dcde {} {
     # n-tap on the outer edge, nwell strip, vdd rail
     set ntap_y0 [expr {$y(vdd) - $rule(tap_width) / 2.0}]
     set ntap_y1 [expr {$height - $rule(nwell_pdiff)}]
-    set places [tap_strip nsd nsc $x(ntap) $ntap_y0 [expr {$x(ntap) + $rule(tap_width)}] $ntap_y1]
+    # li pads, not a line, so that the tap and the m1 rail form no ladder
+    set places [tap_strip nsd nsc $x(ntap) $ntap_y0 [expr {$x(ntap) + $rule(tap_width)}] $ntap_y1 1]
     set ntap_c [expr {$x(ntap) + $rule(tap_width) / 2.0}]
     foreach cy $places {
-        set free 1
-        foreach taken $::ntap_mcons {
-            if {abs($cy - $taken) < 0.36} {
-                set free 0
-            }
-        }
-        if {$free} {
-            mcon_at $ntap_c $cy
-        }
+        mcon_at $ntap_c $cy
     }
     rect nwell $x(nwell) 0 $x(width) $height
-    rect m1 [expr {$x(ntap) - 0.05}] [expr {$y(vdd) - 0.22}] $x(width) $height
+    rect m1 [expr {$x(ntap) - 0.30}] $y(vdd0) $x(width) $height
 
     # spine from the drive up to the last ring contact, at m1's minimum width
     # because every bank line and control line crosses it

@@ -180,6 +180,22 @@ proc draw_dco {} {
         rect m1 $x0 $y0 $x1 $y1
     }
 
+    # m4 strap in every column from the bottom of the ring to the m2 bridge of the
+    # foot's vss rail, so that the drive takes its vss from the near side
+    set yt [expr {$y(tap0) + $rule(tap_width) / 2.0}]
+    set yg [expr {$gy0 + $side / 2.0}]
+    for {set i 0} {$i < 5} {incr i} {
+        set xs [column_x $i $x(spine)]
+        rect via1 [expr {$xs - 0.4}] [expr {$yg - 0.13}] [expr {$xs + 0.4}] [expr {$yg + 0.13}]
+        rect m2 [expr {$xs - 0.5}] [expr {$yg - 0.2}] [expr {$xs + 0.5}] [expr {$yg + 0.2}]
+        foreach yv [list $yg $yt] {
+            rect via2 [expr {$xs - 0.4}] [expr {$yv - 0.14}] [expr {$xs + 0.4}] [expr {$yv + 0.14}]
+            rect m3 [expr {$xs - 0.55}] [expr {$yv - 0.23}] [expr {$xs + 0.55}] [expr {$yv + 0.23}]
+            rect via3 [expr {$xs - 0.4}] [expr {$yv - 0.16}] [expr {$xs + 0.4}] [expr {$yv + 0.16}]
+        }
+        rect m4 [expr {$xs - 0.6}] $gy0 [expr {$xs + 0.6}] [expr {$yt + 0.3}]
+    }
+
     # vss rails of the columns up to the ring
     set tap2_top [expr {$height - 0.2}]
     foreach xr [list 0 [expr {2 * $width}] [expr {4 * $width}]] {

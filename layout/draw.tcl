@@ -241,8 +241,9 @@ proc tap_places {a b} {
 }
 
 # Tap strip between x0 y0 and x1 y1 with contacts every tap_pitch along its long
-# side and one li line over them. Returns the contact centres along the strip.
-proc tap_strip {tap contact x0 y0 x1 y1} {
+# side and one li line over them, or an li pad on each with pads set. Returns
+# the contact centres along the strip.
+proc tap_strip {tap contact x0 y0 x1 y1 {pads 0}} {
     global rule
     set half [expr {$rule(licon) / 2.0}]
     rect $tap $x0 $y0 $x1 $y1
@@ -251,15 +252,25 @@ proc tap_strip {tap contact x0 y0 x1 y1} {
         set places [tap_places $x0 $x1]
         foreach cx $places {
             rect $contact [expr {$cx - $half}] [expr {$yc - $half}] [expr {$cx + $half}] [expr {$yc + $half}]
+            if {$pads} {
+                rect li [expr {$cx - $half - $rule(li_ext)}] [expr {$yc - $half}] [expr {$cx + $half + $rule(li_ext)}] [expr {$yc + $half}]
+            }
         }
-        rect li $x0 [expr {$yc - $half}] $x1 [expr {$yc + $half}]
+        if {!$pads} {
+            rect li $x0 [expr {$yc - $half}] $x1 [expr {$yc + $half}]
+        }
     } else {
         set xc [expr {($x0 + $x1) / 2.0}]
         set places [tap_places $y0 $y1]
         foreach cy $places {
             rect $contact [expr {$xc - $half}] [expr {$cy - $half}] [expr {$xc + $half}] [expr {$cy + $half}]
+            if {$pads} {
+                rect li [expr {$xc - $half}] [expr {$cy - $half - $rule(li_ext)}] [expr {$xc + $half}] [expr {$cy + $half + $rule(li_ext)}]
+            }
         }
-        rect li [expr {$xc - $half}] [expr {$y0 + 0.04}] [expr {$xc + $half}] [expr {$y1 - 0.04}]
+        if {!$pads} {
+            rect li [expr {$xc - $half}] [expr {$y0 + 0.04}] [expr {$xc + $half}] [expr {$y1 - 0.04}]
+        }
     }
     return $places
 }
