@@ -180,20 +180,20 @@ proc draw_dco {} {
         rect m1 $x0 $y0 $x1 $y1
     }
 
-    # m4 strap in every column from the bottom of the ring to the m2 bridge of the
-    # foot's vss rail, so that the drive takes its vss from the near side
+    # m4 straps on the shared vss edges of the columns, from the bottom of the ring
+    # to the foot's vss rail, so that the drive takes its vss from the near side
     set yt [expr {$y(tap0) + $rule(tap_width) / 2.0}]
     set yg [expr {$gy0 + $side / 2.0}]
-    for {set i 0} {$i < 5} {incr i} {
-        set xs [column_x $i $x(spine)]
-        rect via1 [expr {$xs - 0.4}] [expr {$yg - 0.13}] [expr {$xs + 0.4}] [expr {$yg + 0.13}]
-        rect m2 [expr {$xs - 0.5}] [expr {$yg - 0.2}] [expr {$xs + 0.5}] [expr {$yg + 0.2}]
+    foreach xs [list 0.25 [expr {2 * $width}] [expr {4 * $width}]] {
+        set half [expr {$xs < $width ? 0.2 : 0.4}]
         foreach yv [list $yg $yt] {
-            rect via2 [expr {$xs - 0.4}] [expr {$yv - 0.14}] [expr {$xs + 0.4}] [expr {$yv + 0.14}]
-            rect m3 [expr {$xs - 0.55}] [expr {$yv - 0.23}] [expr {$xs + 0.55}] [expr {$yv + 0.23}]
-            rect via3 [expr {$xs - 0.4}] [expr {$yv - 0.16}] [expr {$xs + 0.4}] [expr {$yv + 0.16}]
+            rect via1 [expr {$xs - $half}] [expr {$yv - 0.13}] [expr {$xs + $half}] [expr {$yv + 0.13}]
+            rect m2 [expr {$xs - $half - 0.1}] [expr {$yv - 0.2}] [expr {$xs + $half + 0.1}] [expr {$yv + 0.2}]
+            rect via2 [expr {$xs - $half}] [expr {$yv - 0.14}] [expr {$xs + $half}] [expr {$yv + 0.14}]
+            rect m3 [expr {$xs - $half - 0.15}] [expr {$yv - 0.23}] [expr {$xs + $half + 0.15}] [expr {$yv + 0.23}]
+            rect via3 [expr {$xs - $half}] [expr {$yv - 0.16}] [expr {$xs + $half}] [expr {$yv + 0.16}]
         }
-        rect m4 [expr {$xs - 0.6}] $gy0 [expr {$xs + 0.6}] [expr {$yt + 0.3}]
+        rect m4 [expr {$xs - $half - 0.2}] $gy0 [expr {$xs + $half + 0.2}] [expr {$yt + 0.3}]
     }
 
     # vss rails of the columns up to the ring
