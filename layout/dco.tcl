@@ -128,7 +128,7 @@ proc draw_dco {} {
 
     # band inverters: gates to b0 and b1, drains to bn0 and bn1
     foreach {gate drain i} [list $b0_gate $b0_drain 0 $b1_gate $b1_drain 1] {
-        set yb [expr {$y(b) + $i * $pitch_b1}]
+        set yb [expr {$y(b) - $i * $pitch_b1}]
         set ybn [expr {$y(bn) + $i * $pitch_b1}]
         rect m1 [expr {$gate - $rule(m1_half)}] [expr {$y(gap) - $rule(mcon_m1)}] [expr {$gate + $rule(m1_half)}] [expr {$yb + $rule(mcon_m1)}]
         via1_at $gate $yb
@@ -143,7 +143,7 @@ proc draw_dco {} {
     foreach cx $places {
         mcon_at $cx $y(vdd)
     }
-    rect m1 [expr {$aux_x0 + 0.2}] [expr {$y(vdd) - 0.22}] 0 [expr {$y(vdd) + 0.22}]
+    rect m1 [expr {$aux_x0 + 0.2}] $y(vdd0) 0 $y(vdd1)
     tap_strip psd psc [expr {$aux_x0 + 0.25}] $y(tap0) 0 [expr {$y(tap0) + $rule(tap_width)}]
 
     # GUARD RING
@@ -180,6 +180,22 @@ proc draw_dco {} {
         rect m1 $x0 $y0 $x1 $y1
     }
 
+    # m4 straps on the shared vss edges of the columns, from the bottom of the ring
+    # to the foot's vss rail, so that the drive takes its vss from the near side
+    set yt [expr {$y(tap0) + $rule(tap_width) / 2.0}]
+    set yg [expr {$gy0 + $side / 2.0}]
+    foreach xs [list 0.25 [expr {2 * $width}] [expr {4 * $width}]] {
+        set half [expr {$xs < $width ? 0.2 : 0.4}]
+        foreach yv [list $yg $yt] {
+            rect via1 [expr {$xs - $half}] [expr {$yv - 0.13}] [expr {$xs + $half}] [expr {$yv + 0.13}]
+            rect m2 [expr {$xs - $half - 0.1}] [expr {$yv - 0.2}] [expr {$xs + $half + 0.1}] [expr {$yv + 0.2}]
+            rect via2 [expr {$xs - $half}] [expr {$yv - 0.14}] [expr {$xs + $half}] [expr {$yv + 0.14}]
+            rect m3 [expr {$xs - $half - 0.15}] [expr {$yv - 0.23}] [expr {$xs + $half + 0.15}] [expr {$yv + 0.23}]
+            rect via3 [expr {$xs - $half}] [expr {$yv - 0.16}] [expr {$xs + $half}] [expr {$yv + 0.16}]
+        }
+        rect m4 [expr {$xs - $half - 0.2}] $gy0 [expr {$xs + $half + 0.2}] [expr {$yt + 0.3}]
+    }
+
     # vss rails of the columns up to the ring
     set tap2_top [expr {$height - 0.2}]
     foreach xr [list 0 [expr {2 * $width}] [expr {4 * $width}]] {
@@ -187,7 +203,7 @@ proc draw_dco {} {
     }
 
     # control lines out to the left edge
-    set lines [list b0 $y(b) b1 [expr {$y(b) + $pitch_b1}]]
+    set lines [list b0 $y(b) b1 [expr {$y(b) - $pitch_b1}]]
     foreach {name line_y} $::dcde_controls {
         lappend lines $name $line_y
     }
@@ -203,7 +219,7 @@ proc draw_dco {} {
 
     set n_mid [expr {$y(ni_bot) + $p(wn_buf) / 2.0}]
     pin out m1 [expr {$buf_drain - 0.115}] [expr {$n_mid - 0.145}] [expr {$buf_drain + 0.115}] [expr {$n_mid + 0.145}] output
-    pin vdd m1 [expr {$aux_x0 + 0.2}] [expr {$y(vdd) - 0.22}] [expr {$aux_x0 + 0.7}] [expr {$y(vdd) + 0.22}] inout power
+    pin vdd m1 [expr {$aux_x0 + 0.2}] $y(vdd0) [expr {$aux_x0 + 0.7}] $y(vdd1) inout power
     pin vss m1 $gx0 $gy0 [expr {$gx0 + $side}] [expr {$gy0 + $side}] inout ground
     set ::dco_size [list [expr {$gx1 - $gx0}] [expr {$gy1 - $gy0}]]
 }
