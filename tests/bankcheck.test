@@ -31,7 +31,7 @@ test bankcheck-build-count {dcde has 47 bank nodes, 16 fine and 31 coarse} -body
     list [dict size $banks] [countBy $banks subckt]
 } -result {47 {cunit 31 funit 16}}
 
-test bankcheck-build-bits {each bit drives 2^k coarse or one fine unit, with one switch and one pull-up} -body {
+test bankcheck-build-bits {each bit drives 2^k coarse units of nf_cvar fingers or one fine unit, with one switch and one pull-up} -body {
     set banks [::murex::bankcheck::banks [builtNetlist]]
     set shapes [dict create]
     dict for {node bank} $banks {
@@ -42,7 +42,8 @@ test bankcheck-build-bits {each bit drives 2^k coarse or one fine unit, with one
     list [countBy $banks controls] $shapes
 } -result [list [concat {c0 1 c1 2 c2 4 c3 8 c4 16} \
     {*}[lmap bit {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {list f$bit 1}]] \
-    {{3 1 1 0 out} 31 {1 1 1 0 out} 16}]
+    [list [list [expr {int([dict get [::murex::param::read cells/dco.param] nf_cvar])}] 1 1 0 out] 31 \
+        {1 1 1 0 out} 16]]
 
 test bankcheck-ring {the five stages of dco hold 235 bank nodes and are clean} -body {
     set path [builtNetlist]
