@@ -1,3 +1,5 @@
+package require murex::netcheck
+
 namespace eval ::murex::bankcheck {
     namespace export check banks
 
@@ -76,7 +78,7 @@ proc ::murex::bankcheck::Read {path top power ground} {
     }
 
     set errors {}
-    set statements [Statements $path $text errors]
+    set statements [::murex::netcheck::Statements $path $text errors]
     if {[llength $statements] == 0 && [llength $errors] == 0} {
         dict set result errors [list "$path is empty"]
         return $result
@@ -134,32 +136,6 @@ proc ::murex::bankcheck::Read {path top power ground} {
     dict set result devices $devices
     dict set result ports $ports
     return $result
-}
-
-# Join continuation lines and drop comments. Returns a flat list of first
-# line number and statement text.
-proc ::murex::bankcheck::Statements {path text errorsName} {
-    upvar 1 $errorsName errors
-    set statements {}
-    set lineno 0
-    foreach line [split $text \n] {
-        incr lineno
-        regsub {;.*$|\s\$\s.*$} $line {} line
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {[llength $statements] == 0} {
-                lappend errors "$path:$lineno: continuation line with nothing to continue"
-                continue
-            }
-            lset statements end "[lindex $statements end] [string range $line 1 end]"
-            continue
-        }
-        lappend statements $lineno $line
-    }
-    return $statements
 }
 
 # Split a statement into words, keeping a brace group whole and NAME=VALUE
