@@ -16,8 +16,9 @@ runs=()
 for i in 0 1 2; do
     runs+=("benches/study/ends.sp ends_${names[$i]} ${corners[$i]} STEP=50p NETLIST=$extracted")
     runs+=("benches/study/ends.sp ends_schematic_${names[$i]} ${corners[$i]} STEP=50p NETLIST=$schematic")
-    runs+=("benches/study/settle.sp settle_${names[$i]} ${corners[$i]} STEP=50p STOP=150n NETLIST=$extracted")
+    runs+=("benches/study/settle.sp settle_${names[$i]} ${corners[$i]} STEP=50p STOP=200n NETLIST=$extracted")
 done
+runs+=("benches/study/band_tops.sp band_tops_tt tt 27 STEP=50p NETLIST=$extracted")
 for step in 20p 50p; do
     for stop in 10n 30n; do
         runs+=("benches/study/cost.sp cost_${step}_${stop} tt 27 STEP=$step STOP=$stop NETLIST=$extracted")
