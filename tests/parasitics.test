@@ -34,6 +34,15 @@ test parasitics-worst-n1 {with the values swapped n1 is the worst, in both order
         [dict get $second wiring_max_net] [dict get $second wiring_max_ff]
 } -result {n1 4.50 n1 4.50}
 
+test parasitics-breakdown {n0 split by the net at the other end matches the hand sums} -body {
+    set split [::murex::parasitics::breakdown tests/cases/extracted.spice n0]
+    list [lsort [dict keys $split]] [near [dict get $split n1] 1.0] [near [dict get $split vss] 2.5]
+} -result {{n1 vss} 1 1}
+
+test parasitics-breakdown-untouched {a split of a net that no capacitor touches fails} -body {
+    wiringRun -by n7 tests/cases/extracted.spice
+} -result {1 {} {wiring.tcl: no capacitor in tests/cases/extracted.spice touches net n7}}
+
 # BAD INPUTS
 test parasitics-missing {a missing netlist fails} -body {
     wiringRun tests/cases/absent.spice n0

@@ -93,4 +93,33 @@ proc ::murex::parasitics::summary {path nets} {
     return [dict merge $counts [dict create total $total wiring $wiring]]
 }
 
+# The capacitance of NET in fF split by the net at the other end of each
+# capacitor, as a dict from that net's base name to fF.
+proc ::murex::parasitics::breakdown {path net} {
+    set summary [summary $path [list $net]]
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set split [dict create]
+    foreach line [split $text \n] {
+        if {![regexp {^[Cc]\S*\s+(\S+)\s+(\S+)\s+(\S+)\s*$} $line -> a b value]} {
+            continue
+        }
+        set a [Base $a]
+        set b [Base $b]
+        if {$a eq $net} {
+            set other $b
+        } elseif {$b eq $net} {
+            set other $a
+        } else {
+            continue
+        }
+        if {![dict exists $split $other]} {
+            dict set split $other 0.0
+        }
+        dict set split $other [expr {[dict get $split $other] + $value * 1e15}]
+    }
+    return $split
+}
+
 package provide murex::parasitics 0.1
