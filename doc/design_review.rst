@@ -205,9 +205,12 @@ run that covers each one in this landing:
        renamed schematic copy of the stage, and the budget is measured on
        the first redrawn layout with CI held to two cores.
      - The extracted cost of the redrawn dco at a 20 ps and a 50 ps step in
-       doc/budget.md (``make study``). CI's time per check on two cores
-       comes with the range bench (issue 9).
-     - partly covered (extracted cost measured, CI time per check to come)
+       doc/budget.md (``make study`` and the cost runs named there). It is
+       2.62 CPU s per simulated ns at 50 ps, 3.7 times the plan's 0.7 s.
+       CI's time per check on two cores comes with the range bench
+       (issue 9).
+     - partly covered (extracted cost measured and over the plan's rate,
+       CI time per check to come)
    * - R17
      - medium
      - At tt 125 MHz lies in all three bands, and band 2 fails the current
@@ -229,9 +232,14 @@ run that covers each one in this landing:
      - The schematic writes every coarse finger as drawn, and the coarse
        bank is sized for 10 fF a node.
      - netlist.test checks that every coarse varactor is one finger of
-       w_cvar by l_cvar and that bit k holds 2^k units. The slowest code at
-       ff_cold on the extracted netlist is in doc/budget.md (``make study``).
-     - covered
+       w_cvar by l_cvar and that bit k holds 2^k units. On the extracted
+       netlist the slowest code at ff_cold runs 80.3 MHz and the fastest at
+       ss_hot 183.8 MHz (``make study`` at commit 471e7a7). The fit test of
+       a fingered unit comes with the fit (issue 10).
+     - partly covered (the schematic draws fingers and the extracted ring
+       holds both rows. At 10 fF a node the slowest ff_cold code reads
+       95.0 MHz, on the issue's limit, so the coarse bank is not yet sized
+       for a better layout, see doc/budget.md)
    * - R19
      - medium
      - Rise 3 of out falls 2.13 to 2.27 periods after the start, so a stop
@@ -261,7 +269,8 @@ Second review
 The second review of the plan found five cases by reading the plan and the
 specification. We ran the shortest simulation that shows each one on the
 first-cut schematic, with the decks in benches/review. Every figure below was
-printed by ``make review`` or ``make first-look`` at commit 03781f8. The
+printed by ``make review`` or ``make first-look`` at commit 03781f8, when
+they ran on the first cut, which is now the paper stage dcde_paper. The
 stage proxy drives one dcde from an ideal 150 MHz source into a second dcde
 and measures the stage delay once a period.
 
@@ -343,25 +352,22 @@ and measures the stage delay once a period.
 Not examined
 ------------
 
-The design review did not examine the following:
+The design reviews did not examine the following:
 
-- DRC, LVS and extraction run times. These checks now run in CI through
-  signoff, which reported 7 s for drc, 3 s for lvs and 9 s for pex on a clean
-  clone at commit 99f6408 (``.ci/run``). The cost that matters is the
-  simulation of the extracted ring, which ``make first-look`` measures. At
-  commit 03781f8 it took 328 s of analysis for 80 ns with the klu solver, or
-  4.1 s per simulated ns, against about 0.2 s per ns for the schematic. The
-  first 3 ns of the same deck took 106.8 s with ngspice's default solver and
-  11.8 s with klu at commit 204ee7c (scripts/first_look.sp with the stop time
-  set to 3 ns, run through scripts/run_deck.sh, once with ``klu`` removed from
-  its ``.option`` line), so every deck of the extracted ring uses klu.
-- The area of a drawn layout. signoff's lvs check now prints the area of
-  dcde and dco, 550.66 um2 and 3640.9 um2 at commit 03781f8 against the
-  12,000 um2 of the area row.
+- DRC, LVS and extraction run times, and the cost of simulating the
+  extracted ring. drc, lvs and pex run in CI through signoff, in seconds. The
+  cost that matters is the simulation of the extracted ring, which
+  doc/budget.md records for the band stage: 2.62 CPU s per simulated ns at a
+  50 ps step, against 0.30 s for the schematic, and most of it is carried by
+  the supply network. Every deck of the extracted ring uses klu. At commit
+  204ee7c the first 3 ns of the first cut's extracted ring took 106.8 s with
+  ngspice's default solver and 11.8 s with klu.
+- The area of a drawn layout. signoff's lvs check prints the area of dcde and
+  dco, 524.6 um2 and 3,326.9 um2 for the band stage at commit 471e7a7,
+  against the 12,000 um2 of the area row.
 - The tool's handling of bad inputs. The parameter reader, the netlist
   resolution and the layout script have tests for a missing, garbled or
   incomplete parameter file (param.test, netlist.test, layout.test). The
   tool's later steps are not yet covered.
 - The 3T-NAND study. This is not yet covered.
 - The delay line. This is not yet covered.
-
