@@ -44,7 +44,7 @@ their short runs of single devices and small rings.
        mono runs on one stage and every bench sets its minutes. The budget
        is recomputed from the first extracted run.
      - CI time per check, entered in the budget table of the budget note.
-     - to come (issue 3)
+     - to come (issue 9)
    * - R3
      - high
      - The off-state unit left out the pair's own junctions. The series term
@@ -56,7 +56,7 @@ their short runs of single devices and small rings.
        the gate in series with it, plus the gate-to-body term.
      - A unit test of one unit's off-state load against a second
        simulation.
-     - to come (issue 4)
+     - to come (issue 10)
    * - R4
      - high
      - For a 1 um pair Cox W L gives 16.6 fF, .ac at 1.2 V gives 15.1 fF
@@ -67,7 +67,7 @@ their short runs of single devices and small rings.
        biases. Cox W L is only reported.
      - A unit test of the charge integral against a closed-form value, and
        the model proof.
-     - to come (issue 4 for the unit test, proof issue for the proof)
+     - to come (issue 10 for the unit test, proof issue for the proof)
    * - R5
      - high
      - A minimum pair at L 0.35 um (dC_u 1.18 fF) with LSB x I = 94 dC_u
@@ -80,7 +80,7 @@ their short runs of single devices and small rings.
        device of the resolved netlist. The lsb and current rows at every
        corner and the relation printed by the size step come later.
      - partly covered (the L and W check of this landing's netlist exists,
-       the same check of the tool's devices is to come in issue 4, the rows
+       the same check of the tool's devices is to come in issue 10, the rows
        and the printed relation in the sizing and fine bench issues)
    * - R6
      - high
@@ -105,7 +105,7 @@ their short runs of single devices and small rings.
        missing only ps as cases that must fail. The same check of every
        device the tool writes comes later.
      - partly covered (this landing's netlist is checked, the tool's
-       devices are to come in issue 4)
+       devices are to come in issue 10)
    * - R8
      - medium
      - At the full code the ring runs near 50 MHz at ss_hot. A 120 ns
@@ -115,7 +115,7 @@ their short runs of single devices and small rings.
        predicted frequency.
      - The range bench at ss_hot and full code, and a short-stop case that
        must fail loudly.
-     - to come (issue 3)
+     - to come (issue 9)
    * - R9
      - medium
      - Off bank nodes float and drift for microseconds. At ss_hot the
@@ -124,7 +124,7 @@ their short runs of single devices and small rings.
        count. Schematic and extracted runs start the same way.
      - The doubling test at code 0 at each corner, entered in the budget
        note.
-     - to come (issue 3)
+     - to come (issue 9)
    * - R10
      - medium
      - Halving a 5 ps step moved f by 12.1 kHz, which is 2.7% of a 0.45 MHz
@@ -133,7 +133,7 @@ their short runs of single devices and small rings.
      - The step keeps the fine step within 2% of an LSB for dnl, lsb and
        monotonic, and f within 0.2% for range and the proof.
      - A step-halving test at one code.
-     - to come (issue 3)
+     - to come (issue 9)
    * - R11
      - high
      - The 544-code proof takes 1 to 2 CPU hours at the plan's step.
@@ -150,7 +150,7 @@ their short runs of single devices and small rings.
      - The switch comparison reports the 0 V resistance and states that the
        native switch has no off state at 1.2 V.
      - The switch comparison test.
-     - to come (issue 4)
+     - to come (issue 10)
    * - R13
      - medium
      - A layout fault without a build entry leaves the clean GDS in the
@@ -160,7 +160,7 @@ their short runs of single devices and small rings.
        fail listed in may_fail.
      - Each fault caught in CI, first the ring_node_open fault with its
        build entry.
-     - to come (issue 3)
+     - to come (issue 9)
    * - R14
      - medium
      - signoff measures the stretch rows at every corner in every run, and
@@ -295,9 +295,12 @@ and measures the stage delay once a period.
        every corner. The extracted ring runs 137.7 MHz at tt code 0
        against 201.6 MHz in schematic, because the layout adds about 34 fF
        of wiring to every ring node. The case holds.
-     - still open
-     - Listed in signoff/pending under range_low and range_high. The stage
-       needs a wider span before the range rows can pass.
+     - answered by the band stage
+     - The paper stage could not be widened enough, so the band stage
+       replaced it. Its extracted ring runs 183.8 MHz at the fastest code at
+       ss_hot and 80.3 MHz at the slowest at ff_cold (``make study`` at
+       commit 471e7a7). range_low and range_high stay in signoff/pending
+       until the range bench measures them (issue 9).
    * - 2
      - Floating bank nodes drift for microseconds, so a stop-time doubling
        test can pass with most of the drift still to come.
@@ -307,10 +310,12 @@ and measures the stage delay once a period.
        this start, but 5.9% is still to come after 80 ns and the bank nodes
        settle only after several microseconds (b4 averages 0.11 V at 80 ns
        and 0.26 V at 3 us). The case holds in part.
-     - not built yet
-     - The range bench comes in issue 3. It must start from settled bank
-       voltages, or from a pull-up as in case 3, and show both runs within
-       0.2%. The rule is noted under range_high.
+     - answered by the pull-ups
+     - Every bank node of the band stage is held by its switch or its
+       pull-up, so the ring starts settled. On the extracted ring periods 2
+       and 20 agree within 0.004% at every corner, and only the first period
+       after the start is 0.05 to 0.06% short (doc/budget.md). The range
+       bench (issue 9) measures from the second period on.
    * - 3
      - After a code change the switched-off bank node floats and the
        frequency drifts by several LSB for microseconds. No bench changes
@@ -323,9 +328,13 @@ and measures the stage delay once a period.
        cuts the code 0 delay at tt from 338.5 ps to 316.7 ps and leaves the
        full-code delay at 585.5 ps, so the span grows from 1.73 to 1.85 at
        tt and from 1.75 to 1.78 at ff_cold. The case holds.
-     - still open
-     - Listed under dnl. The pull-up changes the stage, so it goes through
-       a design review of its own before it is drawn.
+     - fixed in the band stage
+     - The band stage has a pull-up on every bank node, on the same bit as
+       its switch. It is part of the changed plan that the band stage
+       review read (R16 to R20).
+       bankcheck.test checks every bank node of the resolved netlist, with a
+       missing pull-up and a pull-up on the wrong bit among its failing
+       cases. The fine bench that measures dnl comes later.
    * - 4
      - Overlap is taken only between coarse codes whose segments meet 100
        to 150 MHz, so a gap that straddles a band edge is never measured.
