@@ -131,18 +131,19 @@ proc foot_vss {places} {
     set cut1 [expr {$x(spine) + 0.07 + $rule(m1_space)}]
     rect m1 0 $y(vss0) $cut0 $y(vss1)
     rect m1 $cut1 $y(vss0) $x(ptap1) $y(vss1)
+    # a contact too near the edge mcon takes that one through its pad
     foreach cx $places {
         if {$cx > $rule(vss_rail) / 2.0 + 0.36 && ($cx < $cut0 - 0.115 || $cx > $cut1 + 0.115)} {
             mcon_at $cx $yc
+        } elseif {$cx == [lindex $places 0]} {
+            rect li [expr {$rule(vss_rail) / 2.0 - $rule(licon) / 2.0}] [expr {$yc - $rule(licon) / 2.0}] \
+                $cx [expr {$yc + $rule(licon) / 2.0}]
         }
     }
-    set bridge {}
-    foreach dx {0.2 0.55} {
-        lappend bridge [expr {$cut0 - $dx}] [expr {$cut1 + $dx}]
-    }
-    foreach vx $bridge {
-        via1_at $vx $yc
-    }
+    # one via1 area a side, cut in two by Magic, so that the bridge makes no loop
+    set h $rule(via_half)
+    rect via1 [expr {$cut0 - 0.55 - $h}] [expr {$yc - $h}] [expr {$cut0 - 0.2 + $h}] [expr {$yc + $h}]
+    rect via1 [expr {$cut1 + 0.2 - $h}] [expr {$yc - $h}] [expr {$cut1 + 0.55 + $h}] [expr {$yc + $h}]
     rect m2 [expr {$cut0 - 0.75}] [expr {$yc - 0.2}] [expr {$cut1 + 0.75}] [expr {$yc + 0.2}]
 }
 
@@ -331,13 +332,7 @@ proc draw_foot {} {
     }
 
     # n-tap and vdd rail along the foot, nwell under the p rows
-    set ntap_x1 [expr {$x(ntap) + $rule(tap_width)}]
-    set places [tap_strip nsd nsc 0.20 [expr {$y(vdd) - $rule(tap_width) / 2.0}] $ntap_x1 $ntap_top]
-    foreach cx $places {
-        if {$cx < $x(ntap) - 0.3} {
-            mcon_at $cx $y(vdd)
-        }
-    }
+    tap_islands nsd nsc 0.20 [expr {$y(vdd) - $rule(tap_width) / 2.0}] [expr {$x(ntap) - 0.30}] $ntap_top
     rect m1 0 $y(vdd0) $x(width) $y(vdd1)
     rect nwell 0 0 $x(width) [expr {$y(pi_top) + $rule(nwell_pdiff)}]
 
@@ -551,9 +546,16 @@ proc draw_dcde {} {
     set height [expr {ceil(($tap2 + $rule(tap_width) + 0.2) * 100 - 1e-6) / 100.0}]
 
     # p-tap rows and the vss rail on the left edge
-    foreach yt [list $y(tap0) $tap1 $tap2] {
-        set places [tap_strip psd psc 0 $yt $x(ptap1) [expr {$yt + $rule(tap_width)}]]
-        mcon_at [expr {$rule(vss_rail) / 2.0}] [expr {$yt + $rule(tap_width) / 2.0}]
+    # The rows stop short of the edge, so that a flipped neighbour's first island
+    # and this one's do not join two mcons through diffusion.
+    set half [expr {$rule(licon) / 2.0}]
+    foreach yt [list $y(tap0) $tap1 $tap2] kind {pad line line} {
+        set yc [expr {$yt + $rule(tap_width) / 2.0}]
+        set places [tap_islands psd psc 0.15 $yt $x(ptap1) [expr {$yt + $rule(tap_width)}] $kind 0 $x(ptap1)]
+        mcon_at [expr {$rule(vss_rail) / 2.0}] $yc
+        if {$kind eq "line"} {
+            rect li [expr {$rule(vss_rail) / 2.0 - $half}] [expr {$yc - $half}] [lindex $places 0] [expr {$yc + $half}]
+        }
     }
     foot_vss [tap_places 0 $x(ptap1)]
     rect m1 0 $y(tap0) $rule(vss_rail) [expr {$tap2 + $rule(tap_width)}]
@@ -561,12 +563,7 @@ proc draw_dcde {} {
     # n-tap on the outer edge, nwell strip, vdd rail
     set ntap_y0 [expr {$y(vdd) - $rule(tap_width) / 2.0}]
     set ntap_y1 [expr {$height - $rule(nwell_pdiff)}]
-    # li pads, not a line, so that the tap and the m1 rail form no ladder
-    set places [tap_strip nsd nsc $x(ntap) $ntap_y0 [expr {$x(ntap) + $rule(tap_width)}] $ntap_y1 1]
-    set ntap_c [expr {$x(ntap) + $rule(tap_width) / 2.0}]
-    foreach cy $places {
-        mcon_at $ntap_c $cy
-    }
+    tap_islands nsd nsc $x(ntap) $ntap_y0 [expr {$x(ntap) + $rule(tap_width)}] $ntap_y1
     rect nwell $x(nwell) 0 $x(width) $height
     rect m1 [expr {$x(ntap) - 0.30}] $y(vdd0) $x(width) $height
 

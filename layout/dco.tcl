@@ -47,7 +47,6 @@ proc aux_inverter {x0 nf wn wp} {
 
     set n_mid [expr {$y(ni_bot) + $wn / 2.0}]
     set p_mid [expr {$y(pi_top) - $wp / 2.0}]
-    set ntap_top [expr {$y(vdd) + $rule(tap_width) / 2.0}]
     set drains {}
     set index 0
     foreach cx [lindex $n 1] {
@@ -58,8 +57,15 @@ proc aux_inverter {x0 nf wn wp} {
             rect m1 [expr {$mx - 0.115}] [expr {$p_mid - 0.145}] [expr {$mx + 0.115}] [expr {$n_mid + 0.145}]
             lappend drains $mx
         } else {
-            li_column $cx [expr {$y(ni_bot) + 0.2}] [expr {$y(tap0) + 0.2}]
-            li_column $cx [expr {$y(pi_top) - 0.2}] [expr {$ntap_top - 0.2}]
+            # sources on their own mcons to the rails, clear of the tap mcons
+            set n_end [expr {$y(tap0) + ($rule(tap_width) - $rule(licon)) / 2.0 - $rule(li_space) - 0.03}]
+            set p_end [expr {$y(vdd) + $rule(licon) / 2.0 + $rule(li_space) + 0.03}]
+            li_column $cx [expr {$y(ni_bot) + 0.2}] $n_end
+            li_column $cx [expr {$y(pi_top) - 0.2}] $p_end
+            mcon_at $mx [expr {$n_end - $rule(licon) / 2.0}]
+            mcon_at $mx [expr {$p_end + $rule(licon) / 2.0}]
+            rect m1 [expr {$mx - 0.115}] [expr {$n_end - $rule(licon) - 0.06}] [expr {$mx + 0.115}] [expr {$y(vss0) + 0.05}]
+            rect m1 [expr {$mx - 0.115}] [expr {$y(vdd1) - 0.05}] [expr {$mx + 0.115}] [expr {$p_end + $rule(licon) + 0.06}]
         }
         incr index
     }
@@ -139,12 +145,10 @@ proc draw_dco {} {
 
     # wells, taps and rails of the port side, joined to those of column 0
     rect nwell $aux_x0 0 0 [expr {$y(pi_top) + $rule(nwell_pdiff)}]
-    set places [tap_strip nsd nsc [expr {$aux_x0 + 0.25}] $ntap_y0 0.20 $ntap_y1]
-    foreach cx $places {
-        mcon_at $cx $y(vdd)
-    }
+    tap_islands nsd nsc [expr {$aux_x0 + 0.25}] $ntap_y0 -0.15 $ntap_y1
     rect m1 [expr {$aux_x0 + 0.2}] $y(vdd0) 0 $y(vdd1)
-    tap_strip psd psc [expr {$aux_x0 + 0.25}] $y(tap0) 0 [expr {$y(tap0) + $rule(tap_width)}]
+    tap_islands psd psc [expr {$aux_x0 + 0.25}] $y(tap0) -0.15 [expr {$y(tap0) + $rule(tap_width)}]
+    rect m1 [expr {$aux_x0 + 0.2}] $y(vss0) 0 $y(vss1)
 
     # GUARD RING
     set gx0 [expr {$aux_x0 - 0.90}]
@@ -163,20 +167,10 @@ proc draw_dco {} {
         set tx1 [expr {$x1 - $inset}]
         set ty1 [expr {$y1 - $inset}]
         if {$tx1 - $tx0 < $ty1 - $ty0} {
-            rect psd $tx0 $ty0 $tx1 $ty1
             set ty0 [expr {$ty0 + $side + 0.2}]
             set ty1 [expr {$ty1 - $side - 0.2}]
         }
-        set places [tap_strip psd psc $tx0 $ty0 $tx1 $ty1]
-        if {$tx1 - $tx0 >= $ty1 - $ty0} {
-            foreach cx $places {
-                mcon_at $cx [expr {($ty0 + $ty1) / 2.0}]
-            }
-        } else {
-            foreach cy $places {
-                mcon_at [expr {($tx0 + $tx1) / 2.0}] $cy
-            }
-        }
+        tap_islands psd psc $tx0 $ty0 $tx1 $ty1
         rect m1 $x0 $y0 $x1 $y1
     }
 

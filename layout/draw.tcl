@@ -287,3 +287,71 @@ proc contact_span {y0 w} {
     set rows [contact_rows $y0 $w]
     return [list [lindex $rows 0] [expr {[lindex $rows end] + $rule(licon)}]]
 }
+
+# Tap strip cut into one island per contact, so that no diffusion runs parallel
+# to the li or metal that joins the contacts. With mcons set, each contact has
+# its own li pad and mcon (li mcon), or a pad alone (li pad), or one li line
+# joins the contacts (li line). a and b bound the contact places where they
+# differ from the strip's own ends.
+proc tap_islands {tap contact x0 y0 x1 y1 {li mcon} {a {}} {b {}}} {
+    global rule p
+    set half [expr {$rule(licon) / 2.0}]
+    set gap 0.30
+    set along [expr {$x1 - $x0 >= $y1 - $y0}]
+    if {$along} {
+        lassign [list $x0 $x1 [expr {($y0 + $y1) / 2.0}]] s0 s1 c
+    } else {
+        lassign [list $y0 $y1 [expr {($x0 + $x1) / 2.0}]] s0 s1 c
+    }
+    if {$a eq ""} {
+        lassign [list $s0 $s1] a b
+    }
+    set places [tap_places $a $b]
+
+    # islands, or one strip where the pitch leaves no room for a gap
+    set cuts [list $s0]
+    if {$p(tap_pitch) - $gap >= $rule(licon) + 2 * $rule(tap_end)} {
+        foreach left [lrange $places 0 end-1] right [lrange $places 1 end] {
+            set middle [expr {($left + $right) / 2.0}]
+            lappend cuts [expr {$middle - $gap / 2.0}] [expr {$middle + $gap / 2.0}]
+        }
+    }
+    lappend cuts $s1
+    foreach {c0 c1} $cuts {
+        if {$along} {
+            rect $tap $c0 $y0 $c1 $y1
+        } else {
+            rect $tap $x0 $c0 $x1 $c1
+        }
+    }
+
+    foreach s $places {
+        if {$along} {
+            lassign [list $s $c] cx cy
+        } else {
+            lassign [list $c $s] cx cy
+        }
+        rect $contact [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
+        if {$li eq "line"} {
+            continue
+        }
+        if {$along} {
+            rect li [expr {$cx - $half - $rule(li_ext)}] [expr {$cy - $half}] [expr {$cx + $half + $rule(li_ext)}] [expr {$cy + $half}]
+        } else {
+            rect li [expr {$cx - $half}] [expr {$cy - $half - $rule(li_ext)}] [expr {$cx + $half}] [expr {$cy + $half + $rule(li_ext)}]
+        }
+        if {$li eq "mcon"} {
+            mcon_at $cx $cy
+        }
+    }
+    if {$li eq "line"} {
+        set first [expr {[lindex $places 0] - $half - $rule(li_ext)}]
+        set last [expr {[lindex $places end] + $half + $rule(li_ext)}]
+        if {$along} {
+            rect li $first [expr {$c - $half}] $last [expr {$c + $half}]
+        } else {
+            rect li [expr {$c - $half}] $first [expr {$c + $half}] $last
+        }
+    }
+    return $places
+}
