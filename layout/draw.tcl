@@ -137,28 +137,6 @@ proc via1_at {cx cy} {
         [expr {$cx + $rule(via_half)}] [expr {$cy + $rule(via_half)}]
 }
 
-# Tap row: diffusion, contacts every pitch, li strip, mcons and the m1 rail.
-# The vss row runs to the cell edge, so that flipped neighbours share one tap.
-proc tap_row {tap contact x0 x1 yc rail_y0 rail_y1 {tap_y0 {}} {tap_y1 {}}} {
-    global rule
-    set half [expr {$rule(licon) / 2.0}]
-    if {$tap_y0 eq ""} {
-        set tap_y0 [expr {$yc - $rule(tap_height) / 2.0}]
-        set tap_y1 [expr {$yc + $rule(tap_height) / 2.0}]
-    }
-    rect $tap $x0 $tap_y0 $x1 $tap_y1
-    set pitch 0.51
-    set count [expr {int(($x1 - $x0 - 0.24 - $rule(licon)) / $pitch) + 1}]
-    set first [expr {($x0 + $x1) / 2.0 - (($count - 1) * $pitch + $rule(licon)) / 2.0}]
-    for {set i 0} {$i < $count} {incr i} {
-        set cx [expr {$first + $i * $pitch}]
-        rect $contact $cx [expr {$yc - $half}] [expr {$cx + $rule(licon)}] [expr {$yc + $half}]
-        rect mcon $cx [expr {$yc - $half}] [expr {$cx + $rule(licon)}] [expr {$yc + $half}]
-    }
-    rect li $x0 [expr {$yc - $half}] $x1 [expr {$yc + $half}]
-    rect m1 $x0 $rail_y0 $x1 $rail_y1
-}
-
 # Port label on a layer, over the box x0 y0 x1 y1
 proc pin {name layer x0 y0 x1 y1 {class inout} {use signal}} {
     box values [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
@@ -236,41 +214,6 @@ proc tap_places {a b} {
     set places {}
     for {set i 0} {$i < $count} {incr i} {
         lappend places [on_grid [expr {$first + $i * $p(tap_pitch)}]]
-    }
-    return $places
-}
-
-# Tap strip between x0 y0 and x1 y1 with contacts every tap_pitch along its long
-# side and one li line over them, or an li pad on each with pads set. Returns
-# the contact centres along the strip.
-proc tap_strip {tap contact x0 y0 x1 y1 {pads 0}} {
-    global rule
-    set half [expr {$rule(licon) / 2.0}]
-    rect $tap $x0 $y0 $x1 $y1
-    if {$x1 - $x0 >= $y1 - $y0} {
-        set yc [expr {($y0 + $y1) / 2.0}]
-        set places [tap_places $x0 $x1]
-        foreach cx $places {
-            rect $contact [expr {$cx - $half}] [expr {$yc - $half}] [expr {$cx + $half}] [expr {$yc + $half}]
-            if {$pads} {
-                rect li [expr {$cx - $half - $rule(li_ext)}] [expr {$yc - $half}] [expr {$cx + $half + $rule(li_ext)}] [expr {$yc + $half}]
-            }
-        }
-        if {!$pads} {
-            rect li $x0 [expr {$yc - $half}] $x1 [expr {$yc + $half}]
-        }
-    } else {
-        set xc [expr {($x0 + $x1) / 2.0}]
-        set places [tap_places $y0 $y1]
-        foreach cy $places {
-            rect $contact [expr {$xc - $half}] [expr {$cy - $half}] [expr {$xc + $half}] [expr {$cy + $half}]
-            if {$pads} {
-                rect li [expr {$xc - $half}] [expr {$cy - $half - $rule(li_ext)}] [expr {$xc + $half}] [expr {$cy + $half + $rule(li_ext)}]
-            }
-        }
-        if {!$pads} {
-            rect li [expr {$xc - $half}] [expr {$y0 + 0.04}] [expr {$xc + $half}] [expr {$y1 - 0.04}]
-        }
     }
     return $places
 }

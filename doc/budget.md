@@ -75,12 +75,18 @@ CPU seconds of one ngspice run at tt, fastest code, alone on the machine (`scrip
 |---|---|---|---|---|
 | extracted | 50 ps | 37.0 | 89.4 | 2.62 |
 | extracted | 20 ps | 61.5 | 154.6 | 4.66 |
+| extracted, tap islands (commit 5d2c2d8) | 50 ps | 25.86 | 57.92 | 1.60 |
+| the same, rail resistors over 100 kohm left out | 50 ps | 23.24 | 45.02 | 1.09 |
 | extracted, vdd and vss resistors shorted | 50 ps | 23.7 | 32.8 | 0.45 |
 | extracted, every resistor shorted | 50 ps | 17.9 | 30.3 | 0.62 |
 | schematic | 50 ps | 11.7 | 17.7 | 0.30 |
 
-The shorted copies are written by `tclsh scripts/drop_resistors.tcl build/extracted/dco.spice OUT 'vdd|vss'` (or with no third argument for every resistor). The 20 ps and 50 ps steps give 233.675 and 233.534 MHz, 0.06% apart.
+The shorted copies are written by `tclsh scripts/drop_resistors.tcl build/extracted/dco.spice OUT 'vdd|vss'` (or with no third argument for every resistor). The copy without the large rail resistors is written by `awk '!(/^R/ && $2 ~ /^(vdd|vss)__/ && $4+0 > 1e5)'`, which leaves out 961 of them. The 20 ps and 50 ps steps give 233.675 and 233.534 MHz, 0.06% apart. The tap islands give 233.591 MHz and the copy without the large resistors 233.556 MHz.
 
-The 0.7 s target is missed by a factor of 3.7, and the supply network carries it. Shorting the 4,519 rail resistors takes the cost from 2.62 to 0.45 s per ns while f moves by 2.9% (240.4 against 233.5 MHz). Magic's own extraction of the rails holds resistors of at most about 1 kohm. The values up to 1e14 ohm appear when signoff reduces the extracted network, and loops in the rails (tap diffusion, well and metal in parallel) turn into dense meshes there. Cutting the loops of the outer n-tap took the vdd resistors from 4,376 to 2,367 (commit c227718). The loops left are the p-tap rows, the foot's n-tap corner and the wells.
+The supply network carries most of the cost. Shorting the 4,519 rail resistors of commit 471e7a7 takes the cost from 2.62 to 0.45 s per ns while f moves by 2.9% (240.4 against 233.5 MHz). Magic's own extraction of the rails holds resistors of at most about 1 kohm. The values up to 1e14 ohm appear when signoff reduces the extracted network, and loops in the rails (tap diffusion, well and metal in parallel) turn into dense meshes there. Cutting the loops of the outer n-tap took the vdd resistors from 4,376 to 2,367 (commit c227718).
+
+Every tap row, outer n-tap and the guard ring are now cut into one diffusion island per contact. A contact under a metal rail has its own li pad and mcon, and the p-tap rows between the banks, which have no rail over them, join their islands with one li line to the mcon on the vss edge. The port-side sources reach the rails through their own mcons, and the foot's vss bridge lands on one via1 area a side. This takes the rail resistors to 1,469 on vdd and 1,370 on vss, and the cost to 1.60 s per ns, which still misses the 0.7 s target by a factor of 2.3.
+
+In the raw network of that layout (rc/flat.spice of the extraction), the metal, li and contacts of vdd form a tree, and those of vss keep seven loops: the closed m1 of the guard ring, the column rails up to its top side and the m4 straps to the foot. About 110 loops are left on each rail, and they run through the wells. Magic extracts the n-well and the p-well as resistive layers (950 and 4,400 ohm per square), so every tap contact closes a loop between its well and the rail metal. These loops stay for as long as tap_pitch sets the number of contacts. In the n-well strips that two mirrored columns share, every n-tap contact joins the same two well nodes. The reduction turns them into four hubs of 72 to 84 resistors, most of them over 1 Mohm. Leaving out the rail resistors over 100 kohm brings the cost from 1.60 to 1.09 s per ns, so that fill accounts for about a third of the cost, and the rest follows from the number of rail nodes.
 
 At 2.62 s per ns, the range bench's 60 ns a corner costs about 8 CPU minutes for three corners, and the chain and fine benches of the plan's budget would take about 30 and 18 CPU minutes a corner, far over the 40 minutes that signoff has in CI. The budget is recomputed with the range bench (issue 9).
