@@ -137,28 +137,6 @@ proc via1_at {cx cy} {
         [expr {$cx + $rule(via_half)}] [expr {$cy + $rule(via_half)}]
 }
 
-# Tap row: diffusion, contacts every pitch, li strip, mcons and the m1 rail.
-# The vss row runs to the cell edge, so that flipped neighbours share one tap.
-proc tap_row {tap contact x0 x1 yc rail_y0 rail_y1 {tap_y0 {}} {tap_y1 {}}} {
-    global rule
-    set half [expr {$rule(licon) / 2.0}]
-    if {$tap_y0 eq ""} {
-        set tap_y0 [expr {$yc - $rule(tap_height) / 2.0}]
-        set tap_y1 [expr {$yc + $rule(tap_height) / 2.0}]
-    }
-    rect $tap $x0 $tap_y0 $x1 $tap_y1
-    set pitch 0.51
-    set count [expr {int(($x1 - $x0 - 0.24 - $rule(licon)) / $pitch) + 1}]
-    set first [expr {($x0 + $x1) / 2.0 - (($count - 1) * $pitch + $rule(licon)) / 2.0}]
-    for {set i 0} {$i < $count} {incr i} {
-        set cx [expr {$first + $i * $pitch}]
-        rect $contact $cx [expr {$yc - $half}] [expr {$cx + $rule(licon)}] [expr {$yc + $half}]
-        rect mcon $cx [expr {$yc - $half}] [expr {$cx + $rule(licon)}] [expr {$yc + $half}]
-    }
-    rect li $x0 [expr {$yc - $half}] $x1 [expr {$yc + $half}]
-    rect m1 $x0 $rail_y0 $x1 $rail_y1
-}
-
 # Port label on a layer, over the box x0 y0 x1 y1
 proc pin {name layer x0 y0 x1 y1 {class inout} {use signal}} {
     box values [on_grid $x0]um [on_grid $y0]um [on_grid $x1]um [on_grid $y1]um
@@ -240,41 +218,6 @@ proc tap_places {a b} {
     return $places
 }
 
-# Tap strip between x0 y0 and x1 y1 with contacts every tap_pitch along its long
-# side and one li line over them, or an li pad on each with pads set. Returns
-# the contact centres along the strip.
-proc tap_strip {tap contact x0 y0 x1 y1 {pads 0}} {
-    global rule
-    set half [expr {$rule(licon) / 2.0}]
-    rect $tap $x0 $y0 $x1 $y1
-    if {$x1 - $x0 >= $y1 - $y0} {
-        set yc [expr {($y0 + $y1) / 2.0}]
-        set places [tap_places $x0 $x1]
-        foreach cx $places {
-            rect $contact [expr {$cx - $half}] [expr {$yc - $half}] [expr {$cx + $half}] [expr {$yc + $half}]
-            if {$pads} {
-                rect li [expr {$cx - $half - $rule(li_ext)}] [expr {$yc - $half}] [expr {$cx + $half + $rule(li_ext)}] [expr {$yc + $half}]
-            }
-        }
-        if {!$pads} {
-            rect li $x0 [expr {$yc - $half}] $x1 [expr {$yc + $half}]
-        }
-    } else {
-        set xc [expr {($x0 + $x1) / 2.0}]
-        set places [tap_places $y0 $y1]
-        foreach cy $places {
-            rect $contact [expr {$xc - $half}] [expr {$cy - $half}] [expr {$xc + $half}] [expr {$cy + $half}]
-            if {$pads} {
-                rect li [expr {$xc - $half}] [expr {$cy - $half - $rule(li_ext)}] [expr {$xc + $half}] [expr {$cy + $half + $rule(li_ext)}]
-            }
-        }
-        if {!$pads} {
-            rect li [expr {$xc - $half}] [expr {$y0 + 0.04}] [expr {$xc + $half}] [expr {$y1 - 0.04}]
-        }
-    }
-    return $places
-}
-
 # li from a contact column (left edge cx) between y0 and y1
 proc li_column {cx y0 y1} {
     global rule
@@ -286,4 +229,72 @@ proc contact_span {y0 w} {
     global rule
     set rows [contact_rows $y0 $w]
     return [list [lindex $rows 0] [expr {[lindex $rows end] + $rule(licon)}]]
+}
+
+# Tap strip cut into one island per contact, so that no diffusion runs parallel
+# to the li or metal that joins the contacts. With mcons set, each contact has
+# its own li pad and mcon (li mcon), or a pad alone (li pad), or one li line
+# joins the contacts (li line). a and b bound the contact places where they
+# differ from the strip's own ends.
+proc tap_islands {tap contact x0 y0 x1 y1 {li mcon} {a {}} {b {}}} {
+    global rule p
+    set half [expr {$rule(licon) / 2.0}]
+    set gap 0.30
+    set along [expr {$x1 - $x0 >= $y1 - $y0}]
+    if {$along} {
+        lassign [list $x0 $x1 [expr {($y0 + $y1) / 2.0}]] s0 s1 c
+    } else {
+        lassign [list $y0 $y1 [expr {($x0 + $x1) / 2.0}]] s0 s1 c
+    }
+    if {$a eq ""} {
+        lassign [list $s0 $s1] a b
+    }
+    set places [tap_places $a $b]
+
+    # islands, or one strip where the pitch leaves no room for a gap
+    set cuts [list $s0]
+    if {$p(tap_pitch) - $gap >= $rule(licon) + 2 * $rule(tap_end)} {
+        foreach left [lrange $places 0 end-1] right [lrange $places 1 end] {
+            set middle [expr {($left + $right) / 2.0}]
+            lappend cuts [expr {$middle - $gap / 2.0}] [expr {$middle + $gap / 2.0}]
+        }
+    }
+    lappend cuts $s1
+    foreach {c0 c1} $cuts {
+        if {$along} {
+            rect $tap $c0 $y0 $c1 $y1
+        } else {
+            rect $tap $x0 $c0 $x1 $c1
+        }
+    }
+
+    foreach s $places {
+        if {$along} {
+            lassign [list $s $c] cx cy
+        } else {
+            lassign [list $c $s] cx cy
+        }
+        rect $contact [expr {$cx - $half}] [expr {$cy - $half}] [expr {$cx + $half}] [expr {$cy + $half}]
+        if {$li eq "line"} {
+            continue
+        }
+        if {$along} {
+            rect li [expr {$cx - $half - $rule(li_ext)}] [expr {$cy - $half}] [expr {$cx + $half + $rule(li_ext)}] [expr {$cy + $half}]
+        } else {
+            rect li [expr {$cx - $half}] [expr {$cy - $half - $rule(li_ext)}] [expr {$cx + $half}] [expr {$cy + $half + $rule(li_ext)}]
+        }
+        if {$li eq "mcon"} {
+            mcon_at $cx $cy
+        }
+    }
+    if {$li eq "line"} {
+        set first [expr {[lindex $places 0] - $half - $rule(li_ext)}]
+        set last [expr {[lindex $places end] + $half + $rule(li_ext)}]
+        if {$along} {
+            rect li $first [expr {$c - $half}] $last [expr {$c + $half}]
+        } else {
+            rect li [expr {$c - $half}] $first [expr {$c + $half}] $last
+        }
+    }
+    return $places
 }
