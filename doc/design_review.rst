@@ -206,7 +206,8 @@ run that covers each one in this landing:
        the first redrawn layout with CI held to two cores.
      - The extracted cost of the redrawn dco at a 20 ps and a 50 ps step in
        doc/budget.md (``make study`` and the cost runs named there). It is
-       2.62 CPU s per simulated ns at 50 ps, 3.7 times the plan's 0.7 s.
+       1.6 to 2.1 CPU s per simulated ns at 50 ps, 2.3 to 3.0 times the
+       plan's 0.7 s.
        CI's time per check on two cores comes with the range bench
        (issue 9).
      - partly covered (extracted cost measured and over the plan's rate,
@@ -234,7 +235,7 @@ run that covers each one in this landing:
      - netlist.test checks that every coarse varactor is one finger of
        w_cvar by l_cvar and that bit k holds 2^k units. On the extracted
        netlist the slowest code at ff_cold runs 80.3 MHz and the fastest at
-       ss_hot 183.8 MHz (``make study`` at commit 471e7a7). The fit test of
+       ss_hot 183.9 MHz (``make study`` at commit c118ccc). The fit test of
        a fingered unit comes with the fit (issue 10).
      - partly covered (the schematic draws fingers and the extracted ring
        holds both rows. At 10 fF a node the slowest ff_cold code reads
@@ -297,9 +298,9 @@ and measures the stage delay once a period.
        of wiring to every ring node. The case holds.
      - answered by the band stage
      - The paper stage could not be widened enough, so the band stage
-       replaced it. Its extracted ring runs 183.8 MHz at the fastest code at
+       replaced it. Its extracted ring runs 183.9 MHz at the fastest code at
        ss_hot and 80.3 MHz at the slowest at ff_cold (``make study`` at
-       commit 471e7a7). range_low and range_high stay in signoff/pending
+       commit c118ccc). range_low and range_high stay in signoff/pending
        until the range bench measures them (issue 9).
    * - 2
      - Floating bank nodes drift for microseconds, so a stop-time doubling
@@ -313,8 +314,8 @@ and measures the stage delay once a period.
      - answered by the pull-ups
      - Every bank node of the band stage is held by its switch or its
        pull-up, so the ring starts settled. On the extracted ring periods 2
-       and 20 agree within 0.004% at every corner, and only the first period
-       after the start is 0.05 to 0.06% short (doc/budget.md). The range
+       and 20 agree within 0.002% at every corner, and only the first period
+       after the start is 0.04 to 0.05% short (doc/budget.md). The range
        bench (issue 9) measures from the second period on.
    * - 3
      - After a code change the switched-off bank node floats and the
@@ -366,13 +367,13 @@ The design reviews did not examine the following:
 - DRC, LVS and extraction run times, and the cost of simulating the
   extracted ring. drc, lvs and pex run in CI through signoff, in seconds. The
   cost that matters is the simulation of the extracted ring, which
-  doc/budget.md records for the band stage: 2.62 CPU s per simulated ns at a
-  50 ps step, against 0.30 s for the schematic, and most of it is carried by
-  the supply network. Every deck of the extracted ring uses klu. At commit
+  doc/budget.md records for the band stage: 1.6 to 2.1 CPU s per simulated
+  ns at a 50 ps step, against 0.30 s for the schematic, and most of it is
+  carried by the supply network. Every deck of the extracted ring uses klu. At commit
   204ee7c the first 3 ns of the first cut's extracted ring took 106.8 s with
   ngspice's default solver and 11.8 s with klu.
 - The area of a drawn layout. signoff's lvs check prints the area of dcde and
-  dco, 524.6 um2 and 3,326.9 um2 for the band stage at commit 471e7a7,
+  dco, 517.6 um2 and 3,326.9 um2 for the band stage at commit c118ccc,
   against the 12,000 um2 of the area row.
 - The tool's handling of bad inputs. The parameter reader, the netlist
   resolution and the layout script have tests for a missing, garbled or
