@@ -10,7 +10,7 @@ NETLIST := build/netlist/dco.spice
 PAPER_NETLIST := build/netlist/dcde_paper.spice
 LAYOUT_SOURCES := layout/build.tcl layout/draw.tcl layout/dcde.tcl layout/dco.tcl tool/murex/param.tcl
 
-.PHONY: all netlist layout test signoff first-look review study clean
+.PHONY: all netlist layout test signoff review study clean
 
 all: netlist layout
 	signoff run signoff/dco.toml --only drc,lvs,pex

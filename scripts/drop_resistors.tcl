@@ -15,6 +15,10 @@ if {$pattern eq ""} {
     set pattern .*
 }
 set shorted {}
+if {![file exists $inPath]} {
+    puts stderr "drop_resistors.tcl: extracted netlist $inPath does not exist"
+    exit 1
+}
 set channel [open $inPath r]
 set lines [split [read $channel] \n]
 close $channel
@@ -43,8 +47,12 @@ if {[llength $ports] == 0} {
 # MERGE THE ENDS OF EVERY RESISTOR
 set count 0
 foreach line $lines {
-    if {![regexp {^[Rr]\S*\s+(\S+)\s+(\S+)\s+\S+\s*$} $line -> a b]} {
+    if {![regexp {^[Rr]} $line]} {
         continue
+    }
+    if {![regexp {^[Rr]\S*\s+(\S+)\s+(\S+)\s+[-+0-9.eE]+\s*$} $line -> a b]} {
+        puts stderr "drop_resistors.tcl: cannot parse resistor \"$line\""
+        exit 1
     }
     regsub {__.*$} $a {} base
     if {![regexp "^($pattern)\$" $base]} {
@@ -65,6 +73,10 @@ foreach line $lines {
 
 set out [open $outPath w]
 puts $out "* $inPath with its $count resistors shorted by scripts/drop_resistors.tcl"
+if {$count == 0} {
+    puts stderr "drop_resistors.tcl: no resistor of $inPath belongs to a net matching $pattern"
+    exit 1
+}
 set shorted [lsort $shorted]
 foreach line $lines {
     if {[regexp {^[Rr]} $line] && [lsearch -sorted $shorted [lindex $line 0]] >= 0} {
