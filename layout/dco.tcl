@@ -24,6 +24,12 @@ proc m1_to_m3 {x y y3} {
     rect via2 [expr {$x - 0.14}] [expr {$y3 - 0.14}] [expr {$x + 0.14}] [expr {$y3 + 0.14}]
 }
 
+# Label of an inner net on a layer at x y, so a faulty copy keeps the name
+proc net_label {name layer x y} {
+    box values [on_grid [expr {$x - 0.1}]]um [on_grid [expr {$y - 0.1}]]um [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$y + 0.1}]]um
+    label $name c $layer
+}
+
 proc m3_track {x0 x1 y} {
     rect m3 [expr {min($x0, $x1) - 0.17}] [expr {$y - 0.17}] [expr {max($x0, $x1) + 0.17}] [expr {$y + 0.17}]
 }
@@ -106,6 +112,7 @@ proc draw_dco {} {
         set xb [column_x $column($to) $x(in)]
         m1_to_m3 $xa $y(out) $track($t)
         m1_to_m3 $xb $y(gap) $track($t)
+        net_label n[expr {([string index $from 1] + 1) % 5}] m2 $xa $track($t)
         m3_track $xa $xb $track($t)
     }
 

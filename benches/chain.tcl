@@ -1,0 +1,140 @@
+#!/usr/bin/env tclsh
+# Usage: tclsh benches/chain.tcl
+# The chain bench, run by signoff once a corner as a command bench. One
+# ngspice session in pipe mode holds the models and the extracted dco, and
+# the chain module asks it for one code at a time.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root tool]
+package require murex::chain
+
+proc fail {message} {
+    puts stderr "chain: $message"
+    exit 1
+}
+
+# SETTINGS
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists env($name)] || $env($name) eq ""} {
+        fail "$name is not set"
+    }
+}
+foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
+    if {![file readable $env($name)]} {
+        fail "$name names $env($name), which cannot be read"
+    }
+}
+set supply $env(SIGNOFF_VDD)
+set step 100e-12                        ;# every printed code lies under about 170 MHz
+set floorShare 0.9                      ;# of the nearest code measured that cannot be faster
+set floorStart 35e6                     ;# before any code is measured
+set low [expr {[info exists env(CHAIN_LOW)] ? $env(CHAIN_LOW) : 100.0}]
+set high [expr {[info exists env(CHAIN_HIGH)] ? $env(CHAIN_HIGH) : 150.0}]
+
+# DECK
+set channel [open [file join $root benches chain.sp] r]
+set body [split [read $channel] \n]
+close $channel
+set deck [file join $env(SIGNOFF_DIR) chain.cir]
+set channel [open $deck w]
+puts $channel [lindex $body 0]
+puts $channel ".include $env(SIGNOFF_HEADER)"
+puts $channel ".include $env(SIGNOFF_NETLIST)"
+puts $channel [string map [list \$ROOT $root] [join [lrange $body 1 end] \n]]
+close $channel
+
+# SESSION
+set logName [file join $env(SIGNOFF_DIR) chain.log]
+set log [open $logName w]
+set session [open "|ngspice -p [list $deck] 2>@1" r+]
+fconfigure $session -buffering line
+set asked 0
+
+# Sends COMMANDS and returns what ngspice printed up to the end marker.
+proc ask {commands} {
+    global session log asked
+    incr asked
+    set marker "@@end $asked@@"
+    foreach command $commands {
+        puts $session $command
+    }
+    puts $session "echo $marker"
+    flush $session
+    set lines {}
+    while 1 {
+        if {[gets $session line] < 0} {
+            fail "ngspice ended before it answered; see $::logName"
+        }
+        puts $log $line
+        if {$line eq $marker} {
+            break
+        }
+        lappend lines $line
+    }
+    foreach line $lines {
+        if {[regexp -nocase {^\s*error|failed!|no such (variable|command)} $line]} {
+            fail "ngspice: $line"
+        }
+    }
+    return $lines
+}
+
+ask {}
+
+# ONE CODE
+# The stop time counts periods of a floor below the nearest code already
+# measured that cannot be faster (no higher band, coarse and fine codes no lower).
+set measured [dict create]
+
+proc measure {band coarse fine} {
+    global measured supply step floorShare floorStart
+    set bound 0.0
+    dict for {code f} $measured {
+        lassign $code b c k
+        if {$b <= $band && $c >= $coarse && $k >= $fine && $f > $bound} {
+            set bound $f
+        }
+    }
+    set floor [expr {$bound > 0 ? $floorShare * $bound * 1e6 : $floorStart}]
+
+    set commands {}
+    for {set bit 0} {$bit < 2} {incr bit} {
+        lappend commands "alter vb$bit dc=[expr {$bit < $band ? $supply : 0}]"
+    }
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend commands "alter vc$bit dc=[expr {($coarse >> $bit) & 1 ? $supply : 0}]"
+    }
+    for {set bit 0} {$bit < 16} {incr bit} {
+        lappend commands "alter vf$bit dc=[expr {$bit < $fine ? $supply : 0}]"
+    }
+    lappend commands "set ring_f_mhz = 0" "ring_period $floor $step"
+    lappend commands {echo "chain_code $ring_state $ring_f_mhz $ring_rises $ring_stop_ns"}
+    set result {}
+    foreach line [ask $commands] {
+        if {[string match "chain_code *" $line]} {
+            set result [lrange $line 1 end]
+        }
+    }
+    if {[llength $result] != 4} {
+        fail "band $band coarse $coarse fine $fine gave no result"
+    }
+    lassign $result state f rises stop
+    puts $::log "chain: band $band coarse $coarse fine $fine, state $state, $rises rises in $stop ns, $f MHz"
+    switch -- $state {
+        1 {}
+        0 {fail "the ring stopped at band $band coarse $coarse fine $fine"}
+        -1 {fail "too few periods at band $band coarse $coarse fine $fine after the repeat ($rises rising crossings in $stop ns)"}
+        default {fail "band $band coarse $coarse fine $fine gave the state '$state'"}
+    }
+    dict set measured [list $band $coarse $fine] $f
+    return $f
+}
+
+# CHAIN
+if {[catch {::murex::chain::build measure -low $low -high $high} result]} {
+    fail $result
+}
+catch {puts $session quit; flush $session}
+catch {close $session}
+close $log
+puts [join [::murex::chain::report $result] \n]

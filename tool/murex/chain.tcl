@@ -1,0 +1,278 @@
+namespace eval ::murex::chain {
+    namespace export build overlaps report
+}
+
+# Walk the tuning codes from LOW up to HIGH and measure the overlaps of the
+# chain. MEASURE is a command prefix called as {*}$MEASURE band coarse fine
+# at global level, returning MHz. Returns a dict of segments (band, coarse,
+# slow, fast), overlaps (see overlaps) and measured (calls of MEASURE).
+proc ::murex::chain::build {measure args} {
+    set settings [Settings $args]
+    set low [dict get $settings -low]
+    set high [dict get $settings -high]
+    set bands [dict get $settings -bands]
+    set coarse [dict get $settings -coarse]
+    set last [expr {$coarse - 1}]
+    set context [dict create measure $measure fine [dict get $settings -fine] cache {}]
+
+    # START SEGMENT
+    set band 0
+    set code $last
+    for {set candidate 0} {$candidate < $bands} {incr candidate} {
+        if {[End context $candidate $last slow] <= $low} {
+            set band $candidate
+            set code [FirstAtOrBelow context $band $last $low]
+            break
+        }
+    }
+
+    # WALK
+    set segments {}
+    while 1 {
+        set segment [Segment context $band $code]
+        lappend segments $segment
+        set top [dict get $segment fast]
+        if {$top >= $high} {
+            break
+        }
+        if {$code > 0} {
+            incr code -1
+            continue
+        }
+
+        # Next band
+        set entered 0
+        for {set next [expr {$band + 1}]} {$next < $bands} {incr next} {
+            if {[End context $next 0 fast] >= $top} {
+                set band $next
+                set code [LastAtOrAbove context $band $last $top]
+                set entered 1
+                break
+            }
+        }
+        if {!$entered} {
+            break
+        }
+    }
+
+    dict create segments $segments overlaps [Overlaps $segments $low $high] \
+        measured [dict size [dict get $context cache]]
+}
+
+# The overlaps of SEGMENTS, a list of dicts with slow and fast in MHz (band
+# and coarse are carried along), taken in the order given. Returns a list of
+# dicts of kind and value (MHz, a gap is negative): low_end with edge and
+# segment, one pair for each neighbouring pair with slower and faster, and
+# high_end with segment and edge. Every fast end must be at or above the one
+# before it.
+proc ::murex::chain::overlaps {segments low high} {
+    foreach {name value} [list low $low high $high] {
+        if {![Finite $value]} {
+            error "overlaps: $name edge \"$value\" is not a number"
+        }
+    }
+    if {$low >= $high} {
+        error "overlaps: low edge $low is not below high edge $high"
+    }
+    if {[llength $segments] == 0} {
+        error "overlaps: no segment"
+    }
+    set index 0
+    set before {}
+    foreach segment $segments {
+        if {[catch {dict size $segment}] || ![dict exists $segment slow] || ![dict exists $segment fast]} {
+            error "overlaps: segment $index \"$segment\" needs slow and fast"
+        }
+        foreach end {slow fast} {
+            if {![Finite [dict get $segment $end]]} {
+                error "overlaps: segment $index ([Name $segment]) has $end end \"[dict get $segment $end]\""
+            }
+        }
+        if {$before ne "" && [dict get $segment fast] < [dict get $before fast]} {
+            error "overlaps: segment $index ([Name $segment]) is out of order, its fast end\
+                [dict get $segment fast] MHz lies below [dict get $before fast] MHz of the one before"
+        }
+        set before $segment
+        incr index
+    }
+    Overlaps $segments $low $high
+}
+
+# Lines to print: every overlap as an overlap_mhz figure, each between the
+# lines that name the edges and segments it lies between.
+proc ::murex::chain::report {result} {
+    set segments [dict get $result segments]
+    set overlaps [dict get $result overlaps]
+    if {[llength $overlaps] != [llength $segments] + 1} {
+        error "report: [llength $segments] segments need [expr {[llength $segments] + 1}] overlaps, the result holds [llength $overlaps]"
+    }
+
+    set lines [list "chain: [llength $segments] segments, [dict get $result measured] codes measured"]
+    lappend lines [format "chain: low edge %.3f MHz" [dict get [lindex $overlaps 0] edge]]
+    foreach overlap $overlaps segment $segments {
+        lappend lines "overlap_mhz = [Figure [dict get $overlap value]]"
+        if {$segment ne ""} {
+            lappend lines [format "chain: %s, %.3f to %.3f MHz" [Name $segment] \
+                [dict get $segment slow] [dict get $segment fast]]
+        }
+    }
+    lappend lines [format "chain: high edge %.3f MHz" [dict get [lindex $overlaps end] edge]]
+    return $lines
+}
+
+# OVERLAPS
+proc ::murex::chain::Overlaps {segments low high} {
+    set first [lindex $segments 0]
+    set result [list [dict create kind low_end value [expr {$low - [dict get $first slow]}] \
+        edge $low segment $first]]
+    foreach slower [lrange $segments 0 end-1] faster [lrange $segments 1 end] {
+        lappend result [dict create kind pair \
+            value [expr {[dict get $slower fast] - [dict get $faster slow]}] \
+            slower $slower faster $faster]
+    }
+    set final [lindex $segments end]
+    lappend result [dict create kind high_end value [expr {[dict get $final fast] - $high}] \
+        segment $final edge $high]
+    return $result
+}
+
+# A value just below zero would print as -0.000, which reads as a pass, so it
+# is printed as -0.001 instead.
+proc ::murex::chain::Figure {value} {
+    set text [format %.3f $value]
+    if {$value < 0 && $text >= 0} {
+        set text -0.001
+    }
+    return $text
+}
+
+proc ::murex::chain::Name {segment} {
+    if {[dict exists $segment band] && [dict exists $segment coarse]} {
+        return "band [dict get $segment band] coarse [dict get $segment coarse]"
+    }
+    return "segment [dict get $segment slow] to [dict get $segment fast] MHz"
+}
+
+proc ::murex::chain::Finite {value} {
+    expr {[string is double -strict $value] && ![catch {expr {abs($value) < Inf}} finite] && $finite}
+}
+
+# SETTINGS
+proc ::murex::chain::Settings {arguments} {
+    set settings [dict create -low 100 -high 150 -bands 3 -coarse 32 -fine 16]
+    if {[llength $arguments] % 2 != 0} {
+        error "build: options go in pairs, got \"$arguments\""
+    }
+    foreach {name value} $arguments {
+        if {![dict exists $settings $name]} {
+            error "build: unknown option \"$name\", expected [join [dict keys $settings] {, }]"
+        }
+        dict set settings $name $value
+    }
+    foreach name {-low -high} {
+        if {[Decimal [dict get $settings $name]] eq ""} {
+            error "build: $name \"[dict get $settings $name]\" is not a number"
+        }
+        dict set settings $name [Decimal [dict get $settings $name]]
+    }
+    if {[dict get $settings -low] >= [dict get $settings -high]} {
+        error "build: -low [dict get $settings -low] is not below -high [dict get $settings -high]"
+    }
+    foreach {name least} {-bands 1 -coarse 1 -fine 0} {
+        set value [dict get $settings $name]
+        if {![regexp {^\d+$} $value] || [scan $value %d] < $least} {
+            error "build: $name \"$value\" is not a whole number of at least $least"
+        }
+        dict set settings $name [scan $value %d]
+    }
+    return $settings
+}
+
+# A decimal number as a double, or an empty string. Tcl's own parsing takes
+# 0x10 as hex and 0100 as octal, so the text is matched first and read by scan.
+proc ::murex::chain::Decimal {text} {
+    set text [string trim $text]
+    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]} {
+        return ""
+    }
+    set value [scan $text %g]
+    if {![Finite $value]} {
+        return ""
+    }
+    return $value
+}
+
+# MEASURING
+# One code, measured once and kept in the cache of the context.
+proc ::murex::chain::Frequency {contextName band coarse fine} {
+    upvar 1 $contextName context
+    set key [list $band $coarse $fine]
+    if {[dict exists $context cache $key]} {
+        return [dict get $context cache $key]
+    }
+    set code "band $band coarse $coarse fine $fine"
+    if {[catch {uplevel #0 [list {*}[dict get $context measure] $band $coarse $fine]} text]} {
+        error "build: measuring $code failed: $text"
+    }
+    set value [Decimal $text]
+    if {$value eq "" || $value <= 0} {
+        error "build: measuring $code gave \"$text\", not a positive frequency in MHz"
+    }
+    dict set context cache $key $value
+    return $value
+}
+
+# END is slow (fine code full) or fast (fine code zero).
+proc ::murex::chain::End {contextName band coarse end} {
+    upvar 1 $contextName context
+    set fine [expr {$end eq "slow" ? [dict get $context fine] : 0}]
+    Frequency context $band $coarse $fine
+}
+
+proc ::murex::chain::Segment {contextName band coarse} {
+    upvar 1 $contextName context
+    dict create band $band coarse $coarse \
+        slow [End context $band $coarse slow] fast [End context $band $coarse fast]
+}
+
+# SEARCHES
+# Frequency falls as the coarse code grows in a working bank, so both searches
+# bisect. On a bank that is not monotonic they still return a code that meets
+# the test, and the walk takes every code after it, so the chain stays valid
+# and any gap shows in its overlaps.
+
+# The smallest coarse code whose slow end is at or below LOW, given that LAST
+# meets it.
+proc ::murex::chain::FirstAtOrBelow {contextName band last low} {
+    upvar 1 $contextName context
+    set failing -1
+    set meeting $last
+    while {$meeting - $failing > 1} {
+        set middle [expr {($failing + $meeting) / 2}]
+        if {[End context $band $middle slow] <= $low} {
+            set meeting $middle
+        } else {
+            set failing $middle
+        }
+    }
+    return $meeting
+}
+
+# The largest coarse code whose fast end is at or above TOP, given that code
+# 0 meets it.
+proc ::murex::chain::LastAtOrAbove {contextName band last top} {
+    upvar 1 $contextName context
+    set meeting 0
+    set failing [expr {$last + 1}]
+    while {$failing - $meeting > 1} {
+        set middle [expr {($failing + $meeting) / 2}]
+        if {[End context $band $middle fast] >= $top} {
+            set meeting $middle
+        } else {
+            set failing $middle
+        }
+    }
+    return $meeting
+}
+
+package provide murex::chain 0.1
