@@ -54,10 +54,7 @@ proc stage_columns {} {
     set x(pu) [expr {$x(nwell) + $rule(nwell_pdiff)}]
     set x(pu_gate) [expr {$x(pu) + $p(d_end) + $p(l_sw) / 2.0}]
     set x(ntap) [expr {$x(pu) + $x(sw) + $s}]
-    # nwell ends half its spacing short of the edge, so that the mirrored
-    # neighbour's strip stays a separate well
-    set x(nwell_end) [on_grid [expr {$x(ntap) + $rule(tap_width) + $rule(nwell_ntap)}]]
-    set x(width) [expr {ceil(($x(nwell_end) + $rule(nwell_space) / 2.0) * 100 - 1e-6) / 100.0}]
+    set x(width) [expr {ceil(($x(ntap) + $rule(tap_width) + $rule(nwell_pdiff)) * 100 - 1e-6) / 100.0}]
     set x(ptap1) [expr {$x(nwell) - $rule(ptap_nwell)}]
     return [array get x]
 }
@@ -337,7 +334,7 @@ proc draw_foot {} {
     # n-tap and vdd rail along the foot, nwell under the p rows
     tap_islands nsd nsc 0.20 [expr {$y(vdd) - $rule(tap_width) / 2.0}] [expr {$x(ntap) - 0.30}] $ntap_top
     rect m1 0 $y(vdd0) $x(width) $y(vdd1)
-    rect nwell 0 0 $x(nwell_end) [expr {$y(pi_top) + $rule(nwell_pdiff)}]
+    rect nwell 0 0 $x(width) [expr {$y(pi_top) + $rule(nwell_pdiff)}]
 
     pin in m1 [expr {$x(in) - $rule(m1_half)}] [expr {$y(gap) - $rule(mcon_m1)}] \
         [expr {$x(in) + $rule(m1_half)}] [expr {$y(gap) + $rule(mcon_m1)}] input
@@ -567,8 +564,8 @@ proc draw_dcde {} {
     set ntap_y0 [expr {$y(vdd) - $rule(tap_width) / 2.0}]
     set ntap_y1 [expr {$height - $rule(nwell_pdiff)}]
     tap_islands nsd nsc $x(ntap) $ntap_y0 [expr {$x(ntap) + $rule(tap_width)}] $ntap_y1
-    rect nwell $x(nwell) 0 $x(nwell_end) $height
-    rect m1 [expr {$x(ntap) - 0.30}] $y(vdd0) $x(nwell_end) $height
+    rect nwell $x(nwell) 0 $x(width) $height
+    rect m1 [expr {$x(ntap) - 0.30}] $y(vdd0) $x(width) $height
 
     # spine from the drive up to the last ring contact, at m1's minimum width
     # because every bank line and control line crosses it

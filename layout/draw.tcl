@@ -19,8 +19,6 @@ array set rule {
     m2_half     0.13
     nwell_pdiff 0.18
     nwell_ndiff 0.34
-    nwell_ntap  0.18
-    nwell_space 1.27
     tap_height  0.41
     rail        0.55
     pc_space    0.24
