@@ -375,7 +375,7 @@ proc draw_coarse {y_start} {
                 [expr {[lindex $columns end] + $rule(li_width) / 2.0 + $rule(via_half) + 0.04}] [expr {$yc + $rule(via_half)}]
             # sources to the rails
             set sws [lindex $sw 1 0]
-            rect li 0 [expr {$yc - 0.085}] [expr {$sws + $rule(li_width)}] [expr {$yc + 0.085}]
+            rect li [expr {$vss_mcon - 0.085}] [expr {$yc - 0.085}] [expr {$sws + $rule(li_width)}] [expr {$yc + 0.085}]
             mcon_at $vss_mcon $yc
             set pus [lindex $pu 1 1]
             rect li $pus [expr {$yc - 0.085}] [expr {$x(ntap) - 0.10}] [expr {$yc + 0.085}]
@@ -437,7 +437,7 @@ proc fine_row {kind name base} {
     set pc_y [expr {$high - $rule(li_space) - $rule(licon) / 2.0 - 0.005}]
     rect poly [expr {$x(fpc) - 0.165}] $gate_y0 $x(fsw) [expr {$gate_y0 + $p(l_sw)}]
     pcon $x(fpc) $pc_y x
-    rect li 0 $high [expr {[lindex $columns end] + $rule(licon) + $rule(li_ext)}] [expr {$high + $rule(licon)}]
+    rect li [expr {$vss_mcon - 0.085}] $high [expr {[lindex $columns end] + $rule(licon) + $rule(li_ext)}] [expr {$high + $rule(licon)}]
     mcon_at $vss_mcon [expr {$high + 0.085}]
 
     # varactor on the spine and the pull-up
@@ -558,7 +558,9 @@ proc draw_dcde {} {
         }
     }
     foot_vss [tap_places 0 $x(ptap1)]
-    rect m1 0 $y(tap0) $rule(vss_rail) [expr {$tap2 + $rule(tap_width)}]
+    # The rail keeps clear of the flipped neighbour's, so that the two columns'
+    # vss meet only in the foot.
+    rect m1 [expr {$rule(m1_space) / 2.0}] $y(tap0) $rule(vss_rail) [expr {$tap2 + $rule(tap_width)}]
 
     # n-tap on the outer edge, nwell strip, vdd rail
     set ntap_y0 [expr {$y(vdd) - $rule(tap_width) / 2.0}]
@@ -571,7 +573,7 @@ proc draw_dcde {} {
     # because every bank line and control line crosses it
     rect m1 [expr {$x(spine) - 0.07}] [expr {$y(out) - 0.145}] [expr {$x(spine) + 0.07}] $y(spine_top)
 
-    pin vss m1 0 $y(tap0) $rule(vss_rail) [expr {$y(tap0) + $rule(tap_width)}] inout ground
+    pin vss m1 [expr {$rule(m1_space) / 2.0}] $y(tap0) $rule(vss_rail) [expr {$y(tap0) + $rule(tap_width)}] inout ground
 
     set ::dcde_size [list $x(width) $height]
     set ::dcde_x [array get x]

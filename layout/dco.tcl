@@ -190,10 +190,14 @@ proc draw_dco {} {
         rect m4 [expr {$xs - $half - 0.2}] $gy0 [expr {$xs + $half + 0.2}] [expr {$yt + 0.3}]
     }
 
-    # vss rails of the columns up to the ring
+    # vss rail of every column up to the ring, clear of its flipped neighbour's
     set tap2_top [expr {$height - 0.2}]
-    foreach xr [list 0 [expr {2 * $width}] [expr {4 * $width}]] {
-        rect m1 [expr {max($xr - $rule(vss_rail), 0)}] [expr {$tap2_top - 0.2}] [expr {$xr + $rule(vss_rail)}] [expr {$gy1 - $side + 0.01}]
+    set gap [expr {$rule(m1_space) / 2.0}]
+    for {set i 0} {$i < 5} {incr i} {
+        set edge [expr {($i + $i % 2) * $width}]
+        set inner [expr {$i % 2 ? $edge - $rule(vss_rail) : $edge + $gap}]
+        set outer [expr {$i % 2 ? $edge - $gap : $edge + $rule(vss_rail)}]
+        rect m1 $inner [expr {$tap2_top - 0.2}] $outer [expr {$gy1 - $side + 0.01}]
     }
 
     # control lines out to the left edge
