@@ -62,7 +62,7 @@ Substrate and well taps carry a contact every tap_pitch. The ring at tt, code 0,
 | 0.51 um | 11,482 | 233.672 | |
 | 3.0 um | 6,517 | 233.591 | -0.035% |
 
-tap_pitch stays at 3.0 um, within the 0.1% allowed. On the layout before the islands (commit 4a91dfc), 6.0 um read -0.028% against 0.51 um and saved about 11% of the simulation time against 3.0 um, but it leaves twice the length of tap diffusion between two contacts, so it was not taken. Before the sources were moved off the tap rows onto their own metal straps, the same comparison at commit a7ea4ec read 221.004 against 225.876 MHz, 2.2% apart, because source current then ran along the li of the tap rows.
+tap_pitch stays at 3.0 um, within the 0.1% allowed. At commit 25e019f the same pair reads 233.572 against 233.657 MHz (-0.036%). On the layout before the islands (commit 4a91dfc), 6.0 um read -0.028% against 0.51 um and saved about 11% of the simulation time against 3.0 um, but it leaves twice the length of tap diffusion between two contacts, so it was not taken. Before the sources were moved off the tap rows onto their own metal straps, the same comparison at commit a7ea4ec read 221.004 against 225.876 MHz, 2.2% apart, because source current then ran along the li of the tap rows.
 
 ## Simulation cost
 
@@ -83,6 +83,29 @@ Two runs of the same pair at c118ccc differ by 20%, so the cost per ns is good t
 
 The 0.7 s target is missed by a factor of 2.3 to 3.0, and the supply network carries it. Shorting the 4,519 rail resistors of commit 471e7a7 took the cost from 2.62 to 0.45 s per ns while f moved by 2.9% (240.4 against 233.5 MHz). Magic's own extraction of the rails holds resistors of at most about 1 kohm. The values up to 1e14 ohm appear when signoff reduces the extracted network, and loops in the rails (tap diffusion, well and metal in parallel) turn into dense meshes there. Cutting the outer n-tap into pads took the vdd resistors from 4,376 to 2,367 (commit c227718), and the tap islands took the rails to 1,469 resistors on vdd and 1,370 on vss (commit 5d2c2d8).
 
-In the raw network of the islands layout (rc/flat.spice of the extraction), the metal, li and contacts of vdd form a tree, and those of vss keep seven loops: the closed m1 of the guard ring, the column rails up to its top side and the m4 straps to the foot. About 110 loops are left on each rail, and they run through the wells. Magic extracts the n-well and the p-well as resistive layers (950 and 4,400 ohm per square), so every tap contact closes a loop between its well and the rail metal. These loops stay for as long as tap_pitch sets the number of contacts. In the n-well strips that two mirrored columns share, every n-tap contact joins the same two well nodes, and the reduction turns them into four hubs of 72 to 84 resistors, most of them over 1 Mohm. Leaving out the rail resistors over 100 kohm brings the cost from 1.60 to 1.09 s per ns, so that fill accounts for about a third of the cost, and the rest follows from the number of rail nodes. Separate n-wells for each column would take about 0.64 um more a column and have not been tried.
+In the raw network of the islands layout (rc/flat.spice of the extraction), the metal, li and contacts of vdd form a tree, and those of vss keep seven loops: the closed m1 of the guard ring, the column rails up to its top side and the m4 straps to the foot. About 110 loops are left on each rail, and they run through the wells. Magic extracts the n-well and the p-well as resistive layers (950 and 4,400 ohm per square), so every tap contact closes a loop between its well and the rail metal. These loops stay for as long as tap_pitch sets the number of contacts. In the n-well strips that two mirrored columns share, every n-tap contact joins the same two well nodes, and the reduction turns them into four hubs of 72 to 84 resistors, most of them over 1 Mohm. Leaving out the rail resistors over 100 kohm brings the cost from 1.60 to 1.09 s per ns, so that fill accounts for about a third of the cost, and the rest follows from the number of rail nodes.
 
 At 1.6 to 2.1 s per ns, the range bench's 60 ns a corner costs 5 to 6 CPU minutes for three corners, and the chain and fine benches of the plan's budget would take about 19 to 25 and 11 to 15 CPU minutes a corner, far over the 40 minutes that signoff has in CI. The budget is recomputed with the range bench (issue 9).
+
+### Rail and well layouts tried
+
+Most of the CPU time goes into factoring the matrix. With `rusage all` after the tran of the cost deck, a 10 ns run at commit ca3d621 (the layout of c118ccc) spends 10.2 of its 17.9 s of analysis in the factor and 5.0 s in the device load, over 750 Newton iterations. Shorting vss alone takes the factor to 4.2 s. The wiring changes the factor and not the number of timepoints, so the layouts below were first ranked by the factor time of the 10 ns run and then measured with the cost pair.
+
+The pair was run twice on one core for each layout (`taskset -c 5` or `6`), with the layout of ca3d621 run again beside 25e019f because the machine load moves the figures by up to 20%. f is the cost deck's at 30 ns.
+
+| Layout | Commit | vdd, vss resistors | CPU s, 10 and 30 ns | CPU s per ns | f (MHz) |
+|---|---|---|---|---|---|
+| tap islands | ca3d621 | 1,469, 1,370 | 24.6, 58.8 and 23.8, 65.0 | 1.71 and 2.06 | 233.591 |
+| the same, beside 25e019f | ca3d621 | 1,469, 1,370 | 28.6, 60.0 and 27.9, 64.2 | 1.57 and 1.81 | 233.591 |
+| own nwell for each column | 5c8fbac | 1,550, 1,549 | 33.2, 68.5 and 27.0, 62.7 | 1.76 and 1.79 | 232.995 |
+| n-taps of a column on one li line and one mcon | not kept | 957, 1,370 | 26.5, 63.6 and 29.1, 58.3 | 1.86 and 1.46 | 233.473 |
+| guard ring m1 opened, column rails off the ring | not kept | 1,469, 1,429 | 29.9, 79.0 and 35.3, 70.8 | 2.45 and 1.77 | 233.138 |
+| vss rails and switch source li of flipped columns apart | 25e019f | 1,469, 1,664 | 28.3, 57.4 and 26.5, 54.9 | 1.46 and 1.42 | 233.572 |
+
+The nwell of each column ends half the well spacing short of the shared edge, which makes the column 0.64 um wider (dco 3,509.5 um2). It removes the four vdd hubs, but the factor grows (13.7 against 10.2 s), so it was reverted (adb201f). Joining the n-taps of a column on one li line cuts the raw vdd loops from 109 to 43 and the vdd resistors by a third, yet the factor does not drop (9.6 against 9.0 s side by side). On top of 25e019f, putting the foot p-tap row on its li line or opening the guard ring's m1 does not help either (11.4 against 9.5 s for the open ring).
+
+The one change kept separates the vss of two flipped columns above the foot. Their m1 rails stop 0.07 um short of the shared edge, the source li of the coarse and fine switches starts at the rail's mcon instead of the edge, and every column has its own rail up to the guard ring. The two columns' vss then meet only in the foot and through the substrate. The factor of the 10 ns run drops from 9.9 to 7.8 s (run side by side), and the cost per ns from 1.57 and 1.81 to 1.42 and 1.46 s. The area, the tap contacts and the ring wiring are unchanged. Separating the vdd rails of a shared nwell strip in the same way makes the factor worse.
+
+The tap contacts are those of c118ccc. Every n-diffusion lies within 12.5 um of a p-tap contact (the middle of the coarse bank, between the p-tap rows of the foot and of the bank's top), under the 15 um of LU.2, and every p-diffusion within 2 um of an n-tap contact.
+
+The 0.7 s target is still missed by a factor of two. The remaining cost sits in the reduction of the rails more than in their layout. Magic's unreduced network of 25e019f (rc/flat.spice, wrapped in a dco subcircuit) runs the cost deck at 0.71 s per ns (15.4 and 29.6 CPU s), with a factor of 2.7 ms an iteration against about 10 ms for signoff's netlist. The unreduced netlist carries 4,303 capacitors against 6,934 and runs at 260.5 MHz, so it bounds the cost but cannot stand in for the extraction. In signoff's netlist the nfet bulks of a column fall on four substrate nodes, one for each vertical line of gates: the 49 varactor gates on the spine (31 coarse, 18 fine), the 31 coarse switches, the 31 second coarse fingers and the 18 fine switches. The 49 pull-ups of a column in a shared nwell strip also share one bulk node.
