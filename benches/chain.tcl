@@ -26,8 +26,7 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
 }
 set supply $env(SIGNOFF_VDD)
 set step 100e-12                        ;# every printed code lies under about 170 MHz
-set floorShare 0.9                      ;# of the nearest code measured that cannot be faster
-set floorStart 35e6                     ;# before any code is measured
+set floorStart 35.0                     ;# MHz, before any code is measured
 set low [expr {[info exists env(CHAIN_LOW)] ? $env(CHAIN_LOW) : 100.0}]
 set high [expr {[info exists env(CHAIN_HIGH)] ? $env(CHAIN_HIGH) : 150.0}]
 
@@ -82,20 +81,13 @@ proc ask {commands} {
 ask {}
 
 # ONE CODE
-# The stop time counts periods of a floor below the nearest code already
-# measured that cannot be faster (no higher band, coarse and fine codes no lower).
+# The stop time counts periods of a floor under the code's frequency (see
+# ::murex::chain::floor). A floor that turns out too high costs the repeat.
 set measured [dict create]
 
 proc measure {band coarse fine} {
-    global measured supply step floorShare floorStart
-    set bound 0.0
-    dict for {code f} $measured {
-        lassign $code b c k
-        if {$b <= $band && $c >= $coarse && $k >= $fine && $f > $bound} {
-            set bound $f
-        }
-    }
-    set floor [expr {$bound > 0 ? $floorShare * $bound * 1e6 : $floorStart}]
+    global measured supply step floorStart
+    set floor [expr {[::murex::chain::floor $measured $band $coarse $fine $floorStart] * 1e6}]
 
     set commands {}
     for {set bit 0} {$bit < 2} {incr bit} {

@@ -5,7 +5,7 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-signoff extract signoff/dco.toml dco > /dev/null
+signoff extract signoff/dco.toml dco > /dev/null || { echo "$(basename "$0"): signoff extract failed" >&2; exit 1; }
 netlist=$PWD/build/extracted/dco.spice
 printf '%s\n' "tt 27" "ss 125" "ff -40" | xargs -P 3 -L 1 sh -c \
     'scripts/run_deck.sh benches/study/settle.sp "settle_$1_$2" "$1" "$2" STEP=50p STOP=120n NETLIST="$0" > /dev/null' "$netlist" \

@@ -9,7 +9,7 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
-signoff extract signoff/dco.toml dco > /dev/null
+signoff extract signoff/dco.toml dco > /dev/null || { echo "$(basename "$0"): signoff extract failed" >&2; exit 1; }
 netlist=$PWD/build/extracted/dco.spice
 printf '%s\n' \
     "benches/range.sp halving_range ff -40 step_fast=50e-12 step_slow=100e-12" \

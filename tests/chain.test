@@ -352,4 +352,59 @@ test chain-options-coarse {a coarse count of zero is refused} -body {
     ::murex::chain::build {lookup clean {}} -coarse 0
 } -returnCodes error -result {build: -coarse "0" is not a whole number of at least 1}
 
+# STOP-TIME FLOOR
+test chain-floor-start {with nothing measured the floor is the start value} -body {
+    ::murex::chain::floor {} 0 31 16 35.0
+} -result 35.0
+
+test chain-floor-bound {the floor is 0.9 of the fastest code that cannot be faster} -body {
+    set measured [dict create {0 31 16} 60.0 {0 20 16} 80.0 {0 10 16} 120.0 {1 25 0} 200.0]
+    ::murex::chain::floor $measured 0 15 16 35.0
+} -result 72.0
+
+test chain-floor-bound-order {the bound is the same with the codes measured in the other order} -body {
+    set measured [dict create {1 25 0} 200.0 {0 10 16} 120.0 {0 20 16} 80.0 {0 31 16} 60.0]
+    ::murex::chain::floor $measured 0 15 16 35.0
+} -result 72.0
+
+test chain-floor-line {a line in 1/f through the two nearest codes gives 0.7 of its value when that is higher} -body {
+    # 1/f is 0.015 at c = 28 and 0.0166667 at c = 31, so 0.0094444 at c = 18:
+    # 0.7 / 0.0094444 = 74.12, over 0.9 * 66.67 = 60 of the bound
+    set measured [dict create {0 28 0} 66.666666666667 {0 31 0} 60.0 {0 31 16} 50.0]
+    format %.2f [::murex::chain::floor $measured 0 18 0 35.0]
+} -result 74.12
+
+test chain-floor-line-order {the line takes the two nearest codes whatever the order measured} -body {
+    set measured [dict create {0 31 16} 50.0 {0 31 0} 60.0 {0 28 0} 66.666666666667]
+    format %.2f [::murex::chain::floor $measured 0 18 0 35.0]
+} -result 74.12
+
+test chain-floor-faster-ignored {a faster code sets no bound} -body {
+    set measured [dict create {0 10 0} 150.0 {1 20 0} 130.0 {0 20 8} 100.0]
+    ::murex::chain::floor $measured 0 20 16 35.0
+} -result 35.0
+
+# SEARCH COST
+# 1/f linear in the coarse code, f from 60 to 200 MHz over 32 codes: the
+# interpolating search finds the start code in fewer codes than bisection.
+test chain-search-linear {on a bank linear in 1/f the start code takes at most four codes} -body {
+    set table [dict create]
+    for {set c 0} {$c < 32} {incr c} {
+        dict set table [list 0 $c 16] [expr {1.0 / (1.0 / 200 + (1.0 / 60 - 1.0 / 200) * $c / 31.0)}]
+    }
+    set ::searched {}
+    proc searchMeasure {band coarse fine} {
+        lappend ::searched [list $band $coarse $fine]
+        dict get $::searchTable [list $band $coarse $fine]
+    }
+    set ::searchTable $table
+    set context [dict create measure searchMeasure fine 16 cache {}]
+    set code [::murex::chain::FirstAtOrBelow context 0 31 100.0]
+    set expected 0
+    for {set c 31} {$c >= 0} {incr c -1} {
+        if {[dict get $table [list 0 $c 16]] <= 100.0} { set expected $c }
+    }
+    list [expr {$code == $expected}] [expr {[llength $::searched] <= 4}]
+} -result {1 1}
+
 finish

@@ -1,5 +1,5 @@
 namespace eval ::murex::chain {
-    namespace export build overlaps report
+    namespace export build overlaps report floor
 }
 
 # Walk the tuning codes from LOW up to HIGH and measure the overlaps of the
@@ -236,23 +236,31 @@ proc ::murex::chain::Segment {contextName band coarse} {
 }
 
 # SEARCHES
-# Frequency falls as the coarse code grows in a working bank, so both searches
-# bisect. On a bank that is not monotonic they still return a code that meets
-# the test, and the walk takes every code after it, so the chain stays valid
-# and any gap shows in its overlaps.
+# Frequency falls as the coarse code grows in a working bank, and the load, so
+# 1/f, grows about linearly with it. Both searches therefore keep a bracket of
+# a code that meets the test and one that fails it, and try next the code where
+# a straight line in 1/f through the two crosses the edge, kept strictly inside
+# the bracket. That takes two to four codes where bisection takes five. On a
+# bank that is not monotonic they still return a code that meets the test, and
+# the walk takes every code after it, so the chain stays valid and any gap
+# shows in its overlaps.
 
 # The smallest coarse code whose slow end is at or below LOW, given that LAST
 # meets it.
 proc ::murex::chain::FirstAtOrBelow {contextName band last low} {
     upvar 1 $contextName context
-    set failing -1
+    if {$last == 0 || [End context $band 0 slow] <= $low} {
+        return 0
+    }
+    set failing 0
     set meeting $last
     while {$meeting - $failing > 1} {
-        set middle [expr {($failing + $meeting) / 2}]
-        if {[End context $band $middle slow] <= $low} {
-            set meeting $middle
+        set next [Between $failing [End context $band $failing slow] \
+            $meeting [End context $band $meeting slow] $low ceil]
+        if {[End context $band $next slow] <= $low} {
+            set meeting $next
         } else {
-            set failing $middle
+            set failing $next
         }
     }
     return $meeting
@@ -262,17 +270,68 @@ proc ::murex::chain::FirstAtOrBelow {contextName band last low} {
 # 0 meets it.
 proc ::murex::chain::LastAtOrAbove {contextName band last top} {
     upvar 1 $contextName context
+    if {$last == 0 || [End context $band $last fast] >= $top} {
+        return $last
+    }
     set meeting 0
-    set failing [expr {$last + 1}]
+    set failing $last
     while {$failing - $meeting > 1} {
-        set middle [expr {($failing + $meeting) / 2}]
-        if {[End context $band $middle fast] >= $top} {
-            set meeting $middle
+        set next [Between $meeting [End context $band $meeting fast] \
+            $failing [End context $band $failing fast] $top floor]
+        if {[End context $band $next fast] >= $top} {
+            set meeting $next
         } else {
-            set failing $middle
+            set failing $next
         }
     }
     return $meeting
+}
+
+# The code strictly between LOWER and UPPER (UPPER - LOWER > 1) where a line
+# in 1/f through (LOWER, F_LOWER) and (UPPER, F_UPPER) reaches EDGE, rounded
+# by ROUND (ceil or floor).
+proc ::murex::chain::Between {lower fLower upper fUpper edge round} {
+    set yLower [expr {1.0 / $fLower - 1.0 / $edge}]
+    set yUpper [expr {1.0 / $fUpper - 1.0 / $edge}]
+    if {$yUpper == $yLower} {
+        set code [expr {($lower + $upper) / 2}]
+    } else {
+        set cross [expr {$lower + ($upper - $lower) * $yLower / ($yLower - $yUpper)}]
+        set code [expr {int($round eq "ceil" ? ceil($cross) : floor($cross))}]
+    }
+    return [expr {min(max($code, $lower + 1), $upper - 1)}]
+}
+
+# STOP TIME
+# A frequency (MHz) under that of code BAND COARSE FINE, for the stop time of
+# its run, from MEASURED, a dict of {band coarse fine} to MHz: 0.9 of the
+# fastest code measured that cannot be faster (no higher band, no lower coarse
+# or fine code), or 0.7 of a straight line in 1/f through the two nearest
+# coarse codes measured in the same band and fine code, whichever is higher.
+# START when neither is known.
+proc ::murex::chain::floor {measured band coarse fine start} {
+    set bound 0.0
+    set neighbours {}
+    dict for {code f} $measured {
+        lassign $code b c k
+        if {$b <= $band && $c >= $coarse && $k >= $fine && $f > $bound} {
+            set bound $f
+        }
+        if {$b == $band && $k == $fine && $c != $coarse} {
+            lappend neighbours [list [expr {abs($c - $coarse)}] $c $f]
+        }
+    }
+    set floor [expr {$bound > 0 ? 0.9 * $bound : $start}]
+    if {[llength $neighbours] >= 2} {
+        lassign [lsort -integer -index 0 [lsort -integer -index 1 $neighbours]] first second
+        lassign $first distance c1 f1
+        lassign $second distance c2 f2
+        set inverse [expr {1.0 / $f1 + (1.0 / $f2 - 1.0 / $f1) * ($coarse - $c1) / double($c2 - $c1)}]
+        if {$inverse > 0} {
+            set floor [expr {max($floor, 0.7 / $inverse)}]
+        }
+    }
+    return $floor
 }
 
 package provide murex::chain 0.1
