@@ -45,7 +45,9 @@ close $channel
 # SESSION
 set logName [file join $env(SIGNOFF_DIR) chain.log]
 set log [open $logName w]
-set session [open "|ngspice -p [list $deck] 2>@1" r+]
+if {[catch {open "|ngspice -p [list $deck] 2>@1" r+} session]} {
+    fail "ngspice cannot be started: $session"
+}
 fconfigure $session -buffering line
 set asked 0
 

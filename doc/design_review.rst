@@ -31,8 +31,10 @@ their short runs of single devices and small rings.
      - The locked list holds a dco:faults:NAME row for every planted fault.
        A murex:fault:NAME row stands while its fault is not built.
      - The CI run, which runs ``make test`` and the whole signoff run and
-       fails on SIGNOFF FAIL or SIGNOFF ERROR. The first landing is to end
-       OPEN.
+       fails on SIGNOFF FAIL or SIGNOFF ERROR. The ring_node_open fault
+       landed with the range bench, and range_high was met in the same
+       landing, so signoff caught the fault and no dco:faults row was needed
+       (the CI run of commit 36358f6 on two cores).
      - covered
    * - R2
      - high
@@ -43,8 +45,10 @@ their short runs of single devices and small rings.
        times are counted in periods, the step rule is set on differences,
        mono runs on one stage and every bench sets its minutes. The budget
        is recomputed from the first extracted run.
-     - CI time per check, entered in the budget table of the budget note.
-     - to come (issue 9)
+     - CI time per check on two cores and the recomputed budget in
+       doc/budget.md (the CI run of commit 36358f6 on two cores).
+     - covered for range, chain and ring_node_open. The fine and mono
+       benches are not built, and the budget says what they may cost.
    * - R3
      - high
      - The off-state unit left out the pair's own junctions. The series term
@@ -113,18 +117,23 @@ their short runs of single devices and small rings.
        the whole run.
      - The stop time of each transient is a count of periods of its code's
        predicted frequency.
-     - The range bench at ss_hot and full code, and a short-stop case that
-       must fail loudly.
-     - to come (issue 9)
+     - The range bench at ss_hot and full code, which measures 49.9 MHz in
+       a first run of 71.4 ns (the CI run of commit 36358f6 on two cores). ring.test: range-short-stop runs
+       the range bench on the schematic with a stop time too short even
+       after its repeat, and the run must fail with a message and print no
+       f. ring-period-short does the same on a square wave.
+     - covered
    * - R9
      - medium
      - Off bank nodes float and drift for microseconds. At ss_hot the
        frequency moves +0.7% at 120 ns and +2% at 1 us, which is 1 to 3 LSB.
      - A stop-time doubling test at code 0 at each corner sets the settling
        count. Schematic and extracted runs start the same way.
-     - The doubling test at code 0 at each corner, entered in the budget
-       note.
-     - to come (issue 9)
+     - ``scripts/settling.sh``, periods 1, 2 and 20 at the fastest code
+       of each corner on the extracted dco, in doc/budget.md. The pull-ups
+       hold every bank node, so there is no drift to double the stop time
+       for.
+     - covered
    * - R10
      - medium
      - Halving a 5 ps step moved f by 12.1 kHz, which is 2.7% of a 0.45 MHz
@@ -132,8 +141,13 @@ their short runs of single devices and small rings.
        only 0.14% between 10 and 50 ps.
      - The step keeps the fine step within 2% of an LSB for dnl, lsb and
        monotonic, and f within 0.2% for range and the proof.
-     - A step-halving test at one code.
-     - to come (issue 9)
+     - ``scripts/step_halving.sh`` on the extracted dco, in doc/budget.md:
+       f at the fastest range code at ff_cold moves 0.086% from 50 to 25 ps,
+       the slowest 0.023% from 100 to 50 ps, band 0 coarse 0 at ff_cold
+       (above every code the chain prints) 0.111% from 100 to 50 ps, and one
+       fine step at tt 0.16% of an LSB from 50 to 25 ps.
+     - covered (range at 50 and 100 ps, chain at 100 ps, the fine bench's
+       50 ps)
    * - R11
      - high
      - The 544-code proof takes 1 to 2 CPU hours at the plan's step.
@@ -158,9 +172,15 @@ their short runs of single devices and small rings.
      - Each layout fault has a build entry that regenerates the layout. A
        dead ring still prints its figures, with the measures expected to
        fail listed in may_fail.
-     - Each fault caught in CI, first the ring_node_open fault with its
-       build entry.
-     - to come (issue 9)
+     - ring_node_open is a [[fault]] entry whose build step runs
+       ``make -B layout``, and signoff catches it in CI. The range bench
+       counts the crossings at out before it measures, so a dead ring fails
+       no measure and nothing is listed in may_fail. It prints its crossing
+       count and no f, and signoff reports the fault caught because no
+       f_max_mhz line was printed at any corner. The ring nodes are labelled
+       in the dco top cell so that the bench's .ic still finds n0 in the
+       faulty copy, whose extraction keeps only labelled names.
+     - covered
    * - R14
      - medium
      - signoff measures the stretch rows at every corner in every run, and
@@ -207,11 +227,12 @@ run that covers each one in this landing:
      - The extracted cost of the redrawn dco at a 20 ps and a 50 ps step in
        doc/budget.md (``make study`` and the cost runs named there). It is
        1.6 to 2.1 CPU s per simulated ns at 50 ps, 2.3 to 3.0 times the
-       plan's 0.7 s.
-       CI's time per check on two cores comes with the range bench
-       (issue 9).
-     - partly covered (extracted cost measured and over the plan's rate,
-       CI time per check to come)
+       plan's 0.7 s, and 1.42 to 1.46 s after the vss rails of flipped
+       columns were kept apart (25e019f). range and chain are separate
+       benches, and the fault runs range alone: two codes a corner, and only
+       the fastest when the ring has stopped. CI's time per check on two
+       cores is in doc/budget.md (the CI run of commit 36358f6 on two cores).
+     - covered (range, chain and the fault. mono is not built)
    * - R17
      - medium
      - At tt 125 MHz lies in all three bands, and band 2 fails the current
@@ -220,10 +241,13 @@ run that covers each one in this landing:
      - Fine, LSB and current use the lowest band that holds 125 MHz. The
        chain may span bands, and its two ends are printed as overlaps past
        100 and 150 MHz.
-     - The chain bench at every corner and its tests with a missing band
-       edge (issue 9). The band table of doc/budget.md shows which bands
-       hold 125 MHz at each corner in schematic.
-     - to come (issue 9)
+     - The chain bench at every corner, which spans bands and prints both
+       ends (the CI run of commit 36358f6 on two cores). chain.test: chain-short-top and chain-short-bottom
+       give a negative end overlap when no code passes 150 or 100 MHz,
+       chain-skip-none when no band above reaches the chain's top, and
+       chain-edge-out a miss of 0.001 MHz at each edge. The fine bench's use
+       of the lowest band that holds 125 MHz comes with that bench.
+     - covered for the chain (fine bench to come)
    * - R18
      - medium
      - The study drew coarse bit k as one wide device, but the layout draws
@@ -249,9 +273,14 @@ run that covers each one in this landing:
      - Stop times count periods of a frequency well below the prediction,
        f is taken over the last full period, and a run with too few
        crossings is repeated once with twice the stop time.
-     - The range bench's case with a prediction 30% high and its short-stop
-       case (issue 9).
-     - to come (issue 9)
+     - ring.test: range-expected-high runs the range bench on the schematic
+       with both expected frequencies 30% high, and it measures both codes
+       within 0.01% of the reference run. range-short-stop and
+       ring-period-short must fail loudly, ring-period-repeat shows the
+       repeat with twice the stop time, and ring-period-last that the short
+       first period is never the one measured. Rise 3 of out falls about
+       2.23 to 2.31 periods after the start on this ring.
+     - covered
    * - R20
      - medium
      - One fine unit's step is 0.485 fF, so LSB x I = 94 dC_u gives 45.6
@@ -300,8 +329,8 @@ and measures the stage delay once a period.
      - The paper stage could not be widened enough, so the band stage
        replaced it. Its extracted ring runs 183.9 MHz at the fastest code at
        ss_hot and 80.3 MHz at the slowest at ff_cold (``make study`` at
-       commit c118ccc). range_low and range_high stay in signoff/pending
-       until the range bench measures them (issue 9).
+       commit c118ccc), and the range bench now measures both rows at every
+       corner in CI (doc/budget.md).
    * - 2
      - Floating bank nodes drift for microseconds, so a stop-time doubling
        test can pass with most of the drift still to come.
@@ -316,7 +345,7 @@ and measures the stage delay once a period.
        pull-up, so the ring starts settled. On the extracted ring periods 2
        and 20 agree within 0.002% at every corner, and only the first period
        after the start is 0.04 to 0.05% short (doc/budget.md). The range
-       bench (issue 9) measures from the second period on.
+       and chain benches measure the last full period, never the first.
    * - 3
      - After a code change the switched-off bank node floats and the
        frequency drifts by several LSB for microseconds. No bench changes
@@ -342,10 +371,13 @@ and measures the stage delay once a period.
      - By reasoning. If code c ends at 151 MHz and code c+1 starts at
        149 MHz, segment c does not meet the band, the pair is skipped, and
        nothing covers 149 to 150 MHz. The case holds.
-     - not built yet
-     - Listed under range_overlap. The coarse sweep must add the nearest
-       code beyond each band edge and require the simulated segments,
-       sorted by frequency, to cover 100 to 150 MHz at every corner.
+     - fixed in the chain bench
+     - The chain starts at the fastest segment whose slow end lies at or
+       below 100 MHz, walks every coarse code up to the first segment whose
+       fast end reaches 150 MHz, crossing bands where a band runs out, and
+       prints the two ends as overlaps past 100 and 150 MHz beside every
+       pair. chain.test holds the cases of a gap, of an end short of an edge
+       and of a miss of 0.001 MHz at each edge.
    * - 5
      - No load is defined at out, so the buffer can be signed off into an
        open pin.
@@ -365,11 +397,13 @@ Not examined
 The design reviews did not examine the following:
 
 - DRC, LVS and extraction run times, and the cost of simulating the
-  extracted ring. drc, lvs and pex run in CI through signoff, in seconds. The
-  cost that matters is the simulation of the extracted ring, which
-  doc/budget.md records for the band stage: 1.6 to 2.1 CPU s per simulated
-  ns at a 50 ps step, against 0.30 s for the schematic, and most of it is
-  carried by the supply network. Every deck of the extracted ring uses klu. At commit
+  extracted ring. drc, lvs and pex run in CI through signoff, in 22 s in
+  all. The cost that matters is the simulation of the extracted ring, which
+  doc/budget.md records for the band stage: 1.42 to 1.46 CPU s per
+  simulated ns at a 50 ps step, against 0.30 s for the schematic, most of it
+  in factoring the matrix of the reduced supply network. The chain bench
+  alone takes 50 of the about 58 CPU minutes of signoff in the CI run of
+  commit 36358f6. Every deck of the extracted ring uses klu. At commit
   204ee7c the first 3 ns of the first cut's extracted ring took 106.8 s with
   ngspice's default solver and 11.8 s with klu.
 - The area of a drawn layout. signoff's lvs check prints the area of dcde and

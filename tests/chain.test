@@ -94,7 +94,7 @@ proc repeat {count value} {
 # (121.5, c = 14 gives 120.0) and ends at 141.0. Band 2 is entered at c = 13
 # (141.5) and passes 150 at c = 7 (150.5, c = 8 gives 149.0).
 # Neighbours in a band overlap by 1.0 MHz and across a band change by 2.0.
-test chain-clean-codes {the chain of the clean table takes the codes worked out by hand} -body {
+test chain-clean-codes {the chain of the clean table takes the codes worked out in the comment above} -body {
     codes [chain clean]
 } -result [concat [walk 0 13 0] [walk 1 13 0] [walk 2 13 7]]
 

@@ -69,6 +69,10 @@ test ring-period-flat {no crossing is a stopped ring} -body {
     periodValues [periodRun period_flat] state rises f_mhz
 } -result {0 0 -}
 
+test ring-period-wobble {out that wobbles by 2 mV around vdd/2 is a stopped ring, not a 1 GHz one} -body {
+    periodValues [periodRun period_wobble] state f_mhz
+} -result {0 -}
+
 test ring-period-no-arguments {ring_period without its arguments fails} -body {
     set run [periodRun period_no_arguments]
     list [dict get $run failed] [periodValues $run f_mhz]
@@ -114,5 +118,21 @@ test range-dead-ring {a ring with n2 cut prints no f and does not fail as a run}
     list $cut [dict get $run status] [dict size [dict get $run figures]] \
         [string match "*the ring stopped at the fastest code*" [dict get $run out]]
 } -result {1 0 0 1}
+
+# RUN_BENCH.SH INPUTS
+test run-bench-missing-netlist {a missing netlist fails before ngspice runs} -body {
+    set run [rangeRun range_test_missing [file join $::scratch absent.spice]]
+    list [expr {[dict get $run status] != 0}] [string match "*absent.spice does not exist*" [dict get $run err]]
+} -result {1 1}
+
+test run-bench-unknown-override {an override of a .csparam the deck does not have fails} -body {
+    set run [rangeRun range_test_unknown $schematic expect_nothing=1e9]
+    list [expr {[dict get $run status] != 0}] [string match "*has no .csparam expect_nothing*" [dict get $run err]]
+} -result {1 1}
+
+test run-bench-arguments {too few arguments fail with the usage} -body {
+    set status [catch {exec bash scripts/run_bench.sh benches/range.sp only_two 2>@1} out]
+    list $status [string match "usage:*" $out]
+} -result {1 1}
 
 finish

@@ -1,0 +1,116 @@
+source [file join [file dirname [info script]] support.tcl]
+package require murex::chain
+
+# The chain bench against tests/cases/fake_ngspice.tcl, which stands in for
+# ngspice on PATH. Returns a dict of status, out, err and the fake's log.
+proc chainBench {args} {
+    set folder [file join $::scratch bench[clock microseconds]]
+    file mkdir [file join $folder bin]
+    writeText [file join $folder bin ngspice] \
+        "#!/bin/sh\nexec [info nameofexecutable] [file join $::root tests cases fake_ngspice.tcl] \"\$@\"\n"
+    file attributes [file join $folder bin ngspice] -permissions 0755
+    writeText [file join $folder header.spice] "* header\n"
+    writeText [file join $folder dco.spice] "* dco\n"
+    set settings [dict create PATH [file join $folder bin]:$::env(PATH) \
+        SIGNOFF_HEADER [file join $folder header.spice] SIGNOFF_NETLIST [file join $folder dco.spice] \
+        SIGNOFF_DIR $folder SIGNOFF_VDD 1.2 FAKE_LOG [file join $folder fake.log]]
+    foreach {name value} $args {
+        dict set settings $name $value
+    }
+    set saved [dict create]
+    dict for {name value} $settings {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+        }
+        if {$value eq ""} {
+            unset -nocomplain ::env($name)
+        } else {
+            set ::env($name) $value
+        }
+    }
+    set status [catch {exec [info nameofexecutable] benches/chain.tcl 2> [file join $folder err]} out]
+    dict for {name value} $settings {
+        if {[dict exists $saved $name]} {
+            set ::env($name) [dict get $saved $name]
+        } else {
+            unset -nocomplain ::env($name)
+        }
+    }
+    set log [expr {[file exists [file join $folder fake.log]] ? [readText [file join $folder fake.log]] : ""}]
+    dict create status $status out $out err [string trim [readText [file join $folder err]]] log $log
+}
+
+proc fakeFrequency {band coarse fine} {
+    expr {pow(1.4, $band) / (1.0 / 130 + 0.00025 * $coarse + 0.0001 * $fine)}
+}
+
+# NORMAL RUN
+test chainbench-report {the bench prints the chain of the same codes that the module finds} -body {
+    set run [chainBench]
+    set expected [::murex::chain::report [::murex::chain::build fakeFrequency]]
+    set lines [split [dict get $run out] \n]
+    list [dict get $run status] [expr {[lsearch -all -inline $lines {overlap_mhz = *}] eq [lsearch -all -inline $expected {overlap_mhz = *}]}] \
+        [expr {[llength [lsearch -all $lines {overlap_mhz = *}]] > 2}] [string match "*band 1*" [dict get $run out]]
+} -result {0 1 1 1}
+
+test chainbench-first-floor {the first code runs with the start floor of 35 MHz at a 100 ps step} -body {
+    set run [chainBench]
+    regexp -line {^ring_period (\S+) (\S+)$} [dict get $run log] -> floor step
+    list [expr {abs($floor - 35e6) < 1}] $step
+} -result {1 100e-12}
+
+test chainbench-code-bits {the bits of band 1 coarse 31 fine 0 and of band 0 coarse 31 fine 16 are set as the code says} -body {
+    set run [chainBench]
+    set lines [split [dict get $run log] \n]
+    set patterns {}
+    foreach index [lsearch -all $lines {alter vb0 *}] {
+        set high {}
+        foreach line [lrange $lines $index [expr {$index + 22}]] {
+            if {[regexp {^alter (v\w+) dc=1.2$} $line -> source]} {
+                lappend high $source
+            }
+        }
+        lappend patterns $high
+    }
+    set fine [lmap bit {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {string cat vf $bit}]
+    list [expr {{vb0 vc0 vc1 vc2 vc3 vc4} in $patterns}] [expr {[concat {vc0 vc1 vc2 vc3 vc4} $fine] in $patterns}]
+} -result {1 1}
+
+# FAILURES
+test chainbench-stopped {a ring that stops at one code ends the bench with an error} -body {
+    set run [chainBench FAKE_MODE stopped FAKE_CODE {0 31 16}]
+    list [dict get $run status] [string match "*the ring stopped at band 0 coarse 31 fine 16*" [dict get $run err]] \
+        [string match "*overlap_mhz*" [dict get $run out]]
+} -result {1 1 0}
+
+test chainbench-short {too few periods after the repeat ends the bench with an error} -body {
+    set run [chainBench FAKE_MODE short FAKE_CODE {0 31 16}]
+    list [dict get $run status] [string match "*too few periods at band 0 coarse 31 fine 16*" [dict get $run err]]
+} -result {1 1}
+
+test chainbench-garbled {a garbled frequency ends the bench with an error} -body {
+    set run [chainBench FAKE_MODE garbled FAKE_CODE {0 31 16}]
+    list [dict get $run status] [string match "*not a positive frequency*" [dict get $run err]]
+} -result {1 1}
+
+test chainbench-error-line {an ngspice error line ends the bench} -body {
+    set run [chainBench FAKE_MODE error FAKE_CODE {0 31 16}]
+    list [dict get $run status] [string match "*ngspice: Error: measure*" [dict get $run err]]
+} -result {1 1}
+
+test chainbench-die {ngspice ending early ends the bench} -body {
+    set run [chainBench FAKE_MODE die FAKE_CODE {0 31 16}]
+    list [dict get $run status] [string match "*ngspice ended before it answered*" [dict get $run err]]
+} -result {1 1}
+
+test chainbench-no-header {a missing SIGNOFF_HEADER ends the bench before ngspice starts} -body {
+    set run [chainBench SIGNOFF_HEADER ""]
+    list [dict get $run status] [dict get $run err] [dict get $run log]
+} -result {1 {chain: SIGNOFF_HEADER is not set} {}}
+
+test chainbench-netlist-unreadable {an unreadable netlist ends the bench} -body {
+    set run [chainBench SIGNOFF_NETLIST [file join $::scratch absent.spice]]
+    list [dict get $run status] [string match "*absent.spice, which cannot be read*" [dict get $run err]]
+} -result {1 1}
+
+finish

@@ -28,10 +28,10 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
 | --- | --- |
 | cells/ | the netlist of dcde and dco, its parameter file cells/dco.param, and the paper stage dcde_paper |
 | layout/ | Magic scripts that draw dcde and dco from the parameter file |
-| scripts/ | build scripts, such as the netlist resolution |
+| scripts/ | build scripts, such as the netlist resolution, and the scripts that run benches outside signoff |
 | signoff/ | the signoff configuration and its pending list |
-| tool/ | the murex Tcl package: parameter files, the netlist and bank-node checks, and the wiring summary of an extracted netlist |
-| benches/ | study decks of the extracted ring and the review decks |
+| tool/ | the murex Tcl package: parameter files, the netlist and bank-node checks, the wiring summary of an extracted netlist and the chain's choice of codes |
+| benches/ | the signoff benches, study decks of the extracted ring and the review decks |
 | tests/ | the test suite, its input cases and its known misses |
 | doc/ | design notes |
 
@@ -47,6 +47,17 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
 | out | output | buffered ring node n0, at most 100 fF of load |
 
 The tuning word is (band, coarse, fine). Frequency rises with the band and falls with the coarse and fine codes. The specification's coarse code is the band and the binary bank together, so the fastest code is band 2 with coarse and fine 0, and the slowest is band 0 with the full coarse and fine code. Every bench of `dco` puts 100 fF on out.
+
+## Benches
+
+signoff runs these benches on the extracted dco at tt, ss_hot and ff_cold.
+
+| bench | prints | method |
+| --- | --- | --- |
+| range (benches/range.sp) | f_max_mhz, f_min_mhz | the fastest code (band 2, coarse and fine 0) and the slowest (band 0, coarse 31, fine 16) |
+| chain (benches/chain.tcl with benches/chain.sp) | overlap_mhz, one for each neighbouring pair of segments and one for each end | the chain of segments that covers 100 to 150 MHz, chosen code by code in one ngspice session |
+
+Each code is one transient from `.ic v(xdco.n0)=0`, run by the ngspice script benches/ring_period. Its stop time holds 2.5 periods of a frequency under the one expected, a run with fewer than three rising crossings at out is repeated once with twice the stop time, and f is taken over the last full period. A ring that has stopped prints no f. A run that is still too short after the repeat fails. `scripts/run_bench.sh` runs a bench deck outside signoff, `scripts/step_halving.sh` and `scripts/settling.sh` print the step-halving and settling figures of the extracted dco, and the planted fault ring_node_open (tests/faults) cuts ring node n2 in the dco layout.
 
 ## Studies
 

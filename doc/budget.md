@@ -85,7 +85,7 @@ The 0.7 s target is missed by a factor of 2.3 to 3.0, and the supply network car
 
 In the raw network of the islands layout (rc/flat.spice of the extraction), the metal, li and contacts of vdd form a tree, and those of vss keep seven loops: the closed m1 of the guard ring, the column rails up to its top side and the m4 straps to the foot. About 110 loops are left on each rail, and they run through the wells. Magic extracts the n-well and the p-well as resistive layers (950 and 4,400 ohm per square), so every tap contact closes a loop between its well and the rail metal. These loops stay for as long as tap_pitch sets the number of contacts. In the n-well strips that two mirrored columns share, every n-tap contact joins the same two well nodes, and the reduction turns them into four hubs of 72 to 84 resistors, most of them over 1 Mohm. Leaving out the rail resistors over 100 kohm brings the cost from 1.60 to 1.09 s per ns, so that fill accounts for about a third of the cost, and the rest follows from the number of rail nodes.
 
-At 1.6 to 2.1 s per ns, the range bench's 60 ns a corner costs 5 to 6 CPU minutes for three corners, and the chain and fine benches of the plan's budget would take about 19 to 25 and 11 to 15 CPU minutes a corner, far over the 40 minutes that signoff has in CI. The budget is recomputed with the range bench (issue 9).
+At 1.6 to 2.1 s per ns, the range bench's 60 ns a corner costs 5 to 6 CPU minutes for three corners, and the chain and fine benches of the plan's budget would take about 19 to 25 and 11 to 15 CPU minutes a corner, far over the 40 minutes that signoff has in CI. The budget is recomputed from the CI run of the range and chain benches in the last section.
 
 ### Rail and well layouts tried
 
@@ -109,3 +109,96 @@ The one change kept separates the vss of two flipped columns above the foot. The
 The tap contacts are those of c118ccc. Every n-diffusion lies within 12.5 um of a p-tap contact (the middle of the coarse bank, between the p-tap rows of the foot and of the bank's top), under the 15 um of LU.2, and every p-diffusion within 2 um of an n-tap contact.
 
 The 0.7 s target is still missed by a factor of two. The remaining cost sits in the reduction of the rails more than in their layout. Magic's unreduced network of 25e019f (rc/flat.spice, wrapped in a dco subcircuit) runs the cost deck at 0.71 s per ns (15.4 and 29.6 CPU s), with a factor of 2.7 ms an iteration against about 10 ms for signoff's netlist. The unreduced netlist carries 4,303 capacitors against 6,934 and runs at 260.5 MHz, so it bounds the cost but cannot stand in for the extraction. In signoff's netlist the nfet bulks of a column fall on four substrate nodes, one for each vertical line of gates: the 49 varactor gates on the spine (31 coarse, 18 fine), the 31 coarse switches, the 31 second coarse fingers and the 18 fine switches. The 49 pull-ups of a column in a shared nwell strip also share one bulk node.
+
+## Range and chain benches
+
+Both benches run one transient for each code from `.ic v(xdco.n0)=0`, through the ngspice script benches/ring_period. The stop time holds 2.5 periods of a floor frequency under the one expected. A run with fewer than three rising crossings of vdd/2 at out is repeated once with twice the stop time, and f is taken over the last full period, so the short first period is never used. A ring that crossed vdd/2 at most once has stopped: it is not repeated, because its third rise would lie beyond the doubled stop time too, and no f is printed. A run that is still short after the repeat ends with an error.
+
+The range bench expects at least 180 MHz at the fastest code and 50 MHz at the slowest (the lowest of the three corners) and takes 0.7 of each as its floor, so its runs are 19.8 and 71.4 ns. The chain bench is a command bench (benches/chain.tcl), because its codes depend on what it has measured. One ngspice session in pipe mode holds the models and the extracted dco, and ::murex::chain::build asks it for one code at a time. The start segment and the entry segment of the next band are found by interpolating in 1/f over the coarse code, and every code is measured once. The floor of a code is 0.9 of the fastest code measured that cannot be faster, or 0.7 of a line in 1/f through the two nearest codes measured in the same band and fine code, whichever is higher, and 35 MHz before anything is measured.
+
+The steps come from the step-halving test below. The range bench runs its fastest code at 50 ps and its slowest at 100 ps, and the chain runs at 100 ps, because every code it prints lies under about 155 MHz. That is about 64 points a period or more.
+
+Figures of the CI run of commit 36358f6 on a clean clone, held to two cores (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run`), from signoff's report:
+
+| Corner | f_max_mhz | f_min_mhz | chain segments | codes measured | least overlap (MHz) |
+|---|---|---|---|---|---|
+| tt | 234.378 | 63.228 | 16, band 0 coarse 7 to band 1 coarse 6 | 36 | 1.036, low end |
+| ss_hot | 184.379 | 49.893 | 18, band 0 coarse 0 to band 2 coarse 7 | 42 | 1.989 |
+| ff_cold | 298.060 | 80.405 | 17, band 0 coarse 18 to coarse 2 | 36 | 0.304, low end |
+
+range_high holds with 34.4 MHz to spare at ss_hot and range_low with 19.6 MHz at ff_cold. Every overlap of the three chains is positive. The least ones are the low ends, where the chain starts at the nearest coarse code under 100 MHz, and the largest gap the chain can have is the overlap of neighbouring segments, 3.9 to 5.5 MHz inside a band at tt, because the fine span covers about 2.4 coarse steps.
+
+The ring nodes n0 to n4 are now labelled in the dco top cell, so that the extraction of a faulty copy keeps the name n0 for the benches' `.ic`. With the same wiring capacitance the label moved the extracted ring by 0.2 to 0.4%: the fastest code at ff_cold reads 298.09 MHz against 296.78 MHz before (`signoff sim signoff/dco.toml range --corner ff_cold`, before and after the label, both at a 50 ps step).
+
+As a second simulation of the chain's figures, `scripts/chain_check.sh` runs three of its codes in long transients and takes f as the mean of periods 3 to 10 at a 50 ps step (benches/study/pair.sp). At commit 36358f6 (the layout of the CI run above) it gives:
+
+| Corner and figure | Chain bench, 100 ps | Long transient, 50 ps |
+|---|---|---|
+| tt, band 0 coarse 0 fine 0 | 127.594 MHz | 127.709 MHz |
+| tt, band 1 coarse 13 fine 16 | 123.207 MHz | 123.301 MHz |
+| tt, overlap where the chain enters band 1 | 4.387 MHz | 4.408 MHz |
+| ff_cold, band 0 coarse 18 fine 16 | 99.696 MHz | 99.746 MHz |
+| ff_cold, band 0 coarse 18 fine 0 | 104.569 MHz | 104.628 MHz |
+| ff_cold, low-end overlap | 0.304 MHz | 0.254 MHz |
+
+The chain reads every f 0.05 to 0.09% lower, which is the shift of its 100 ps step that the halving test shows, and its overlaps agree within 0.05 MHz.
+
+## Planted fault
+
+ring_node_open leaves out the m3 track that joins the output of x1 to the input of x2 (tests/faults/ring_node_open.patch), and its build entry runs `make -B layout`. In the faulty copy n2 is cut, the input of x2 floats, and ngspice reaches the operating point only through its transient op. out never crosses vdd/2 in the 19.8 ns of the fastest code, so the range bench prints no f and skips the slowest code, and signoff reports the fault caught by range_high at all three corners. No measure fails, so the bench lists nothing in may_fail. The whole faults check took 65 s in the CI run above.
+
+## Step halving and settling
+
+`scripts/step_halving.sh` at commit 36358f6 (its runs read the layout of 5b5ab5a, which 36358f6 leaves unchanged), each step against half of it on the extracted dco:
+
+| Code | Step | f (MHz) | Half step | f (MHz) | Shift |
+|---|---|---|---|---|---|
+| range fastest, ff_cold | 50 ps | 298.115 | 25 ps | 298.371 | -0.086% |
+| range slowest, ff_cold | 100 ps | 80.413 | 50 ps | 80.431 | -0.023% |
+| band 0, coarse 0, ff_cold (above every chain code) | 100 ps | 160.462 | 50 ps | 160.641 | -0.111% |
+| band 0, coarse 0, tt | 50 ps | 127.709 | 25 ps | 127.732 | -0.018% |
+| one fine step there, tt | 50 ps | 0.613 | 25 ps | 0.612 | 0.16% of an LSB |
+
+Every f moves by less than the 0.2% of the range rows and the chain, and the fine step by less than the 2% of an LSB that the fine bench will need at 50 ps. A 100 ps step fails at the fastest range code, where it moves f by 0.32% (298.093 against 298.349 MHz at 50 and 25 ps, the first run of the script on the layout of 80da286), and it moves the fine step at tt by 1.77% of an LSB, too close to 2% for the fine bench. The shift grows about as the square of the step times f, near 400 (step f)^2 percent.
+
+`scripts/settling.sh` at commit 36358f6, the fastest code of each corner on the extracted dco, 120 ns at 50 ps:
+
+| Corner | Period 1 | Period 2 | Period 20 | Period 1 against 20 | Period 2 against 20 |
+|---|---|---|---|---|---|
+| tt | 4,263.90 ps | 4,266.15 ps | 4,266.05 ps | -0.050% | +0.0024% |
+| ss_hot | 5,419.66 ps | 5,422.95 ps | 5,422.80 ps | -0.058% | +0.0027% |
+| ff_cold | 3,352.68 ps | 3,354.45 ps | 3,354.36 ps | -0.050% | +0.0028% |
+
+Period 2 and every later one agree with period 20 within 0.003%, so the benches keep their start and never measure period 1.
+
+## CI time on two cores
+
+The CI run of commit 36358f6 above ended green in 2,117 s, of which signoff took 2,036 s and the test suite 80 s. signoff runs two simulations at a time on two cores, so each run below had a core to itself and its wall time is its CPU time.
+
+| Check or run | tt | ss_hot | ff_cold | All |
+|---|---|---|---|---|
+| lock, drc, lvs and pex of dcde and dco | | | | 22 s |
+| range bench | 100 s | 99 s | 100 s | 299 s |
+| chain bench | 954 s | 1,140 s | 905 s | 2,999 s |
+| faults (ring_node_open: build, extraction, dead ring at 3 corners) | | | | 65 s |
+| spec check in all | | | | 1,970 s |
+| signoff in all | | | | 2,036 s (33.9 min) |
+| CI in all | | | | 2,117 s (35.3 min) |
+
+The chain costs 25 to 27 s a code, and the range bench about 50 s a code with the model load. Bench minutes are set from these times with room for a slower machine: 6 for range and 40 for chain.
+
+## Budget
+
+The plan's budget assumed 0.7 CPU s per simulated ns at a 50 ps step. The extracted dco runs at 1.42 to 1.46 s (25e019f), and the benches now use the step that the halving test allows, so the measured CPU minutes replace the plan's:
+
+| Work | Plan | Measured or estimated here |
+|---|---|---|
+| range, 2 codes, 3 corners | 2 | 5.0, measured |
+| chain, 3 corners | 25 | 50.0, measured (36 to 42 codes a corner) |
+| fine, 3 corners | 15 | about 40: 17 fine codes and a search of about 4 coarse codes a corner, at 50 ps for the fine step, about 22 ns and 37 s a code |
+| mono, 40 samples of one extracted stage | 9 | not measured. One extracted dcde holds a fifth of the dco's devices and rails, so about 0.3 s per ns is likely |
+| faults: dnl at 3 corners, mono 40 samples, range_high at 3 corners | 26 | ring_node_open measured at about 2. fine_unit_doubled runs the fine bench again (about 40), switch_drain_short runs mono again |
+| DRC, LVS and extraction of the fault copies | 3 | included in the 65 s above for one copy |
+| stretch benches, 3 corners each | 12 | not built |
+
+What fits: range, chain and ring_node_open take 33.9 of signoff's 40 minutes and 35.3 of CI's 60 on two cores. What does not: the fine bench and its fault at the rate above (about 80 CPU minutes, 40 on two cores) would take signoff to about 74 minutes and CI to about 76, before mono is counted. The next benches must therefore cost, together with their faults, at most about 12 CPU minutes (6 minutes on two cores) to stay within signoff's 40, or 48 CPU minutes to stay within CI's 60 with signoff over its share. That needs the cost per simulated ns near the plan's 0.7 s, fewer periods a code, or a cheaper chain, and it is the first item of the fine bench's issue.
