@@ -130,7 +130,7 @@ range_high holds with 34.4 MHz to spare at ss_hot and range_low with 19.6 MHz at
 
 The ring nodes n0 to n4 are now labelled in the dco top cell, so that the extraction of a faulty copy keeps the name n0 for the benches' `.ic`. With the same wiring capacitance the label moved the extracted ring by 0.2 to 0.4%: the fastest code at ff_cold reads 298.09 MHz against 296.78 MHz before (`signoff sim signoff/dco.toml range --corner ff_cold`, before and after the label, both at a 50 ps step).
 
-As a second simulation of the chain's figures, `scripts/chain_check.sh` runs three of its codes in long transients and takes f as the mean of periods 3 to 10 at a 50 ps step (benches/study/pair.sp). At commit 36358f6 (the layout of the CI run above) it gives:
+As a second simulation of the chain's figures, `scripts/chain_check.sh` runs three of its codes in long transients and takes f as the mean of periods 3 to 10 at a 50 ps step (benches/study/pair.sp). Run at commit d3f26c9, whose layout is that of the CI run above, it gives:
 
 | Corner and figure | Chain bench, 100 ps | Long transient, 50 ps |
 |---|---|---|
