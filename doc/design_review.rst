@@ -278,8 +278,7 @@ run that covers each one in this landing:
        within 0.01% of the reference run. range-short-stop and
        ring-period-short must fail loudly, ring-period-repeat shows the
        repeat with twice the stop time, and ring-period-last that the short
-       first period is never the one measured. Rise 3 of out falls about
-       2.23 to 2.31 periods after the start on this ring.
+       first period is never the one measured.
      - covered
    * - R20
      - medium

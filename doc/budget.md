@@ -159,7 +159,7 @@ ring_node_open leaves out the m3 track that joins the output of x1 to the input 
 | band 0, coarse 0, tt | 50 ps | 127.709 | 25 ps | 127.732 | -0.018% |
 | one fine step there, tt | 50 ps | 0.613 | 25 ps | 0.612 | 0.16% of an LSB |
 
-Every f moves by less than the 0.2% of the range rows and the chain, and the fine step by less than the 2% of an LSB that the fine bench will need at 50 ps. A 100 ps step fails at the fastest range code, where it moves f by 0.32% (298.093 against 298.349 MHz at 50 and 25 ps, the first run of the script on the layout of 80da286), and it moves the fine step at tt by 1.77% of an LSB, too close to 2% for the fine bench. The shift grows about as the square of the step times f, near 400 (step f)^2 percent.
+Every f moves by less than the 0.2% of the range rows and the chain, and the fine step by less than the 2% of an LSB that the fine bench will need at 50 ps. A 100 ps step fails at the fastest range code, where it moves f by 0.32% (297.148 against 298.093 MHz at 100 and 50 ps), and it moves the fine step at tt by 1.77% of an LSB (0.623 against 0.612 MHz), too close to 2% for the fine bench. Those two figures come from a first version of the script that compared 100 ps with 50 ps at every code, run on the layout of 80da286. The shift grows about as the square of the step times f, near 400 (step f)^2 percent.
 
 `scripts/settling.sh` at commit 36358f6, the fastest code of each corner on the extracted dco, 120 ns at 50 ps:
 
