@@ -4,7 +4,7 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 lappend auto_path [file join $root tool]
-package require murex
+package require murex::param
 
 set params_file [expr {[info exists env(MUREX_PARAMS)] ? $env(MUREX_PARAMS) : [file join $root cells dco.param]}]
 set gds_dir [expr {[info exists env(MUREX_GDS)] ? $env(MUREX_GDS) : [file join $root build gds]}]

@@ -3,7 +3,7 @@
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tool]
-package require murex
+package require murex::param
 
 if {[llength $argv] != 3} {
     puts stderr "usage: netlist.tcl PARAMS NETLIST OUT"

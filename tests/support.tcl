@@ -4,7 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 lappend auto_path [file join $root tool]
-package require murex
+package require murex::param
 package require murex::netcheck
 
 set scratch [exec mktemp -d -t murex-test.XXXXXX]

@@ -105,4 +105,4 @@ proc ::murex::param::resolve {text params} {
     return [join $out \n]
 }
 
-package provide murex 0.1
+package provide murex::param 0.1

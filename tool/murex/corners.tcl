@@ -1,0 +1,71 @@
+# Corners of the specification, read from its TOML limits file
+
+package require json
+
+namespace eval ::murex::corners {
+    namespace export read find
+}
+
+# tcllib has no TOML reader, so Python's tomllib turns the file into JSON.
+proc ::murex::corners::read {path} {
+    if {![file exists $path]} {
+        error "limits file $path does not exist"
+    }
+    set python [auto_execok python3]
+    if {$python eq ""} {
+        error "python3 is not on PATH, and the corners are read with its tomllib"
+    }
+    set script {
+import json, sys, tomllib
+with open(sys.argv[1], "rb") as handle:
+    print(json.dumps(tomllib.load(handle).get("corner", [])))
+}
+    if {[catch {exec {*}$python -c $script $path 2>@1} text]} {
+        set last [lindex [split [string trim $text] \n] end]
+        error "limits file $path cannot be read as TOML: $last"
+    }
+    set corners {}
+    set seen {}
+    foreach entry [::json::json2dict $text] {
+        foreach key {name process vdd temp} {
+            if {![dict exists $entry $key]} {
+                error "limits file $path: a \[\[corner\]\] has no $key"
+            }
+        }
+        set name [dict get $entry name]
+        if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+            error "limits file $path: corner name \"$name\" is not a plain word"
+        }
+        if {$name in $seen} {
+            error "limits file $path: corner $name is given twice"
+        }
+        lappend seen $name
+        foreach key {vdd temp} {
+            if {![string is double -strict [dict get $entry $key]]} {
+                error "limits file $path: corner $name: $key is not a number"
+            }
+        }
+        if {[dict get $entry vdd] <= 0} {
+            error "limits file $path: corner $name: vdd must be positive"
+        }
+        lappend corners [dict create name $name process [dict get $entry process] \
+            vdd [dict get $entry vdd] temp [dict get $entry temp]]
+    }
+    if {[llength $corners] == 0} {
+        error "limits file $path holds no \[\[corner\]\]"
+    }
+    return $corners
+}
+
+proc ::murex::corners::find {corners name} {
+    set names {}
+    foreach corner $corners {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+        lappend names [dict get $corner name]
+    }
+    error "unknown corner \"$name\"; the corners are [join $names {, }]"
+}
+
+package provide murex::corners 0.1
