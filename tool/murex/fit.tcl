@@ -11,7 +11,7 @@ namespace eval ::murex::fit {
     variable fineOffset 1e-15
 
     # ngspice lines that void a run
-    variable failures {(?i)^\s*error\b|failed!?|no such (variable|vector|command)|checkvalid|singular matrix|timestep too small|fatal|aborted|simulation interrupted}
+    variable failures {(?i)^\s*error\M|failed!?|no such (variable|vector|command)|checkvalid|singular matrix|timestep too small|fatal|aborted|simulation interrupted}
 }
 
 # Read one corner's log into a dict: corner, drain, size, op, cap, cv.
@@ -107,7 +107,6 @@ proc ::murex::fit::chargeEquivalent {table vpp {name table}} {
     if {[llength $table] < $leastPoints} {
         error "C(V) of $name has [llength $table] points, fewer than $leastPoints"
     }
-    set step [expr {double($vpp) / ([llength $table] - 1)}]
     set first [lindex $table 0 0]
     set last [lindex $table end 0]
     if {abs($first) > $biasTolerance} {
@@ -116,21 +115,32 @@ proc ::murex::fit::chargeEquivalent {table vpp {name table}} {
     if {abs($last - $vpp) > $biasTolerance} {
         error "C(V) of $name ends at $last V, not at $vpp V"
     }
-    set integral 0.0
-    set previous {}
-    foreach pair $table {
-        lassign $pair bias value
-        if {$previous ne {}} {
-            lassign $previous bias0 value0
-            if {$bias <= $bias0} {
-                error "C(V) of $name is not sorted by bias: $bias V follows $bias0 V"
-            }
-            if {abs(($bias - $bias0) - $step) > $biasTolerance} {
-                error "C(V) of $name has a gap between $bias0 V and $bias V; the steps must be $step V"
-            }
-            set integral [expr {$integral + ($bias - $bias0) * ($value + $value0) / 2.0}]
+
+    # sorted, then evenly spaced, so that a missing point shows as a wide step
+    set steps {}
+    foreach pair [lrange $table 1 end] previous [lrange $table 0 end-1] {
+        set step [expr {[lindex $pair 0] - [lindex $previous 0]}]
+        if {$step <= 0} {
+            error "C(V) of $name is not sorted by bias: [lindex $pair 0] V follows [lindex $previous 0] V"
         }
-        set previous $pair
+        lappend steps $step
+    }
+    set typical [lindex [lsort -real $steps] [expr {[llength $steps] / 2}]]
+    foreach step $steps pair [lrange $table 1 end] previous [lrange $table 0 end-1] {
+        if {abs($step - $typical) > $biasTolerance} {
+            set span "[format %.6g [lindex $previous 0]] V and [format %.6g [lindex $pair 0]] V"
+            if {$step > $typical} {
+                error "C(V) of $name has a gap between $span"
+            }
+            error "C(V) of $name is not evenly spaced between $span"
+        }
+    }
+
+    set integral 0.0
+    foreach pair [lrange $table 1 end] previous [lrange $table 0 end-1] {
+        lassign $previous bias0 value0
+        lassign $pair bias value
+        set integral [expr {$integral + ($bias - $bias0) * ($value + $value0) / 2.0}]
     }
     return [expr {$integral / $vpp}]
 }

@@ -20,9 +20,10 @@ namespace eval ::murex {
 }
 
 proc ::murex::Options {command arguments spec} {
+    set given $arguments
     if {[catch {::cmdline::getoptions arguments $spec} options]} {
         if {[lindex $::errorCode 0] eq "CMDLINE"} {
-            error "murex-tune $command: unknown option or option without a value in \"[join $arguments]\""
+            error "$command: unknown option or option without a value in \"[join $given]\""
         }
         error $options
     }
@@ -43,11 +44,11 @@ proc ::murex::characteriseCommand {arguments} {
         [list limits.arg [Path signoff/dco.limits.toml] "limits file with the corners"] \
         [list pdk.arg $defaultPdk "process kit under PDK_ROOT"]]] options rest
     if {[llength $rest]} {
-        error "murex-tune characterise: unexpected argument \"[join $rest]\""
+        error "characterise: unexpected argument \"[join $rest]\""
     }
     foreach key {corner out} {
         if {[dict get $options $key] eq ""} {
-            error "murex-tune characterise: --$key is required"
+            error "characterise: --$key is required"
         }
     }
     set pdkRoot [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
@@ -67,14 +68,14 @@ proc ::murex::characteriseCommand {arguments} {
 
 proc ::murex::fitCommand {arguments} {
     if {[llength $arguments] == 0 || [string match -* [lindex $arguments 0]]} {
-        error "murex-tune fit: the folder of the runs comes first"
+        error "fit: the folder of the runs comes first"
     }
     set dir [lindex $arguments 0]
     lassign [Options fit [lrange $arguments 1 end] [list \
         {corners.arg "" "corners to fit, all of the limits file when empty"} \
         [list limits.arg [Path signoff/dco.limits.toml] "limits file with the corners"]]] options rest
     if {[llength $rest]} {
-        error "murex-tune fit: unexpected argument \"[join $rest]\""
+        error "fit: unexpected argument \"[join $rest]\""
     }
     if {![file isdirectory $dir]} {
         error "run folder $dir does not exist"
@@ -122,12 +123,12 @@ proc ::murex::main {arguments} {
             characterise {characteriseCommand $rest}
             fit {fitCommand $rest}
             help - -h - --help {puts $usage}
-            "" {error "murex-tune: no command\n$usage"}
-            default {error "murex-tune: unknown command \"$command\"\n$usage"}
+            "" {error "no command\n$usage"}
+            default {error "unknown command \"$command\"\n$usage"}
         }
     } message]
     if {$status} {
-        puts stderr "murex-tune: [regsub {^murex-tune: } $message {}]"
+        puts stderr "murex-tune: $message"
         return 1
     }
     return 0
