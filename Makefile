@@ -10,7 +10,7 @@ NETLIST := build/netlist/dco.spice
 PAPER_NETLIST := build/netlist/dcde_paper.spice
 LAYOUT_SOURCES := layout/build.tcl layout/draw.tcl layout/dcde.tcl layout/dco.tcl tool/murex/param.tcl
 
-.PHONY: all netlist layout test signoff review study clean
+.PHONY: all netlist layout test signoff review study fit clean
 
 all: netlist layout
 	signoff run signoff/dco.toml --only drc,lvs,pex
@@ -39,6 +39,13 @@ signoff: netlist layout
 
 clean:
 	rm -rf build
+
+# Device constants of the band stage at every corner
+fit:
+	bin/murex-tune characterise --corner tt --out build/fit
+	bin/murex-tune characterise --corner ss_hot --out build/fit
+	bin/murex-tune characterise --corner ff_cold --out build/fit
+	bin/murex-tune fit build/fit
 
 # Extracted band DCO: wiring, end codes and settling at each corner, and the
 # simulation cost at tt

@@ -15,7 +15,8 @@ make test
 
 The project needs:
 
-- tclsh 8.6 with tcltest, and make
+- tclsh 8.6 with tcltest and tcllib (cmdline, json), and make
+- python3 3.11 or later, whose tomllib reads the corners of signoff/dco.limits.toml
 - Magic, netgen and ngspice
 - the sky130A kit under `PDK_ROOT` (default /opt/pdk)
 - `signoff`, the machine's sign-off command
@@ -30,7 +31,8 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
 | layout/ | Magic scripts that draw dcde and dco from the parameter file |
 | scripts/ | build scripts, such as the netlist resolution, and the scripts that run benches outside signoff |
 | signoff/ | the signoff configuration and its pending list |
-| tool/ | the murex Tcl package: parameter files, the netlist and bank-node checks, the wiring summary of an extracted netlist and the chain's choice of codes |
+| tool/ | the murex Tcl package: the sizing tool murex-tune, parameter files, the netlist and bank-node checks, the wiring summary of an extracted netlist and the chain's choice of codes |
+| bin/ | the murex-tune launcher |
 | benches/ | the signoff benches, study decks of the extracted ring and the review decks |
 | tests/ | the test suite, its input cases and its known misses |
 | doc/ | design notes |
@@ -47,6 +49,34 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
 | out | output | buffered ring node n0, at most 100 fF of load |
 
 The tuning word is (band, coarse, fine). Frequency rises with the band and falls with the coarse and fine codes. The specification's coarse code is the band and the binary bank together, so the fastest code is band 2 with coarse and fine 0, and the slowest is band 0 with the full coarse and fine code. Every bench of `dco` puts 100 fF on out.
+
+## Sizing tool
+
+murex-tune takes its constants from ngspice .op and .ac runs of single devices, one run a corner, with every device drawn as the layout draws it (fingers, ad, as, pd and ps). Its sizes are those of cells/dco.param unless `--params` names another file.
+
+```
+bin/murex-tune characterise --corner tt --out build/fit
+bin/murex-tune fit build/fit
+```
+
+`characterise` writes and runs the deck of one corner of signoff/dco.limits.toml in build/fit/CORNER. `fit` reads the run of every corner and writes build/fit/fit.json. `make fit` does both for tt, ss_hot and ff_cold. A missing run, a garbled or truncated log, an ngspice error or failed measure, an unknown corner or a kit that is not under `PDK_ROOT` stops the tool with a message and exit status 1, and leaves no fit.json.
+
+| key of a corner | meaning |
+| --- | --- |
+| cox_ff_per_um2 | gate capacitance per area of nfet_01v8_lvt in inversion at vpp, fitted over a W x L grid |
+| overlap_ff_per_um | overlap capacitance of one edge per width, in accumulation |
+| id_base_ua, id_segment_ua | mean of the pull-down and pull-up currents at vpp of the base inverter and of one enabled segment |
+| segment_drive_ratio | id_segment_ua / id_base_ua |
+| base_in_ff, base_out_ff, load_in_ff | input and output loads of the base inverter and of the dummy load |
+| segment_on_*, segment_off_* | the same for an enabled and a disabled segment |
+| *_miller_in_ff, *_miller_out_ff | coupling of output to input and of input to output |
+| fine unit_on_ff, unit_off_ff, r, dcu_ff | loads of one fine unit with its bank node at vss and at vdd, their ratio and difference |
+| coarse finger_on_ff, finger_off_ff, r | the same per L 1.0 um finger, fitted over the finger counts in units |
+| switches MODEL ron_ohm_um, r0_ohm_um | resistance times width at vpp and at 0 V on the gate, from 50 mV on the drain |
+| switches MODEL cd_on_ff_per_um, cd_off_ff_per_um | drain capacitance per width, the off one only for a switch that turns off |
+| switches MODEL off_state | false when the 0 V resistance is under 1000 times the on-resistance at some width |
+
+Every load is charge-equivalent: the integral of C(V) from .ac at 1 MHz over 0 to vpp, divided by vpp. The inverter loads are taken along the switching path, with the input at V and the output at vpp - V. The file also gives the least and greatest of the unit ratios, the drive ratio, the fine step and the base current over the corners. nfet_03v3_nvt has no off state at 1.2 V, so its table holds its 0 V resistance and no off capacitance.
 
 ## Benches
 
