@@ -46,7 +46,8 @@ their short runs of single devices and small rings.
        mono runs on one stage and every bench sets its minutes. The budget
        is recomputed from the first extracted run.
      - CI time per check on two cores and the recomputed budget in
-       doc/budget.md (the CI run of commit 36358f6 on two cores).
+       "Band DCO: sizing, extracted figures and simulation cost", CI time on two cores and Budget (the CI run of commit 36358f6
+       on two cores).
      - covered for range, chain and ring_node_open. The fine and mono
        benches are not built, and the budget says what they may cost.
    * - R3
@@ -58,9 +59,13 @@ their short runs of single devices and small rings.
        times too fast.
      - The whole bank-node capacitance is fitted from .ac. The off state is
        the gate in series with it, plus the gate-to-body term.
-     - A unit test of one unit's off-state load against a second
-       simulation.
-     - to come (issue 10)
+     - second-fine-unit (tests/second.test) compares the fit's off-state and
+       on-state loads of one fine unit with the charge that a 200 ps gate
+       ramp moves through it, with the bank node held by its own pull-up and
+       switch: 0.3765 against 0.3764 fF off and 0.8617 against 0.8617 fF on
+       at tt, r 2.29. The fit reads the whole unit from .ac, bank node
+       included, so no series term is assumed.
+     - covered
    * - R4
      - high
      - For a 1 um pair Cox W L gives 16.6 fF, .ac at 1.2 V gives 15.1 fF
@@ -71,7 +76,10 @@ their short runs of single devices and small rings.
        biases. Cox W L is only reported.
      - A unit test of the charge integral against a closed-form value, and
        the model proof.
-     - to come (issue 10 for the unit test, proof issue for the proof)
+     - partly covered (fit-integral-linear and fit-integral-quadratic in
+       tests/fit.test check the integral against its hand value, and tables
+       that are unsorted or have a gap fail. The model proof comes with the
+       sizing issue)
    * - R5
      - high
      - A minimum pair at L 0.35 um (dC_u 1.18 fF) with LSB x I = 94 dC_u
@@ -83,9 +91,10 @@ their short runs of single devices and small rings.
      - netcheck.test checks L >= 0.35 um and W >= 0.42 um on every lvt
        device of the resolved netlist. The lsb and current rows at every
        corner and the relation printed by the size step come later.
-     - partly covered (the L and W check of this landing's netlist exists,
-       the same check of the tool's devices is to come in issue 10, the rows
-       and the printed relation in the sizing and fine bench issues)
+     - partly covered (the L and W check of the netlist, and the same limits
+       on every device the tool writes, with fit-lvt-length, fit-lvt-width,
+       fit-deck-limits and fit-short-inverter just past them. The rows and
+       the printed relation come in the sizing and fine bench issues)
    * - R6
      - high
      - The unit's on/off ratio stays at 3.1 to 4.1 whatever its area. With
@@ -106,10 +115,11 @@ their short runs of single devices and small rings.
        plan.
      - netcheck.test checks ad, as, pd and ps on every device of the
        resolved netlist, with a device without diffusion geometry and one
-       missing only ps as cases that must fail. The same check of every
-       device the tool writes comes later.
-     - partly covered (this landing's netlist is checked, the tool's
-       devices are to come in issue 10)
+       missing only ps as cases that must fail. Every device murex-tune
+       writes carries ad, as, pd and ps from the same rules, and
+       fit-geometry-as-drawn checks that its fine varactor, segment enable
+       and coarse finger match those of the resolved netlist.
+     - covered
    * - R8
      - medium
      - At the full code the ring runs near 50 MHz at ss_hot. A 120 ns
@@ -130,7 +140,8 @@ their short runs of single devices and small rings.
      - A stop-time doubling test at code 0 at each corner sets the settling
        count. Schematic and extracted runs start the same way.
      - ``scripts/settling.sh``, periods 1, 2 and 20 at the fastest code
-       of each corner on the extracted dco, in doc/budget.md. The pull-ups
+       of each corner on the extracted dco, in "Band DCO: sizing, extracted figures and simulation cost",
+       Step halving and settling. The pull-ups
        hold every bank node, so there is no drift to double the stop time
        for.
      - covered
@@ -141,7 +152,8 @@ their short runs of single devices and small rings.
        only 0.14% between 10 and 50 ps.
      - The step keeps the fine step within 2% of an LSB for dnl, lsb and
        monotonic, and f within 0.2% for range and the proof.
-     - ``scripts/step_halving.sh`` on the extracted dco, in doc/budget.md:
+     - ``scripts/step_halving.sh`` on the extracted dco, in "Band DCO: sizing, extracted figures and simulation cost",
+       Step halving and settling:
        f at the fastest range code at ff_cold moves 0.086% from 50 to 25 ps,
        the slowest 0.023% from 100 to 50 ps, band 0 coarse 0 at ff_cold
        (above every code the chain prints) 0.111% from 100 to 50 ps, and one
@@ -163,8 +175,12 @@ their short runs of single devices and small rings.
        state.
      - The switch comparison reports the 0 V resistance and states that the
        native switch has no off state at 1.2 V.
-     - The switch comparison test.
-     - to come (issue 10)
+     - second-switch-native (tests/second.test): the fit marks
+       nfet_03v3_nvt with no off state and gives no off-capacitance, and its
+       0 V resistance at W 1 um reads 15.0 kohm from the fit and 14.0 kohm
+       from an RC decay at tt. The switch comparison itself comes with the
+       switches step.
+     - partly covered (the fit, the comparison to come)
    * - R13
      - medium
      - A layout fault without a build entry leaves the clean GDS in the
@@ -225,13 +241,15 @@ run that covers each one in this landing:
        renamed schematic copy of the stage, and the budget is measured on
        the first redrawn layout with CI held to two cores.
      - The extracted cost of the redrawn dco at a 20 ps and a 50 ps step in
-       doc/budget.md (``make study`` and the cost runs named there). It is
+       "Band DCO: sizing, extracted figures and simulation cost", Simulation cost (``make study`` and the cost runs named
+       there). It is
        1.6 to 2.1 CPU s per simulated ns at 50 ps, 2.3 to 3.0 times the
        plan's 0.7 s, and 1.42 to 1.46 s after the vss rails of flipped
        columns were kept apart (25e019f). range and chain are separate
        benches, and the fault runs range alone: two codes a corner, and only
        the fastest when the ring has stopped. CI's time per check on two
-       cores is in doc/budget.md (the CI run of commit 36358f6 on two cores).
+       cores is in "Band DCO: sizing, extracted figures and simulation cost", CI time on two cores (the CI run of commit
+       36358f6 on two cores).
      - covered (range, chain and the fault. mono is not built)
    * - R17
      - medium
@@ -259,12 +277,15 @@ run that covers each one in this landing:
      - netlist.test checks that every coarse varactor is one finger of
        w_cvar by l_cvar and that bit k holds 2^k units. On the extracted
        netlist the slowest code at ff_cold runs 80.3 MHz and the fastest at
-       ss_hot 183.9 MHz (``make study`` at commit c118ccc). The fit test of
-       a fingered unit comes with the fit (issue 10).
+       ss_hot 183.9 MHz (``make study`` at commit c118ccc).
+       second-coarse-unit and second-coarse-narrow (tests/second.test): the
+       fit of 16 fingers matches eight cunit instances within 0.02%, and
+       carries 12.49% less on-minus-off charge than one 6.72 um device
+       where the simulation gives 12.50%.
      - partly covered (the schematic draws fingers and the extracted ring
        holds both rows. At 10 fF a node the slowest ff_cold code reads
        95.0 MHz, on the issue's limit, so the coarse bank is not yet sized
-       for a better layout, see doc/budget.md)
+       for a better layout, see "Band DCO: sizing, extracted figures and simulation cost", First sizes)
    * - R19
      - medium
      - Rise 3 of out falls 2.13 to 2.27 periods after the start, so a stop
@@ -329,7 +350,7 @@ and measures the stage delay once a period.
        replaced it. Its extracted ring runs 183.9 MHz at the fastest code at
        ss_hot and 80.3 MHz at the slowest at ff_cold (``make study`` at
        commit c118ccc), and the range bench now measures both rows at every
-       corner in CI (doc/budget.md).
+       corner in CI ("Band DCO: sizing, extracted figures and simulation cost", Range and chain benches).
    * - 2
      - Floating bank nodes drift for microseconds, so a stop-time doubling
        test can pass with most of the drift still to come.
@@ -343,7 +364,8 @@ and measures the stage delay once a period.
      - Every bank node of the band stage is held by its switch or its
        pull-up, so the ring starts settled. On the extracted ring periods 2
        and 20 agree within 0.002% at every corner, and only the first period
-       after the start is 0.04 to 0.05% short (doc/budget.md). The range
+       after the start is 0.04 to 0.05% short ("Band DCO: sizing, extracted figures and simulation cost", Step halving
+       and settling). The range
        and chain benches measure the last full period, never the first.
    * - 3
      - After a code change the switched-off bank node floats and the
@@ -386,7 +408,7 @@ and measures the stage delay once a period.
        The claim that the swing is lost near 100 fF does not hold for this
        buffer, but the missing load definition does.
      - fixed
-     - The port table in README.md limits out to 100 fF, and the first-look
+     - The port table of the README limits out to 100 fF, and the first-look
        and ring decks put 100 fF on out. Every later bench of dco does the
        same.
 
@@ -398,7 +420,7 @@ The design reviews did not examine the following:
 - DRC, LVS and extraction run times, and the cost of simulating the
   extracted ring. drc, lvs and pex run in CI through signoff, in 22 s in
   all. The cost that matters is the simulation of the extracted ring, which
-  doc/budget.md records for the band stage: 1.42 to 1.46 CPU s per
+  the budget note ("Band DCO: sizing, extracted figures and simulation cost") records for the band stage: 1.42 to 1.46 CPU s per
   simulated ns at a 50 ps step, against 0.30 s for the schematic, most of it
   in factoring the matrix of the reduced supply network. The chain bench
   alone takes 50 of the about 58 CPU minutes of signoff in the CI run of

@@ -435,6 +435,37 @@ test fit-limits-incomplete {a corner without its supply fails} -body {
     list [dict get $result status] [dict get $result err]
 } -result {1 {murex-tune: limits file tests/cases/fit/corner_without_vdd.toml: a [[corner]] has no vdd}}
 
+# Run the launcher with PATH set to one folder that holds only the named tools.
+proc withTools {tools args} {
+    set bin [file join $::scratch tools-[join $tools -]]
+    file mkdir $bin
+    foreach tool $tools {
+        # a version manager's python3 is a shim that needs the whole PATH
+        set target [lindex [auto_execok $tool] 0]
+        if {$tool eq "python3"} {
+            set target [exec $target -c {import sys; print(sys.executable)}]
+        }
+        if {![file exists [file join $bin $tool]]} {
+            file link -symbolic [file join $bin $tool] $target
+        }
+    }
+    set saved $::env(PATH)
+    set ::env(PATH) $bin
+    set result [runScript bin/murex-tune {*}$args]
+    set ::env(PATH) $saved
+    return $result
+}
+
+test fit-no-python {without python3 the corners cannot be read, and the tool says so} -body {
+    set result [withTools {} characterise --corner tt --out [file join $scratch nopython]]
+    list [dict get $result status] [dict get $result err]
+} -result {1 {murex-tune: python3 is not on PATH, and the corners are read with its tomllib}}
+
+test fit-no-ngspice {without ngspice characterise fails before it writes a run} -body {
+    set result [withTools python3 characterise --corner tt --out [file join $scratch nongspice]]
+    list [dict get $result status] [dict get $result err] [file exists [file join $scratch nongspice]]
+} -result {1 {murex-tune: ngspice is not on PATH} 0}
+
 test fit-arguments {missing or unknown arguments fail with a message} -body {
     set result {}
     foreach arguments {

@@ -21,6 +21,7 @@ with open(sys.argv[1], "rb") as handle:
     print(json.dumps(tomllib.load(handle).get("corner", [])))
 }
     if {[catch {exec {*}$python -c $script $path 2>@1} text]} {
+        regsub {\n?child process exited abnormally$} [string trim $text] {} text
         set last [lindex [split [string trim $text] \n] end]
         error "limits file $path cannot be read as TOML: $last"
     }

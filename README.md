@@ -91,4 +91,4 @@ Each code is one transient from `.ic v(xdco.n0)=0`, run by the ngspice script be
 
 ## Studies
 
-`make study` extracts dco and runs the decks of benches/study on the extracted netlist: the wiring on each ring node, the fastest and slowest codes and the settling at tt, ss_hot and ff_cold, and the simulation cost at tt. `make review` runs the second review's decks on the paper stage. Their figures are in doc/budget.md and doc/design_review.rst.
+`make study` extracts dco and runs the decks of benches/study on the extracted netlist: the wiring on each ring node, the fastest and slowest codes and the settling at tt, ss_hot and ff_cold, and the simulation cost at tt. `make review` runs the second review's decks on the paper stage. Their figures are in the budget note ("Band DCO: sizing, extracted figures and simulation cost", doc/budget.md) and the design review table (doc/design_review.rst).

@@ -20,6 +20,35 @@ Each band spans 2.2 on its own, band 1 starts 1.42 times above band 0 and band 2
 
 The slowest code at ff_cold reads 95.0 MHz at 10 fF a node, which is the issue's limit for the extracted ring and not the plan's aim of 90 MHz (R18). A coarse unit of three fingers was tried first. It put the slowest ff_cold code at 70.0 MHz at 10 fF (run `bands_ff_cold_10f` at commit 4058f4e), but on its extracted layout the fastest code at ss_hot ran only 139.9 MHz, under the 150 MHz of range_high (benches/study/ends.sp on the extraction of commit ff3066a). The pair was kept, because the drawn layout carries about 24 fF a node and the extracted ring sits well inside both range rows. A layout that reaches 10 fF a node would put the slowest ff_cold code at the range_low limit, so the sizing step must grow the coarse bank together with the drive band, not on its own.
 
+## Device constants
+
+`make fit` runs `bin/murex-tune characterise` at tt, ss_hot and ff_cold and then `bin/murex-tune fit`, on the sizes of cells/dco.param. The three runs and the fit took 17.1 CPU s in all (15.7 s user, 1.4 s sys, at commit 21bc308), against the 2 CPU minutes allowed, and most of it is the model load of each ngspice run.
+
+| Figure | tt | ss_hot | ff_cold | Plan |
+|---|---|---|---|---|
+| fine unit on / off load (fF) | 0.862 / 0.376 | 0.866 / 0.370 | 0.866 / 0.384 | |
+| fine unit r | 2.29 | 2.34 | 2.26 | |
+| dC_u, one fine unit (fF) | 0.485 | 0.496 | 0.482 | 0.485 at tt (R20) |
+| coarse finger on / off load (fF) | 2.255 / 0.687 | 2.291 / 0.685 | 2.239 / 0.694 | |
+| coarse unit r | 3.28 | 3.35 | 3.23 | 3.1 to 4.1 for the first plan's units (R6) |
+| id_base_ua | 178.6 | 142.9 | 226.8 | |
+| id_segment_ua | 70.0 | 54.9 | 91.2 | |
+| segment drive ratio | 0.392 | 0.384 | 0.402 | 1.72 for the plan's first segments |
+| disabled segment on its output / input (fF) | 4.81 / 3.42 | 5.28 / 3.52 | 4.51 / 3.44 | |
+| Cox (fF/um2) | 7.645 | 7.573 | 7.700 | 8.325 from toxe |
+| overlap, one edge (fF/um) | 0.247 | 0.239 | 0.256 | 0.249 from cgso and cf |
+| nfet_01v8_lvt Ron x W (ohm um) | 2,298 | 3,311 | 1,641 | |
+| nfet_03v3_nvt Ron x W (ohm um) | 1,990 | 3,043 | 1,329 | |
+| nfet_03v3_nvt at 0 V gate, W 1 um (kohm) | 15.0 | 15.4 | 13.1 | 7.7 to 80 |
+
+The coarse unit's r is that of one finger, fitted over units of 2 and 8 fingers, and the unit grows by the finger with no fixed part because it is drawn as repeated pairs. The segments are the narrowed ones of First sizes, so one segment adds 0.38 to 0.40 of the base drive, and band 2 adds 0.77 to 0.80.
+
+Cox is taken in inversion at vpp, which is what the varactor reaches. It lies 8.2% under eps_ox / toxe at tt, because BSIM4's capMod 2 puts the inversion charge a little below the oxide. The issue's 5% test of it is therefore listed as a known miss (tests/misses.txt).
+
+Each kind of figure was compared with a second simulation at tt (tests/second.test, at commit a46a143). The fine unit's loads match the settled charge of a 200 ps gate ramp to 0.01%, the 16-finger coarse unit matches eight cunit instances to 0.02%, and 16 fingers carry 12.5% less on-minus-off charge than one 6.72 um device in both the fit and the simulation (R18). The segment drive matches the base inverter's current with and without one segment to 0.01%, the inverter input matches a transient along the switching path to 0.02%, and Ron matches an RC decay within 1.7%.
+
+The coarse unit does not settle within an edge. At the end of a gate ramp, sixteen coarse fingers have taken 77% of their settled on-charge after 200 ps, 91% after 500 ps and 95% after 1 ns, because each pair's 0.42 um switch cannot hold its bank node while the channel fills. The fine unit, with its 2 um switch, takes 99% in 200 ps, and the off states about 99%. The charge-equivalent on-load therefore overstates the coarse bank's load by 5 to 9% on edges of 0.5 to 1 ns. The ring's own edge time near 125 MHz has not been measured yet. The sizing step must either widen w_csw or count the lag (tests/cases/second/coarse.sp with the ramp set to 500 and 1000 ps, at commit 21bc308).
+
 ## Extracted dco
 
 The layout is one column a stage with the ring node as a spine down its middle, five columns side by side (x0, x4, x1, x3, x2) so that no ring connection spans more than two columns, and a p+ guard ring. Every tap row, outer n-tap and the guard ring is cut into one diffusion island per contact, each on its own li pad and mcon. `make study` extracts dco with `signoff extract` and runs benches/study on the extracted netlist. All figures in this section are from `make study` at commit c118ccc unless a run is named.
