@@ -226,6 +226,21 @@ test second-inverter-input {base input and Miller loads against the charge of a 
         [femtofarads [dict get $run input] [dict get $fit vpp]] 0.03 fF]
 } -result {}
 
+test second-segment-off {disabled segment input and output loads against the charge of a switching edge} -body {
+    set fit [tuned]
+    set run [deck segment_off]
+    set vpp [dict get $fit vpp]
+
+    # The output falls while the input rises, so the output source takes
+    # charge in and the input source gives it out.
+    set misses [within "segment_off_in_ff + segment_off_miller_in_ff" \
+        [expr {[dict get $fit segment_off_in_ff] + [dict get $fit segment_off_miller_in_ff]}] \
+        [femtofarads [dict get $run input] $vpp] 0.03 fF]
+    lappend misses {*}[within "segment_off_out_ff + segment_off_miller_out_ff" \
+        [expr {[dict get $fit segment_off_out_ff] + [dict get $fit segment_off_miller_out_ff]}] \
+        [femtofarads [expr {-[dict get $run output]}] $vpp] 0.03 fF]
+} -result {}
+
 # SWITCHES
 proc widthIndex {switch width} {
     set index 0
