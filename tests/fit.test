@@ -466,6 +466,11 @@ test fit-no-ngspice {without ngspice characterise fails before it writes a run} 
     list [dict get $result status] [dict get $result err] [file exists [file join $scratch nongspice]]
 } -result {1 {murex-tune: ngspice is not on PATH} 0}
 
+test fit-help {--help prints the usage and succeeds} -body {
+    set run [runScript bin/murex-tune characterise --help]
+    list [dict get $run status] [lindex [split [dict get $run out] \n] 0]
+} -result {0 {usage: murex-tune COMMAND [OPTIONS]}}
+
 test fit-arguments {missing or unknown arguments fail with a message} -body {
     set result {}
     foreach arguments {

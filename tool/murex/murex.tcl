@@ -20,7 +20,11 @@ namespace eval ::murex {
 }
 
 proc ::murex::Options {command arguments spec} {
+    variable usage
     set given $arguments
+    if {[lsearch -regexp $given {^--?(help|\?)$}] >= 0} {
+        return -code error -errorcode {MUREX HELP} $usage
+    }
     if {[catch {::cmdline::getoptions arguments $spec} options]} {
         if {[lindex $::errorCode 0] eq "CMDLINE"} {
             error "$command: unknown option or option without a value in \"[join $given]\""
@@ -126,7 +130,11 @@ proc ::murex::main {arguments} {
             "" {error "no command\n$usage"}
             default {error "unknown command \"$command\"\n$usage"}
         }
-    } message]
+    } message options]
+    if {$status && [dict get $options -errorcode] eq {MUREX HELP}} {
+        puts $message
+        return 0
+    }
     if {$status} {
         puts stderr "murex-tune: $message"
         return 1
