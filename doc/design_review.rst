@@ -119,6 +119,8 @@ their short runs of single devices and small rings.
        writes carries ad, as, pd and ps from the same rules, and
        fit-geometry-as-drawn checks that its fine varactor, segment enable
        and coarse finger match those of the resolved netlist.
+       fit-deck-netcheck runs the same netlist check on all 51 devices of a
+       characterisation deck.
      - covered
    * - R8
      - medium
