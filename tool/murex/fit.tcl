@@ -3,12 +3,11 @@
 package require json::write
 
 namespace eval ::murex::fit {
-    namespace export read chargeEquivalent leastSquares offState extreme corner write
+    namespace export read chargeEquivalent leastSquares offState extreme corner coarseUnit write
 
     variable leastPoints 13                     ;# C(V) points over 0 to vpp, at most 0.1 V apart
     variable biasTolerance 1e-4                 ;# V
     variable offRatio 1000                      ;# least R(0 V gate) / Ron of a switch that turns off
-    variable fineOffset 1e-15
 
     # ngspice lines that void a run
     variable failures {(?i)^\s*error\M|failed!?|no such (variable|vector|command)|checkvalid|singular matrix|timestep too small|fatal|aborted|simulation interrupted}
@@ -442,7 +441,7 @@ proc ::murex::fit::Json {value {key {}}} {
     if {[llength $value] == 1 && [string is double -strict $value]} {
         return [format %.6g $value]
     }
-    if {$key in {widths_um ron_ohm r0_ohm at}} {
+    if {$key in {widths_um ron_ohm r0_ohm}} {
         set items {}
         foreach item $value {
             lappend items [Json $item]
