@@ -216,7 +216,7 @@ The CI run of commit 36358f6 above ended green in 2,117 s, of which signoff took
 
 The chain costs 25 to 27 s a code, and the range bench about 50 s a code with the model load. Bench minutes are set from these times with room for a slower machine: 6 for range and 40 for chain.
 
-The CI run of commit dff015b, which adds the tests of murex-tune characterise and fit, ended green in 1,658 s on two cores (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone), with signoff 1,564 s and the test suite 93 s. The two test files of the fit take about 55 s of that, most of it four characterisation runs and the second simulations.
+The CI run of commit dff015b, which adds the tests of murex-tune characterise and fit, ended green in 1,658 s on two cores (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone), with signoff 1,564 s and the test suite 93 s. The two test files of the fit take 51 s of that (fit.test 23.4 s, second.test 28.0 s), most of it four characterisation runs and the second simulations.
 
 ## Budget
 
