@@ -63,7 +63,7 @@ their short runs of single devices and small rings.
        on-state loads of one fine unit with the charge that a 200 ps gate
        ramp moves through it, with the bank node held by its own pull-up and
        switch: 0.3765 against 0.3764 fF off and 0.8617 against 0.8617 fF on
-       at tt, r 2.29. The fit reads the whole unit from .ac, bank node
+       at tt, r 2.29 (``tclsh tests/second.test`` at commit a46a143). The fit reads the whole unit from .ac, bank node
        included, so no series term is assumed.
      - covered
    * - R4
@@ -180,7 +180,7 @@ their short runs of single devices and small rings.
      - second-switch-native (tests/second.test): the fit marks
        nfet_03v3_nvt with no off state and gives no off-capacitance, and its
        0 V resistance at W 1 um reads 15.0 kohm from the fit and 14.0 kohm
-       from an RC decay at tt. The switch comparison itself comes with the
+       from an RC decay at tt (``tclsh tests/second.test`` at commit a46a143). The switch comparison itself comes with the
        switches step.
      - partly covered (the fit, the comparison to come)
    * - R13
@@ -283,7 +283,8 @@ run that covers each one in this landing:
        second-coarse-unit and second-coarse-narrow (tests/second.test): the
        fit of 16 fingers matches eight cunit instances within 0.02%, and
        carries 12.49% less on-minus-off charge than one 6.72 um device
-       where the simulation gives 12.50%.
+       where the simulation gives 12.50% (``tclsh tests/second.test`` at
+       commit a46a143).
      - partly covered (the schematic draws fingers and the extracted ring
        holds both rows. At 10 fF a node the slowest ff_cold code reads
        95.0 MHz, on the issue's limit, so the coarse bank is not yet sized

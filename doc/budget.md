@@ -47,7 +47,7 @@ Cox is taken in inversion at vpp, which is what the varactor reaches. It lies 8.
 
 Each kind of figure was compared with a second simulation at tt (tests/second.test, at commit a46a143). The fine unit's loads match the settled charge of a 200 ps gate ramp to 0.01%, the 16-finger coarse unit matches eight cunit instances to 0.02%, and 16 fingers carry 12.5% less on-minus-off charge than one 6.72 um device in both the fit and the simulation (R18). The segment drive matches the base inverter's current with and without one segment to 0.01%, the inverter input matches a transient along the switching path to 0.02%, and Ron matches an RC decay within 1.7%. A disabled segment's input and output loads, each with its coupling term, read 1.6% and 2.7% above the same transient (second-segment-off in tests/second.test, at commit 2b3e072). The .ac path sets the segment's floating inner nodes to their DC levels at every bias, which a 1 ns edge may not leave them time to reach. That cause has not been tested.
 
-The coarse unit does not settle within an edge. At the end of a gate ramp, sixteen coarse fingers have taken 77% of their settled on-charge after 200 ps, 91% after 500 ps and 95% after 1 ns, because each pair's 0.42 um switch cannot hold its bank node while the channel fills. The fine unit, with its 2 um switch, takes 99% in 200 ps, and the off states about 99%. The ring's own edges are slow. On the schematic ring at tt in band 0 with 24 fF on every ring node, n1 rises in 1.00 ns and falls in 0.80 ns (10 to 90%) at 142.1 MHz with every code 0, and in 1.55 and 1.23 ns at 95.0 MHz with c4 on (`scripts/run_deck.sh benches/study/edge.sp edge_tt_24f tt 27 WIRE=24f NETLIST=$PWD/build/netlist/dco.spice` at commit 3494ff5). The charge-equivalent on-load therefore overstates the coarse bank's load by about 5% at the end of such an edge. The share at the middle of the edge, where the delay is measured, has not been measured. The sizing step must either widen w_csw or count the lag (tests/cases/second/coarse.sp with the ramp set to 500 and 1000 ps, at commit 21bc308).
+The coarse unit does not settle within an edge. At the end of a gate ramp, sixteen coarse fingers have taken 77% of their settled on-charge after 200 ps, 91% after 500 ps and 95% after 1 ns, because each pair's 0.42 um switch cannot hold its bank node while the channel fills. The fine unit, with its 2 um switch, takes 99% in 200 ps, and the off states about 99%. The ring's own edges are slow. On the schematic ring at tt in band 0 with 24 fF on every ring node, n1 rises in 1.00 ns and falls in 0.80 ns (10 to 90%) at 142.1 MHz with every code 0, and in 1.55 and 1.23 ns at 95.0 MHz with c4 on (`scripts/run_deck.sh benches/study/edge.sp edge_tt_24f tt 27 WIRE=24f NETLIST=$PWD/build/netlist/dco.spice` at commit 3494ff5). The charge-equivalent on-load therefore overstates the coarse bank's load by about 5% at the end of such an edge. The share at the middle of the edge, where the delay is measured, has not been measured. The sizing step must either widen w_csw or count the lag (tests/cases/second/coarse.sp run with ngspice at commit 21bc308, once as committed and once each with the ramp and its integration window set to 500 and 1000 ps).
 
 ## Extracted dco
 
