@@ -152,14 +152,16 @@ proc ::murex::characterise::deck {corner params libraryPath} {
 
     # VARACTOR UNITS: gate on the bias, bank node at vss through the switch
     # (on) or at vdd through the pull-up (off)
+    foreach fingers $coarseFingers {
+        if {$fingers < 2 || $fingers % 2} {
+            error "a coarse unit is drawn as pairs, so $fingers fingers cannot be characterised"
+        }
+    }
     foreach state {on off} ctl {vdd 0} {
         lappend lines "vfine_$state gfine_$state bias dc 0 ac 1"
         lappend lines "xfine_$state gfine_$state $ctl vdd 0 fine"
         lappend swept fine_$state "-imag(i(vfine_$state))"
         foreach fingers $coarseFingers {
-            if {$fingers < 2 || $fingers % 2} {
-                error "a coarse unit is drawn as pairs, so $fingers fingers cannot be characterised"
-            }
             set unit coarse${fingers}_$state
             lappend lines "v$unit g$unit bias dc 0 ac 1"
             for {set pair 1} {$pair <= $fingers / 2} {incr pair} {
@@ -176,18 +178,16 @@ proc ::murex::characterise::deck {corner params libraryPath} {
 
     # INVERTERS ON THE SWITCHING PATH: input on the bias, output on its
     # complement, with the small signal on the input (a) or the output (b)
+    # enables, where the cell has them: en, then enb
     set cells {
         base        {base}
-        segment_on  {segment en=vdd enb=0}
-        segment_off {segment en=0 enb=vdd}
+        segment_on  {segment vdd 0}
+        segment_off {segment 0 vdd}
         load        {load}
     }
     foreach {cell spec} $cells {
         set subckt [lindex $spec 0]
-        set enables {}
-        foreach pin [lrange $spec 1 end] {
-            lappend enables [lindex [split $pin =] 1]
-        }
+        set enables [lrange $spec 1 end]
         foreach copy {a b} inAc {" ac 1" ""} outAc {"" " ac 1"} {
             lappend lines "vi${copy}_$cell ni${copy}_$cell bias dc 0$inAc"
             lappend lines "vo${copy}_$cell no${copy}_$cell biasc dc 0$outAc"
