@@ -10,7 +10,7 @@ NETLIST := build/netlist/dco.spice
 PAPER_NETLIST := build/netlist/dcde_paper.spice
 LAYOUT_SOURCES := layout/build.tcl layout/draw.tcl layout/dcde.tcl layout/dco.tcl tool/murex/param.tcl
 
-.PHONY: all netlist layout test signoff review study fit clean
+.PHONY: all netlist layout test signoff review study fit proof proof-extracted clean
 
 all: netlist layout
 	signoff run signoff/dco.toml --only drc,lvs,pex
@@ -41,11 +41,35 @@ clean:
 	rm -rf build
 
 # Device constants of the band stage at every corner
-fit:
+FIT := build/fit/fit.json
+FIT_SOURCES := bin/murex-tune $(addprefix tool/murex/,murex.tcl characterise.tcl fit.tcl devices.tcl corners.tcl param.tcl)
+
+fit: $(FIT)
+
+$(FIT): $(MUREX_PARAMS) signoff/dco.limits.toml $(FIT_SOURCES)
 	bin/murex-tune characterise --corner tt --out build/fit
 	bin/murex-tune characterise --corner ss_hot --out build/fit
 	bin/murex-tune characterise --corner ff_cold --out build/fit
 	bin/murex-tune fit build/fit
+
+# The whole grid at tt against the prediction, on every core but one
+JOBS ?= $(shell n=$$(nproc); echo $$((n > 1 ? n - 1 : 1)))
+EXTRACTED := build/extracted/dco.spice
+
+$(EXTRACTED): $(MUREX_GDS)/dco.gds $(NETLIST)
+	signoff extract signoff/dco.toml dco
+
+proof: $(FIT) $(NETLIST)
+	mkdir -p build/proof
+	bin/murex-tune prove $(FIT) --corner tt --netlist $(NETLIST) --jobs $(JOBS) \
+		--out build/proof/schematic > build/proof/schematic.txt || { tail -n 30 build/proof/schematic.txt; exit 1; }
+	@grep -v '^[0-9#]' build/proof/schematic.txt
+
+proof-extracted: $(FIT) $(EXTRACTED)
+	mkdir -p build/proof
+	bin/murex-tune prove $(FIT) --corner tt --netlist $(EXTRACTED) --wiring $(EXTRACTED) --jobs $(JOBS) \
+		--out build/proof/extracted > build/proof/extracted.txt || { tail -n 30 build/proof/extracted.txt; exit 1; }
+	@grep -v '^[0-9#]' build/proof/extracted.txt
 
 # Extracted band DCO: wiring, end codes and settling at each corner, and the
 # simulation cost at tt

@@ -7,6 +7,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tool]
 package require murex::chain
+package require murex::ring
 
 proc fail {message} {
     puts stderr "chain: $message"
@@ -31,15 +32,9 @@ set low [expr {[info exists env(CHAIN_LOW)] ? $env(CHAIN_LOW) : 100.0}]
 set high [expr {[info exists env(CHAIN_HIGH)] ? $env(CHAIN_HIGH) : 150.0}]
 
 # DECK
-set channel [open [file join $root benches chain.sp] r]
-set body [split [read $channel] \n]
-close $channel
 set deck [file join $env(SIGNOFF_DIR) chain.cir]
 set channel [open $deck w]
-puts $channel [lindex $body 0]
-puts $channel ".include $env(SIGNOFF_HEADER)"
-puts $channel ".include $env(SIGNOFF_NETLIST)"
-puts $channel [string map [list \$ROOT $root] [join [lrange $body 1 end] \n]]
+puts $channel [::murex::ring::deck $root [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]]
 close $channel
 
 # SESSION
@@ -91,17 +86,7 @@ proc measure {band coarse fine} {
     global measured supply step floorStart
     set floor [expr {[::murex::chain::floor $measured $band $coarse $fine $floorStart] * 1e6}]
 
-    set commands {}
-    for {set bit 0} {$bit < 2} {incr bit} {
-        lappend commands "alter vb$bit dc=[expr {$bit < $band ? $supply : 0}]"
-    }
-    for {set bit 0} {$bit < 5} {incr bit} {
-        lappend commands "alter vc$bit dc=[expr {($coarse >> $bit) & 1 ? $supply : 0}]"
-    }
-    for {set bit 0} {$bit < 16} {incr bit} {
-        lappend commands "alter vf$bit dc=[expr {$bit < $fine ? $supply : 0}]"
-    }
-    lappend commands "set ring_f_mhz = 0" "ring_period $floor $step"
+    set commands [::murex::ring::codeCommands $supply $band $coarse $fine $floor $step]
     lappend commands {echo "chain_code $ring_state $ring_f_mhz $ring_rises $ring_stop_ns"}
     set result {}
     foreach line [ask $commands] {

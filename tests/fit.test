@@ -251,11 +251,11 @@ test fit-geometry-as-drawn {the tool writes the fine varactor, a segment device 
     set result
 } -result {}
 
-test fit-deck-netcheck {all 51 devices of a characterisation deck carry their diffusion geometry and keep the lvt sizes} -constraints runs -body {
+test fit-deck-netcheck {all 53 devices of a characterisation deck carry their diffusion geometry and keep the lvt sizes} -constraints runs -body {
     set problems [::murex::netcheck::check [file join $runs tt deck.sp]]
     set text [readText [file join $runs tt deck.sp]]
     list $problems [regexp -all {(?n)^x\S+ .* sky130_fd_pr__[np]fet_} $text]
-} -result {{} 51}
+} -result {{} 53}
 
 # THE FIT TABLE
 test fit-table-keys {every corner holds every constant} -constraints runs -body {

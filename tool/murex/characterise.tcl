@@ -19,7 +19,7 @@ namespace eval ::murex::characterise {
     variable drainVolts 0.05                    ;# switch resistance measured at this Vds
     variable required {
         l_inv nf_base wn_base wp_base nf_seg wn_seg wp_seg wn_en wp_en wn_load wp_load
-        l_fvar w_fvar l_cvar w_cvar l_sw w_fsw w_fpu w_csw w_cpu d_end d_mid
+        nf_buf wn_buf wp_buf l_fvar w_fvar l_cvar w_cvar l_sw w_fsw w_fpu w_csw w_cpu d_end d_mid
     }
 }
 
@@ -61,7 +61,7 @@ proc ::murex::characterise::deck {corner params libraryPath} {
             error "the parameter file sets no $name"
         }
     }
-    foreach name {nf_base nf_seg} {
+    foreach name {nf_base nf_seg nf_buf} {
         set value [dict get $params $name]
         if {$value != int($value) || int($value) < 2 || int($value) % 2} {
             error "$name must be an even finger count of 2 or more, not $value"
@@ -97,6 +97,10 @@ proc ::murex::characterise::deck {corner params libraryPath} {
     lappend lines [Device xn out in vss vss $nfet $wn_load $l_inv single $params]
     lappend lines [Device xp out in vdd vdd $pfet $wp_load $l_inv single $params]
     lappend lines ".ends load"
+    lappend lines ".subckt buffer in out vdd vss"
+    lappend lines [Device xn out in vss vss $nfet $wn_buf $l_inv strip $params $nf_buf]
+    lappend lines [Device xp out in vdd vdd $pfet $wp_buf $l_inv strip $params $nf_buf]
+    lappend lines ".ends buffer"
     lappend lines ".subckt fine g ctl vdd vss"
     lappend lines [Device xvar bank g bank vss $nfet $w_fvar $l_fvar single $params]
     lappend lines [Device xsw bank ctl vss vss $nfet $w_fsw $l_sw single $params]
@@ -122,6 +126,7 @@ proc ::murex::characterise::deck {corner params libraryPath} {
     set once {}
     set swept {}
     set currents {}
+    set crowbar {}
 
     # OXIDE: inversion at vpp over a W x L grid
     set index 0
@@ -184,6 +189,7 @@ proc ::murex::characterise::deck {corner params libraryPath} {
         segment_on  {segment vdd 0}
         segment_off {segment 0 vdd}
         load        {load}
+        buffer      {buffer}
     }
     foreach {cell spec} $cells {
         set subckt [lindex $spec 0]
@@ -200,8 +206,23 @@ proc ::murex::characterise::deck {corner params libraryPath} {
     }
     lappend lines ""
 
+    # CROWBAR: the same path with each cell on supplies of its own, so that
+    # the pull-up and pull-down currents are read apart
+    foreach {cell spec} $cells {
+        if {$cell eq "segment_off"} {
+            continue
+        }
+        set subckt [lindex $spec 0]
+        set enables [string map [list vdd pcb_$cell] [lrange $spec 1 end]]
+        lappend lines "vpcb_$cell pcb_$cell 0 dc $vpp"
+        lappend lines "vncb_$cell ncb_$cell 0 dc 0"
+        lappend lines "xcb_$cell bias biasc [join $enables] pcb_$cell ncb_$cell $subckt"
+        lappend crowbar ${cell}_crowbar_p "-i(vpcb_$cell)" ${cell}_crowbar_n "i(vncb_$cell)"
+    }
+    lappend lines ""
+
     # DRIVE: output held at the rail that the device pulls it away from
-    foreach {cell pins} {base {} segment {vdd 0}} {
+    foreach {cell pins} {base {} segment {vdd 0} load {} buffer {}} {
         lappend lines "vdn_$cell odn_$cell 0 dc $vpp"
         lappend lines "xdn_$cell vdd odn_$cell $pins vdd 0 $cell"
         lappend lines "vdp_$cell odp_$cell 0 dc 0"
@@ -256,6 +277,11 @@ proc ::murex::characterise::deck {corner params libraryPath} {
     lappend lines "let vc = $vpp - v"
     lappend lines "alter vbias dc = \$&v"
     lappend lines "alter vbiasc dc = \$&vc"
+    lappend lines "op"
+    foreach {item expression} $crowbar {
+        lappend lines "let value = $expression"
+        lappend lines "echo \"murex cv $item \$&v \$&value\""
+    }
     lappend lines "ac lin 1 $acFrequency $acFrequency"
     lappend lines "if k < 0.5"
     foreach {item expression} $once {

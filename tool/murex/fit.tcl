@@ -305,7 +305,7 @@ proc ::murex::fit::corner {run where} {
     dict set fit overlap_ff_per_um [Positive [expr {[lindex [leastSquares $rows] 0] / 2.0}] "overlap capacitance"]
 
     # DRIVE
-    foreach cell {base segment} {
+    foreach cell {base segment load buffer} {
         set pull_down [Positive [expr {[Value $run op id_${cell}_n $where] * 1e6}] "pull-down current of the $cell"]
         set pull_up [Positive [expr {[Value $run op id_${cell}_p $where] * 1e6}] "pull-up current of the $cell"]
         dict set fit id_${cell}_n_ua $pull_down
@@ -315,7 +315,7 @@ proc ::murex::fit::corner {run where} {
     dict set fit segment_drive_ratio [expr {[dict get $fit id_segment_ua] / [dict get $fit id_base_ua]}]
 
     # INVERTER LOADS ON THE SWITCHING PATH
-    foreach cell {base segment_on segment_off load} {
+    foreach cell {base segment_on segment_off load buffer} {
         foreach term {in out} {
             set table [Table $run ${cell}_$term $where]
             set value [expr {[chargeEquivalent $table $vpp ${cell}_$term] * 1e15}]
@@ -324,6 +324,15 @@ proc ::murex::fit::corner {run where} {
         foreach side {in out} {
             set table [Table $run ${cell}_miller_$side $where]
             dict set fit ${cell}_miller_${side}_ff [expr {[chargeEquivalent $table $vpp ${cell}_miller_$side] * 1e15}]
+        }
+    }
+
+    # CROWBAR: mean pull-up and pull-down currents along the switching path
+    foreach cell {base segment_on load buffer} {
+        foreach side {p n} {
+            set table [Table $run ${cell}_crowbar_$side $where]
+            set value [expr {[chargeEquivalent $table $vpp ${cell}_crowbar_$side] * 1e6}]
+            dict set fit ${cell}_crowbar_${side}_ua [Positive $value "mean crowbar current ${cell}_$side"]
         }
     }
 

@@ -5,6 +5,8 @@ package require murex::param
 package require murex::corners
 package require murex::characterise
 package require murex::fit
+package require murex::predict
+package require murex::prove
 
 namespace eval ::murex {
     namespace export main
@@ -15,6 +17,11 @@ namespace eval ::murex {
       write and run the characterisation deck of one corner in DIR/NAME
   fit DIR [--corners "NAME ..."] [--limits FILE]
       fit the runs in DIR and write DIR/fit.json
+  predict FIT [--params FILE] [--wiring NETLIST | --wiring-ff VALUE] [--corner NAME] [--codes FILE]
+      print f and supply current of every code, or of those in FILE, and a summary of each corner
+  prove FIT --corner NAME --netlist FILE [--codes FILE] [--wiring NETLIST | --wiring-ff VALUE]
+        [--jobs N] [--out DIR] [--params FILE] [--pdk NAME]
+      simulate the codes with ngspice and compare them with the prediction
   help
       print this text}
 }
@@ -117,6 +124,142 @@ proc ::murex::fitCommand {arguments} {
     puts "fit: [join $names {, }] in $output"
 }
 
+# Fit, sizes, wiring and codes of predict and prove, from their options.
+proc ::murex::Model {command fitPath options} {
+    set fit [::murex::predict::readFit $fitPath]
+    set params [::murex::param::read [dict get $options params]]
+    set names [dict keys [dict get $fit corners]]
+    set corner [dict get $options corner]
+    if {$corner ne ""} {
+        if {$corner ni $names} {
+            error "corner $corner is not in $fitPath, which holds [join $names {, }]"
+        }
+        set names [list $corner]
+    }
+    foreach name $names {
+        ::murex::predict::checkSizes [dict get $fit corners $name] $params $name
+    }
+    set wiringFile [dict get $options wiring]
+    set wiringFf [dict get $options wiring-ff]
+    if {$wiringFile ne "" && $wiringFf ne ""} {
+        error "$command: give --wiring or --wiring-ff, not both"
+    }
+    if {$wiringFile ne ""} {
+        set wiring [::murex::predict::extractedWiring $wiringFile]
+    } else {
+        set wiring [::murex::predict::uniformWiring [expr {$wiringFf eq "" ? 0 : $wiringFf}]]
+    }
+    set codes [expr {[dict get $options codes] eq "" ? [::murex::predict::codes]
+        : [::murex::predict::readCodes [dict get $options codes]]}]
+    return [dict create fit $fit params $params corners $names wiring $wiring codes $codes]
+}
+
+proc ::murex::ModelOptions {} {
+    return [list \
+        [list params.arg [Path cells/dco.param] "parameter file of the stage"] \
+        {wiring.arg "" "extracted netlist whose ring nodes give the wiring"} \
+        {wiring-ff.arg "" "wiring of every node in fF"} \
+        {corner.arg "" "one corner of the fit"} \
+        {codes.arg "" "file of codes, one a line as band coarse fine"}]
+}
+
+proc ::murex::predictCommand {arguments} {
+    if {[llength $arguments] == 0 || [string match -* [lindex $arguments 0]]} {
+        error "predict: the fit file comes first"
+    }
+    set fitPath [lindex $arguments 0]
+    lassign [Options predict [lrange $arguments 1 end] [ModelOptions]] options rest
+    if {[llength $rest]} {
+        error "predict: unexpected argument \"[join $rest]\""
+    }
+    set model [Model predict $fitPath $options]
+    dict with model {}
+
+    # the whole table is made before any of it is printed
+    set lines [list "# band coarse fine corner f_mhz idd_ua"]
+    set summaries {}
+    foreach name $corners {
+        set fitCorner [dict get $fit corners $name]
+        set table [dict create]
+        foreach code [::murex::predict::codes] {
+            set result [::murex::predict::corner $fitCorner $params $wiring {*}$code]
+            dict set table $code [list [dict get $result f_mhz] [dict get $result idd_ua]]
+        }
+        foreach code $codes {
+            lassign [dict get $table $code] f current
+            lappend lines [format "%d %d %d %s %.3f %.2f" {*}$code $name $f $current]
+        }
+        dict for {key value} [::murex::predict::summary $table] {
+            if {[string is double -strict $value] && ![string is integer -strict $value]} {
+                set value [format %.3f $value]
+            }
+            lappend summaries "summary $name $key $value"
+        }
+    }
+    puts [join [concat $lines $summaries] \n]
+}
+
+proc ::murex::proveCommand {arguments} {
+    if {[llength $arguments] == 0 || [string match -* [lindex $arguments 0]]} {
+        error "prove: the fit file comes first"
+    }
+    set fitPath [lindex $arguments 0]
+    set defaultPdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
+    lassign [Options prove [lrange $arguments 1 end] [concat [ModelOptions] [list \
+        {netlist.arg "" "netlist that holds the subcircuit dco"} \
+        {jobs.arg 1 "ngspice workers"} \
+        {out.arg "" "folder of the workers, build/prove/CORNER by default"} \
+        [list pdk.arg $defaultPdk "process kit under PDK_ROOT"]]]] options rest
+    if {[llength $rest]} {
+        error "prove: unexpected argument \"[join $rest]\""
+    }
+    foreach key {corner netlist} {
+        if {[dict get $options $key] eq ""} {
+            error "prove: --$key is required"
+        }
+    }
+    set pdkRoot [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set library [::murex::characterise::library $pdkRoot [dict get $options pdk]]
+    set netlist [file normalize [dict get $options netlist]]
+    if {![file readable $netlist]} {
+        error "netlist $netlist cannot be read"
+    }
+    set model [Model prove $fitPath $options]
+    set name [dict get $options corner]
+    set fitCorner [dict get $model fit corners $name]
+    set out [dict get $options out]
+    if {$out eq ""} {
+        set out [Path build/prove/$name]
+    }
+
+    set predicted [dict create]
+    set asked {}
+    foreach code [dict get $model codes] {
+        set result [::murex::predict::corner $fitCorner [dict get $model params] [dict get $model wiring] {*}$code]
+        dict set predicted $code $result
+        lappend asked [list $code [dict get $result f_mhz]]
+    }
+    set vpp [dict get $fitCorner vpp]
+    set header [list ".lib $library [dict get $fitCorner process]" ".temp [dict get $fitCorner temp_c]" \
+        ".param vdd=$vpp" ".include $netlist"]
+    set deck [::murex::ring::deck [Path .] $header]
+    set init [file join [file dirname $library] spinit]
+    set simulated [::murex::prove::simulate $deck $init $out [dict get $options jobs] $vpp $asked]
+
+    set rows {}
+    foreach code [dict get $model codes] {
+        lassign [dict get $simulated $code] f current
+        set result [dict get $predicted $code]
+        lappend rows [list $code [dict get $result f_mhz] $f [dict get $result idd_ua] $current]
+    }
+    set report [::murex::prove::report $rows]
+    puts [::murex::prove::text $report $name]
+    if {![dict get $report passed]} {
+        error [format "prove: %.1f%% of codes within %g%%, under the %g%% needed" [dict get $report share] \
+            $::murex::prove::bar $::murex::prove::leastShare]
+    }
+}
+
 # Returns the exit status.
 proc ::murex::main {arguments} {
     variable usage
@@ -126,6 +269,8 @@ proc ::murex::main {arguments} {
         switch -- $command {
             characterise {characteriseCommand $rest}
             fit {fitCommand $rest}
+            predict {predictCommand $rest}
+            prove {proveCommand $rest}
             help - -h - --help {puts $usage}
             "" {error "no command\n$usage"}
             default {error "unknown command \"$command\"\n$usage"}

@@ -1,0 +1,354 @@
+# Frequency and supply current of the band DCO from the fitted device
+# constants: f = 1 / (2 N t_d), t_d = C_load V_pp / I_D
+
+package require json
+package require murex::param
+
+namespace eval ::murex::predict {
+    namespace export readFit codes readCodes code corner summary
+
+    variable stages 5
+    variable bands 3
+    variable coarseBits 5
+    variable fineUnits 16
+    variable outLoadFf 100.0                    ;# on out, as every bench of dco has it
+    variable target 125.0                       ;# MHz, where the fine bank is judged
+    variable ringNets {n0 n1 n2 n3 n4}
+    variable monitorNets {mon0 mon1 mon2 mon3 mon4}
+
+    # keys that every corner of fit.json must hold
+    variable required {
+        vpp id_base_ua id_segment_ua id_load_ua
+        base_in_ff base_out_ff base_miller_in_ff base_miller_out_ff
+        segment_on_in_ff segment_on_out_ff segment_on_miller_in_ff segment_on_miller_out_ff
+        segment_off_in_ff segment_off_out_ff segment_off_miller_in_ff segment_off_miller_out_ff
+        load_in_ff load_out_ff load_miller_in_ff load_miller_out_ff
+        buffer_in_ff buffer_out_ff buffer_miller_in_ff buffer_miller_out_ff
+        base_crowbar_p_ua base_crowbar_n_ua segment_on_crowbar_p_ua segment_on_crowbar_n_ua
+        load_crowbar_p_ua load_crowbar_n_ua buffer_crowbar_p_ua buffer_crowbar_n_ua
+        {fine unit_on_ff} {fine unit_off_ff} {fine w_um} {fine l_um}
+        {coarse finger_on_ff} {coarse finger_off_ff} {coarse fixed_on_ff} {coarse fixed_off_ff}
+        {coarse finger_w_um} {coarse l_um}
+    }
+}
+
+# fit.json as a dict, with every corner checked for the keys the model needs.
+proc ::murex::predict::readFit {path} {
+    variable required
+    if {![file exists $path]} {
+        error "fit file $path does not exist"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {[catch {::json::json2dict $text} fit] || [catch {dict size $fit}]} {
+        error "fit file $path is not JSON"
+    }
+    if {![dict exists $fit corners] || [catch {dict size [dict get $fit corners]} count] || $count == 0} {
+        error "fit file $path holds no corners"
+    }
+    dict for {name entry} [dict get $fit corners] {
+        foreach key $required {
+            if {[catch {dict exists $entry {*}$key} found] || !$found} {
+                error "fit file $path: corner $name has no [join $key .]"
+            }
+            set value [dict get $entry {*}$key]
+            if {![string is double -strict $value] || [string match -nocase *n* $value]} {
+                error "fit file $path: corner $name: [join $key .] is \"$value\", not a number"
+            }
+        }
+        foreach key {vpp id_base_ua id_segment_ua id_load_ua {fine unit_on_ff} {coarse finger_on_ff}} {
+            if {[dict get $entry {*}$key] <= 0} {
+                error "fit file $path: corner $name: [join $key .] is not positive"
+            }
+        }
+    }
+    return $fit
+}
+
+# The fit must have been made at the stage's own device sizes.
+proc ::murex::predict::checkSizes {fitCorner params name} {
+    foreach {key param} {{fine w_um} w_fvar {fine l_um} l_fvar {coarse finger_w_um} w_cvar {coarse l_um} l_cvar} {
+        if {![dict exists $params $param]} {
+            error "the parameter file sets no $param"
+        }
+        set fitted [dict get $fitCorner {*}$key]
+        set drawn [dict get $params $param]
+        if {abs($fitted - $drawn) > 1e-6} {
+            error "corner $name of the fit was characterised with $param = $fitted um, but the parameter file has $drawn um"
+        }
+    }
+    set fingers [dict get $params nf_cvar]
+    if {$fingers != int($fingers) || $fingers < 2 || int($fingers) % 2} {
+        error "nf_cvar must be an even finger count of 2 or more, not $fingers"
+    }
+}
+
+# One code as a checked list of band coarse fine.
+proc ::murex::predict::code {band coarse fine} {
+    variable bands
+    variable coarseBits
+    variable fineUnits
+    foreach {name value top} [list band $band [expr {$bands - 1}] coarse $coarse [expr {(1 << $coarseBits) - 1}] fine $fine $fineUnits] {
+        if {![string is integer -strict $value] || $value < 0 || $value > $top} {
+            error "$name code \"$value\" is outside 0 to $top"
+        }
+    }
+    return [list [expr {$band}] [expr {$coarse}] [expr {$fine}]]
+}
+
+# Every code of the DCO, band by band, coarse and fine codes rising.
+proc ::murex::predict::codes {} {
+    variable bands
+    variable coarseBits
+    variable fineUnits
+    set all {}
+    for {set band 0} {$band < $bands} {incr band} {
+        for {set coarse 0} {$coarse < (1 << $coarseBits)} {incr coarse} {
+            for {set fine 0} {$fine <= $fineUnits} {incr fine} {
+                lappend all [list $band $coarse $fine]
+            }
+        }
+    }
+    return $all
+}
+
+# A codes file: one code a line as three integers, # comments and blank lines.
+proc ::murex::predict::readCodes {path} {
+    if {![file exists $path]} {
+        error "codes file $path does not exist"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set result {}
+    set lineno 0
+    foreach line [split $text \n] {
+        incr lineno
+        regsub {#.*$} $line {} line
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] == 0} {
+            continue
+        }
+        if {[llength $words] != 3} {
+            error "$path:$lineno: a code is three integers (band coarse fine), not \"[string trim $line]\""
+        }
+        if {[catch {code {*}$words} checked]} {
+            error "$path:$lineno: $checked"
+        }
+        lappend result $checked
+    }
+    if {[llength $result] == 0} {
+        error "codes file $path holds no code"
+    }
+    return $result
+}
+
+# Wiring a node in fF: a dict with one entry for each ring node and
+# monitor net, and out.
+proc ::murex::predict::uniformWiring {fF} {
+    variable ringNets
+    variable monitorNets
+    if {![string is double -strict $fF] || $fF < 0} {
+        error "wiring \"$fF\" is not a capacitance of 0 fF or more"
+    }
+    set wiring [dict create]
+    foreach net [concat $ringNets $monitorNets out] {
+        dict set wiring $net [expr {double($fF)}]
+    }
+    return $wiring
+}
+
+# Wiring of an extracted netlist. Every ring node must be in it; a monitor
+# net or out that Magic did not extract counts as 0 fF.
+proc ::murex::predict::extractedWiring {path} {
+    variable ringNets
+    variable monitorNets
+    package require murex::parasitics
+    if {[catch {::murex::parasitics::summary $path $ringNets} summary]} {
+        error "wiring of $path: $summary"
+    }
+    set wiring [dict get $summary wiring]
+    foreach net [concat $monitorNets out] {
+        if {[catch {::murex::parasitics::summary $path [list $net]} one]} {
+            dict set wiring $net 0.0
+        } else {
+            dict set wiring $net [dict get $one wiring $net]
+        }
+    }
+    return $wiring
+}
+
+# Loads (fF) of one ring node in a given band, coarse and fine code, without
+# its wiring: a dict of the terms, so that a report can name the largest.
+proc ::murex::predict::nodeLoads {fitCorner params band coarse fine} {
+    variable coarseBits
+    variable fineUnits
+    set c [dict filter $fitCorner key *_ff]
+
+    # driving stage's output and next stage's input, each with its coupling
+    # to the other side, which swings the other way
+    set inverters [expr {[dict get $c base_out_ff] + [dict get $c base_miller_out_ff]
+        + [dict get $c base_in_ff] + [dict get $c base_miller_in_ff]}]
+    set segments 0.0
+    for {set segment 0} {$segment < 2} {incr segment} {
+        set state [expr {$segment < $band ? "on" : "off"}]
+        foreach term {out miller_out in miller_in} {
+            set segments [expr {$segments + [dict get $c segment_${state}_${term}_ff]}]
+        }
+    }
+    set dummy [expr {[dict get $c load_in_ff] + [dict get $c load_miller_in_ff]}]
+
+    set unitFingers [expr {int([dict get $params nf_cvar])}]
+    set unitOn [expr {[dict get $fitCorner coarse fixed_on_ff] + $unitFingers * [dict get $fitCorner coarse finger_on_ff]}]
+    set unitOff [expr {[dict get $fitCorner coarse fixed_off_ff] + $unitFingers * [dict get $fitCorner coarse finger_off_ff]}]
+    set coarseLoad 0.0
+    for {set bit 0} {$bit < $coarseBits} {incr bit} {
+        set unit [expr {($coarse >> $bit) & 1 ? $unitOn : $unitOff}]
+        set coarseLoad [expr {$coarseLoad + (1 << $bit) * $unit}]
+    }
+    set fineLoad [expr {$fine * [dict get $fitCorner fine unit_on_ff]
+        + ($fineUnits - $fine) * [dict get $fitCorner fine unit_off_ff]}]
+    return [dict create inverters $inverters segments $segments dummy $dummy \
+        coarse $coarseLoad fine $fineLoad]
+}
+
+proc ::murex::predict::Sum {terms} {
+    set total 0.0
+    dict for {name value} $terms {
+        set total [expr {$total + $value}]
+    }
+    return $total
+}
+
+# f (MHz) and supply current (uA) of one code at one corner, with the terms
+# that make them up.
+proc ::murex::predict::corner {fitCorner params wiring band coarse fine} {
+    variable stages
+    variable ringNets
+    variable monitorNets
+    variable outLoadFf
+    set vpp [dict get $fitCorner vpp]
+    set drive [expr {[dict get $fitCorner id_base_ua] + $band * [dict get $fitCorner id_segment_ua]}]
+    set terms [nodeLoads $fitCorner $params $band $coarse $fine]
+    set devices [Sum $terms]
+
+    # a period is the sum of every stage's rising and falling delay
+    set period 0.0
+    set ringCharge 0.0
+    set nodes {}
+    foreach net $ringNets {
+        set load [expr {$devices + [dict get $wiring $net]}]
+        set delay [expr {$load * $vpp / $drive}]  ;# fF V / uA = ns
+        set period [expr {$period + 2 * $delay}]
+        set ringCharge [expr {$ringCharge + $load * $vpp}]
+        lappend nodes $delay
+    }
+    set f [expr {1e3 / $period}]                        ;# MHz, period in ns
+
+    # charge drawn from vdd in a period (fC), and the crowbar charge of every
+    # inverter over the edge at its input
+    dict with fitCorner {}
+    unset coarse fine
+    set monitors 0.0
+    foreach net $monitorNets {
+        set monitors [expr {$monitors + ($load_out_ff + $load_miller_out_ff + [dict get $wiring $net]) * $vpp}]
+    }
+    set bufferIn [expr {$buffer_in_ff + $buffer_miller_in_ff}]
+    set outNode [expr {$buffer_out_ff + $buffer_miller_out_ff + $outLoadFf + [dict get $wiring out]}]
+    set switched [expr {$ringCharge + $monitors + ($bufferIn + $outNode) * $vpp}]
+
+    set stageCrowbar [expr {$base_crowbar_p_ua + $base_crowbar_n_ua
+        + $band * ($segment_on_crowbar_p_ua + $segment_on_crowbar_n_ua)}]
+    set dummyCrowbar [expr {$load_crowbar_p_ua + $load_crowbar_n_ua}]
+    set crowbar 0.0
+    foreach delay $nodes {
+        set crowbar [expr {$crowbar + ($stageCrowbar + $dummyCrowbar) * $delay}]  ;# uA ns = fC
+    }
+    set monitorLoad [expr {$load_out_ff + $load_miller_out_ff + $bufferIn + [dict get $wiring [lindex $monitorNets end]]}]
+    set monitorEdge [expr {$monitorLoad * $vpp / $id_load_ua}]  ;# ns
+    set crowbar [expr {$crowbar + ($buffer_crowbar_p_ua + $buffer_crowbar_n_ua) * $monitorEdge}]
+
+    set current [expr {$f * ($switched + $crowbar) * 1e-3}]  ;# MHz fC = nA, so uA after 1e-3
+    return [dict create f_mhz $f idd_ua $current drive_ua $drive loads $terms \
+        switched_fc $switched crowbar_fc $crowbar]
+}
+
+# Summary of one corner from a dict of code -> {f idd}: the band ends, the
+# lowest band that holds the target, band 0's top, the LSB, K and the
+# current there. Needs every code of the DCO.
+proc ::murex::predict::summary {table} {
+    variable bands
+    variable coarseBits
+    variable fineUnits
+    variable target
+    set top [expr {(1 << $coarseBits) - 1}]
+    foreach code [codes] {
+        if {![dict exists $table $code]} {
+            error "the summary needs every code, and [join $code] is missing"
+        }
+    }
+    set result [dict create]
+    for {set band 0} {$band < $bands} {incr band} {
+        dict set result band${band}_fastest_mhz [F $table $band 0 0]
+        dict set result band${band}_slowest_mhz [F $table $band $top $fineUnits]
+    }
+
+    # lowest band whose range holds the target, and in it the coarse code
+    # whose fine segment holds it with its middle nearest the target
+    set chosen {}
+    for {set band 0} {$band < $bands && $chosen eq ""} {incr band} {
+        if {[F $table $band $top $fineUnits] > $target || [F $table $band 0 0] < $target} {
+            continue
+        }
+        set best {}
+        for {set coarse 0} {$coarse <= $top} {incr coarse} {
+            set fast [F $table $band $coarse 0]
+            set slow [F $table $band $coarse $fineUnits]
+            if {$slow <= $target && $target <= $fast} {
+                set distance [expr {abs(($fast + $slow) / 2.0 - $target)}]
+                if {$best eq "" || $distance < [lindex $best 0]} {
+                    set best [list $distance $coarse]
+                }
+            }
+        }
+        if {$best ne ""} {
+            set chosen [list $band [lindex $best 1]]
+        }
+    }
+    dict set result band0_top_over_target_pct [expr {([F $table 0 0 0] / $target - 1) * 100}]
+    if {$chosen eq ""} {
+        dict set result target_band none
+        return $result
+    }
+    lassign $chosen band coarse
+    set lsb [expr {([F $table $band $coarse 0] - [F $table $band $coarse $fineUnits]) / $fineUnits}]
+    dict set result target_band $band
+    dict set result target_coarse $coarse
+    dict set result lsb_mhz $lsb
+    if {$coarse < $top} {
+        set step [expr {[F $table $band $coarse 0] - [F $table $band [expr {$coarse + 1}] 0]}]
+    } else {
+        set step [expr {[F $table $band [expr {$coarse - 1}] 0] - [F $table $band $coarse 0]}]
+    }
+    dict set result k_fine_steps [expr {$step / $lsb}]
+
+    set nearest {}
+    for {set fine 0} {$fine <= $fineUnits} {incr fine} {
+        set distance [expr {abs([F $table $band $coarse $fine] - $target)}]
+        if {$nearest eq "" || $distance < [lindex $nearest 0]} {
+            set nearest [list $distance $fine]
+        }
+    }
+    set fine [lindex $nearest 1]
+    dict set result target_fine $fine
+    dict set result target_f_mhz [F $table $band $coarse $fine]
+    dict set result target_idd_ua [lindex [dict get $table [list $band $coarse $fine]] 1]
+    return $result
+}
+
+proc ::murex::predict::F {table band coarse fine} {
+    return [lindex [dict get $table [list $band $coarse $fine]] 0]
+}
+
+package provide murex::predict 0.1
