@@ -62,7 +62,7 @@ proc runDeck {name} {
     set folder [file join $::scratch second $name]
     file mkdir $folder
     file copy -force [file join [file dirname $::library] spinit] [file join $folder .spiceinit]
-    set text [string map [list @LIBRARY@ $::library @NETLIST@ [netlist]] \
+    set text [string map [list @LIBRARY@ $::library @NETLIST@ [netlist] @ROOT@ $::root] \
         [readText tests/cases/second/$name.sp]]
     writeText [file join $folder deck.sp] $text
 
@@ -293,6 +293,19 @@ test second-switch-native {the native switch has a 0 V resistance and no off sta
     }
     lappend misses {*}[between "nfet_03v3_nvt 0 V gate decay of 1 pF" \
         [expr {[dict get $run tau_zero] / 1e-12}] 7.7e3 80e3 ohm]
+} -result {}
+
+# RING SUPPLY CURRENT
+# ring_current reads the mean of i(vdd) over the one period that
+# ring_period measured. The ring is periodic from the second period on, so
+# the charge of ten later periods must give the same current.
+test second-ring-current {the supply current of one period matches the charge of periods 3 to 13 within 1%} -body {
+    set run [deck ring_current]
+    if {[dict get $run ring_state] != 1} {
+        error "ring_period measured no period"
+    }
+    within "mean supply current at band 0, code 0" [dict get $run ring_idd_ua] \
+        [dict get $run ten_periods_idd_ua] 0.01 uA
 } -result {}
 
 finish
