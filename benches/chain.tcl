@@ -40,6 +40,8 @@ close $channel
 # SESSION
 set logName [file join $env(SIGNOFF_DIR) chain.log]
 set log [open $logName w]
+puts $log "chain: corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : {unknown}}]"
+puts $log "chain: netlist $env(SIGNOFF_NETLIST)"
 if {[catch {open "|ngspice -p [list $deck] 2>@1" r+} session]} {
     fail "ngspice cannot be started: $session"
 }

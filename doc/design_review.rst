@@ -7,8 +7,9 @@ it, loaded by a 5-bit binary coarse bank and a 16-unit thermometer fine bank
 of nfet varactors. Every bank node has an nfet_01v8_lvt switch to vss and a
 pfet_01v8_lvt pull-up to vdd on the same control bit, and all five stages
 share one control word. The first table keeps every finding of the design
-review of the first plan, the second every finding of the review of the band
-stage, each with the test or run that covers it and the state of that test
+reviews of the plan (R1 to R15 of the first plan, R16 to R20 of the band
+stage and R21 to R24 of the plan's third revision), the second every finding
+of the second review's short runs, each with the test or run that covers it and the state of that test
 in this landing. The figures in the failing cases are the reviews' own, from
 their short runs of single devices and small rings.
 
@@ -315,6 +316,73 @@ run that covers each one in this landing:
      - The model proof at tt and the lsb row at every corner (sizing and
        fine bench issues).
      - to come
+   * - R21
+     - high
+     - The budget summed 106 of 120 CPU minutes as if every stage used both
+       cores. Build and tests run on one core, signoff kept two cores only
+       84% busy, one mono sample took 19.9 CPU s and a P1 fine code about
+       17 CPU s, so CI would end near 63 minutes even with perfect packing.
+     - The budget is kept in wall minutes on two cores, with the serial
+       stages whole and signoff at 1.7 cores. A sparse chain, the extracted
+       dco near 1.1 CPU s per ns, the suite's slow files beside each other
+       and shorter mono windows bring CI under 60 minutes.
+     - CI held to two cores with each new bench and fault, in "Band DCO:
+       sizing, extracted figures and simulation cost", CI time on two
+       cores. This landing adds the proof's fixed list to the suite and the
+       prediction of the chain's codes to CI, and records that run.
+     - partly covered (the sparse chain, the cost per ns and the suite
+       beside itself come with the fine bench, mono's windows with mono)
+   * - R22
+     - high
+     - The coarse row pitch is max(w_cvar, w_csw, w_cpu) + 0.28 um, so
+       widening w_csw to about 1.05 um for the coarse lag adds about 8.5 fF
+       of ring poly over field a node. A wiring model fitted on finger
+       count alone misses it, and a candidate sized to 165 MHz at ss_hot
+       lands near 149 MHz, under range_high.
+     - A geometric wiring model from the drawing rules, checked on a layout
+       it was not fitted on. The chosen candidate is characterised, drawn,
+       extracted and predicted again before ``write`` accepts it.
+     - ``predict --wiring`` already takes each node's wiring from an
+       extracted netlist (predict.test). The wiring model, size's test of a
+       wider switch and the extracted figures of the sized DCO come with
+       the sizing issue.
+     - to come (sizing)
+   * - R23
+     - high
+     - At tt band 0 tops out at 127.4 MHz, 1.9% over 125 MHz, and band 1
+       draws about 1.32 times band 0's current at the same frequency. A
+       prediction 2% high moves the fine bench into band 1, where a
+       candidate predicted at 115 uA reads about 152 uA and fails the
+       current row. The prediction also left out the crowbar current.
+     - 125 MHz at least 8% under band 0's top at tt, or the current scored
+       as the greater of both bands. Crowbar charge from .op runs along the
+       switching path, checked against the extracted 105.2 uA.
+     - characterise adds .op runs of the base inverter, an enabled
+       segment, the dummy load and the buffer along the switching path,
+       fit keeps their mean pull-up and pull-down currents, and predict
+       counts them over the edge at each input (predict.test checks the
+       crowbar charge against the currents integrated in its comment).
+       The current against the extracted ring is in "Model proof". The 8%
+       rule comes with ``size``, and the fine-bench case with the fine
+       bench.
+     - partly covered (the crowbar term is built and measured. The rule
+       and the fine-bench case are to come)
+   * - R24
+     - medium
+     - The chain's end overlaps compare one code with 100 or 150 MHz, so
+       they carry P1's whole offset, which depends on the code. The low end
+       at ff_cold would read up to 0.2 MHz high against a least overlap of
+       0.304 MHz, so a true gap could pass. Band-entry pairs are off by
+       about 0.14 MHz the same way.
+     - P2 for the ends, the band-entry pairs, range, the proof and idd_ua.
+       P1 only for differences inside a band.
+     - range and chain measure the last full period, which starts at the
+       second rising crossing or later (ring.test). ``prove`` does the same
+       with its floor at 0.8 of the prediction, and takes the supply
+       current over that period (second-ring-current in second.test). The
+       chain case with its low end just above 100 MHz over P2 and just
+       below it over P1 comes with the sparse chain.
+     - partly covered (the P1 chain and its case come with the fine bench)
 
 Second review
 -------------

@@ -265,6 +265,9 @@ test fit-table-keys {every corner holds every constant} -constraints runs -body 
         foreach path {
             cox_ff_per_um2 overlap_ff_per_um id_base_ua id_segment_ua segment_drive_ratio
             base_in_ff base_out_ff segment_on_in_ff segment_on_out_ff segment_off_in_ff segment_off_out_ff
+            id_load_ua id_buffer_ua buffer_in_ff buffer_out_ff buffer_miller_in_ff buffer_miller_out_ff
+            base_crowbar_p_ua base_crowbar_n_ua segment_on_crowbar_p_ua segment_on_crowbar_n_ua
+            load_crowbar_p_ua load_crowbar_n_ua buffer_crowbar_p_ua buffer_crowbar_n_ua
             {fine unit_on_ff} {fine unit_off_ff} {fine r} {fine dcu_ff}
             {coarse finger_on_ff} {coarse finger_off_ff} {coarse r}
             {switches nfet_01v8_lvt ron_ohm_um} {switches nfet_01v8_lvt cd_on_ff_per_um}

@@ -7,6 +7,7 @@ package require murex::characterise
 package require murex::fit
 package require murex::predict
 package require murex::prove
+package require murex::compare
 
 namespace eval ::murex {
     namespace export main
@@ -22,6 +23,9 @@ namespace eval ::murex {
   prove FIT --corner NAME --netlist FILE [--codes FILE] [--wiring NETLIST | --wiring-ff VALUE]
         [--jobs N] [--out DIR] [--params FILE] [--pdk NAME]
       simulate the codes with ngspice and compare them with the prediction
+  compare FIT --log CHAINLOG [--wiring NETLIST] [--params FILE]
+      compare the prediction with every code of a chain bench's log, on the wiring of the
+      netlist that the log names unless --wiring gives another
   help
       print this text}
 }
@@ -260,6 +264,49 @@ proc ::murex::proveCommand {arguments} {
     }
 }
 
+proc ::murex::compareCommand {arguments} {
+    if {[llength $arguments] == 0 || [string match -* [lindex $arguments 0]]} {
+        error "compare: the fit file comes first"
+    }
+    set fitPath [lindex $arguments 0]
+    lassign [Options compare [lrange $arguments 1 end] [list \
+        {log.arg "" "log of the chain bench"} \
+        {wiring.arg "" "extracted netlist whose ring nodes give the wiring"} \
+        [list params.arg [Path cells/dco.param] "parameter file of the stage"]]] options rest
+    if {[llength $rest]} {
+        error "compare: unexpected argument \"[join $rest]\""
+    }
+    if {[dict get $options log] eq ""} {
+        error "compare: --log is required"
+    }
+    set chain [::murex::compare::readChainLog [dict get $options log]]
+    set wiring [dict get $options wiring]
+    if {$wiring eq ""} {
+        set wiring [dict get $chain netlist]
+        if {$wiring eq ""} {
+            error "chain log [dict get $options log] names no netlist, so give --wiring"
+        }
+    }
+    set name [dict get $chain corner]
+    set model [Model compare $fitPath [dict create params [dict get $options params] corner $name \
+        wiring $wiring wiring-ff "" codes ""]]
+    set fitCorner [dict get $model fit corners $name]
+
+    set rows {}
+    set lines [list "# band coarse fine f_predicted_mhz f_chain_mhz f_error_pct"]
+    foreach entry [dict get $chain codes] {
+        lassign $entry code simulated
+        set predicted [dict get [::murex::predict::corner $fitCorner [dict get $model params] \
+            [dict get $model wiring] {*}$code] f_mhz]
+        set error [::murex::prove::errorPct $predicted $simulated]
+        lappend rows [list $code $predicted $simulated $error]
+        lappend lines [format "%d %d %d %.3f %.3f %+.2f" {*}$code $predicted $simulated $error]
+    }
+    lassign [::murex::compare::worst $rows] code predicted simulated error
+    lappend lines [format "worst f error at %s: %+.2f%% at %s (%d codes of the chain)" $name $error [join $code] [llength $rows]]
+    puts [join $lines \n]
+}
+
 # Returns the exit status.
 proc ::murex::main {arguments} {
     variable usage
@@ -271,6 +318,7 @@ proc ::murex::main {arguments} {
             fit {fitCommand $rest}
             predict {predictCommand $rest}
             prove {proveCommand $rest}
+            compare {compareCommand $rest}
             help - -h - --help {puts $usage}
             "" {error "no command\n$usage"}
             default {error "unknown command \"$command\"\n$usage"}

@@ -18,7 +18,7 @@ namespace eval ::murex::predict {
 
     # keys that every corner of fit.json must hold
     variable required {
-        vpp id_base_ua id_segment_ua id_load_ua
+        vpp temp_c id_base_ua id_segment_ua id_load_ua
         base_in_ff base_out_ff base_miller_in_ff base_miller_out_ff
         segment_on_in_ff segment_on_out_ff segment_on_miller_in_ff segment_on_miller_out_ff
         segment_off_in_ff segment_off_out_ff segment_off_miller_in_ff segment_off_miller_out_ff
@@ -48,6 +48,9 @@ proc ::murex::predict::readFit {path} {
         error "fit file $path holds no corners"
     }
     dict for {name entry} [dict get $fit corners] {
+        if {[catch {dict get $entry process} process] || ![regexp {^[a-z]+$} $process]} {
+            error "fit file $path: corner $name has no process"
+        }
         foreach key $required {
             if {[catch {dict exists $entry {*}$key} found] || !$found} {
                 error "fit file $path: corner $name has no [join $key .]"
@@ -90,7 +93,10 @@ proc ::murex::predict::code {band coarse fine} {
     variable coarseBits
     variable fineUnits
     foreach {name value top} [list band $band [expr {$bands - 1}] coarse $coarse [expr {(1 << $coarseBits) - 1}] fine $fine $fineUnits] {
-        if {![string is integer -strict $value] || $value < 0 || $value > $top} {
+        if {![string is integer -strict $value]} {
+            error "$name code \"$value\" is not an integer"
+        }
+        if {$value < 0 || $value > $top} {
             error "$name code \"$value\" is outside 0 to $top"
         }
     }

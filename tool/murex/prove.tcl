@@ -77,9 +77,9 @@ proc ::murex::prove::text {report corner} {
         lappend lines [format "%s: %+.2f%% at %s" $label $value [join $code]]
     }
     if {[llength [dict get $report outside]] == 0} {
-        lappend lines "codes outside $bar%: none"
+        lappend lines [format "codes outside %g%%: none" $bar]
     } else {
-        lappend lines "codes outside $bar%: [llength [dict get $report outside]]"
+        lappend lines [format "codes outside %g%%: %d" $bar [llength [dict get $report outside]]]
         foreach entry [dict get $report outside] {
             lassign $entry code predicted simulated error
             lappend lines [format "outside %s predicted %.3f MHz simulated %.3f MHz error %+.2f%%" [join $code] \

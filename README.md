@@ -66,10 +66,12 @@ bin/murex-tune fit build/fit
 | cox_ff_per_um2 | gate capacitance per area of nfet_01v8_lvt in inversion at vpp, fitted over a W x L grid |
 | overlap_ff_per_um | overlap capacitance of one edge per width, in accumulation |
 | id_base_ua, id_segment_ua | mean of the pull-down and pull-up currents at vpp of the base inverter and of one enabled segment |
+| id_load_ua, id_buffer_ua | the same for the dummy load inverter and the output buffer |
 | segment_drive_ratio | id_segment_ua / id_base_ua |
-| base_in_ff, base_out_ff, load_in_ff | input and output loads of the base inverter and of the dummy load |
+| base_in_ff, base_out_ff, load_in_ff | input and output loads of the base inverter and of the dummy load (buffer_* for the output buffer) |
 | segment_on_*, segment_off_* | the same for an enabled and a disabled segment |
 | *_miller_in_ff, *_miller_out_ff | coupling of output to input and of input to output |
+| *_crowbar_p_ua, *_crowbar_n_ua | mean pull-up and pull-down current along the switching path, from .op at each bias, for the base inverter, an enabled segment, the dummy load and the buffer |
 | fine unit_on_ff, unit_off_ff, r, dcu_ff | loads of one fine unit with its bank node at vss and at vdd, their ratio and difference |
 | coarse finger_on_ff, finger_off_ff, r | the same per L 1.0 um finger, fitted over the finger counts in units |
 | switches MODEL ron_ohm_um, r0_ohm_um | resistance times width at vpp and at 0 V on the gate, from 50 mV on the drain |
@@ -77,6 +79,41 @@ bin/murex-tune fit build/fit
 | switches MODEL off_state | false when the 0 V resistance is under 1000 times the on-resistance at some width |
 
 Every load is charge-equivalent: the integral of C(V) from .ac at 1 MHz over 0 to vpp, divided by vpp. The inverter loads are taken along the switching path, with the input at V and the output at vpp - V. The file also gives the least and greatest of the unit ratios, the drive ratio, the fine step and the base current over the corners. nfet_03v3_nvt has no off state at 1.2 V, so its table holds its 0 V resistance and no off capacitance.
+
+### Prediction and proof
+
+```
+bin/murex-tune predict build/fit/fit.json [--wiring build/extracted/dco.spice | --wiring-ff 10] [--corner tt] [--codes FILE]
+bin/murex-tune prove build/fit/fit.json --corner tt --netlist build/netlist/dco.spice [--codes FILE] [--jobs 3]
+bin/murex-tune compare build/fit/fit.json --log CHAIN_LOG
+```
+
+`predict` gives f and the supply current of every code at every corner of the fit, or of the codes of a file (one a line as band, coarse and fine). A stage's delay is t_d = C_load V_pp / I_D, and a period is the sum of the rising and falling delays of the five ring nodes, so f = 1/(2 N t_d) when every node carries the same load. I_D is the base inverter's drive plus that of each enabled segment. C_load is every load on the node in its state along the switching path: the driving stage's output and the next stage's input, each with its coupling to the other side, the dummy load's input, each coarse and fine unit on or off, and the node's wiring. `--wiring` takes the wiring of each ring node, monitor net and out from an extracted netlist, and `--wiring-ff` puts one value on every node. Without either the wiring is 0, as in the schematic. The supply current is f times the charge that every node swings in a period (ring nodes, the dummy loads' outputs, the buffer's input and out with its 100 fF) plus the crowbar charge of every inverter, which is its mean crowbar current along the switching path times the edge at its input.
+
+The table is followed by a summary of each corner: the fastest and slowest code of each band, how far band 0's fastest code lies above 125 MHz, the lowest band that holds 125 MHz with the coarse code whose fine segment holds it (nearest its middle), the LSB and the coarse step in fine steps (K) there, and the code nearest 125 MHz with its current.
+
+```
+# band coarse fine corner f_mhz idd_ua
+0 0 0 tt 130.367 146.26
+summary tt band0_fastest_mhz 130.367
+summary tt target_band 0
+summary tt lsb_mhz 0.519
+summary tt k_fine_steps 6.718
+```
+
+`prove` simulates the codes on a netlist that holds the subcircuit dco, on `--jobs` ngspice sessions in pipe mode, each with its own folder under build/prove/CORNER and one thread. Each code is one transient of benches/ring_period with its stop floor at 0.8 of the prediction and a step of a 64th of the predicted period, at most 100 ps. f is taken over the last full period, which starts at the second rising crossing or later, and the supply current is the mean over the same period (benches/ring_current). It prints a line a code with the predicted and simulated f and current and their errors, the share of codes whose f lies within 20% of the simulation, the worst f and current errors and the codes outside 20%, and exits with status 1 when that share is under 90%. `make proof` runs the whole grid at tt on the schematic and `make proof-extracted` on the extracted dco with its own wiring, each on every core but one.
+
+```
+# band coarse fine f_predicted_mhz f_simulated_mhz f_error_pct idd_predicted_ua idd_simulated_ua idd_error_pct
+0 0 0 130.367 127.615 +2.16 146.26 103.03 +41.96
+2 0 0 243.515 234.290 +3.94 261.79 189.93 +37.84
+share within 20%: 100.0% (2 of 2 codes, tt)
+worst f error: +3.94% at 2 0 0
+worst current error: +41.96% at 0 0 0
+codes outside 20%: none
+```
+
+`compare` reads the log of a chain bench run and compares the prediction with every code that the chain measured, on the wiring of the netlist that the chain simulated. CI runs it on the chain of each corner after signoff and prints the worst error. A missing fit, corner, log or netlist, a garbled or truncated input, a code outside the ports (band 3, coarse 32, fine 17), a wiring netlist without the ring nodes, an unknown kit, a missing or dying ngspice and a ring that stops each end the command with a message and exit status 1, before any table is printed.
 
 ## Benches
 
