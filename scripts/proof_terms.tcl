@@ -50,16 +50,36 @@ foreach line $lines {
     dict set table [list $band $coarse $fine] [list $fPredicted $fSimulated $iPredicted $iSimulated]
 }
 
-proc period {code which} {
+proc row {code} {
     if {![dict exists $::table $code]} {
         fail "the proof holds no code [join $code]"
     }
-    set f [lindex [dict get $::table $code] [expr {$which eq "predicted" ? 0 : 1}]]
+    return [dict get $::table $code]
+}
+
+proc period {code which} {
+    set f [lindex [row $code] [expr {$which eq "predicted" ? 0 : 1}]]
     return [expr {1e3 / $f}]
 }
 
 proc ratio {simulated predicted} {
     format %.4f [expr {$simulated / $predicted}]
+}
+
+if {[dict size $table] == 0} {
+    fail "$proofPath holds no code"
+}
+
+# SHARES
+foreach bar {5 10 20} {
+    set within 0
+    dict for {code values} $table {
+        lassign $values fPredicted fSimulated
+        if {abs($fPredicted / $fSimulated - 1) * 100 <= $bar} {
+            incr within
+        }
+    }
+    puts [format "within %d%%: %d of %d codes (%.1f%%)" $bar $within [dict size $table] [expr {100.0 * $within / [dict size $table]}]]
 }
 
 # PERIOD TERMS
@@ -93,7 +113,7 @@ if {$wiringPath eq ""} {
 }
 puts "code simulated_fc switched_fc crowbar_fc simulated_over_switched"
 foreach code {{0 0 0} {0 31 16} {1 0 0} {2 0 0} {2 31 16}} {
-    lassign [dict get $table $code] fPredicted fSimulated iPredicted iSimulated
+    lassign [row $code] fPredicted fSimulated iPredicted iSimulated
     set model [::murex::predict::corner [dict get $fit corners $corner] $params $wiring {*}$code]
     set charge [expr {$iSimulated / $fSimulated * 1e3}]
     puts [format "%s %.1f %.1f %.1f %.4f" [join $code -] $charge [dict get $model switched_fc] \
