@@ -42,7 +42,7 @@ clean:
 
 # Device constants of the band stage at every corner
 FIT := build/fit/fit.json
-FIT_SOURCES := bin/murex-tune $(addprefix tool/murex/,murex.tcl characterise.tcl fit.tcl devices.tcl corners.tcl param.tcl)
+FIT_SOURCES := $(addprefix tool/murex/,characterise.tcl fit.tcl devices.tcl corners.tcl param.tcl)
 
 fit: $(FIT)
 

@@ -70,7 +70,7 @@ proc ask {commands} {
         lappend lines $line
     }
     foreach line $lines {
-        if {[regexp -nocase {^\s*error|failed!|no such (variable|command)} $line]} {
+        if {[regexp $::murex::ring::failures $line]} {
             fail "ngspice: $line"
         }
     }
@@ -117,5 +117,6 @@ if {[catch {::murex::chain::build measure -low $low -high $high} result]} {
 }
 catch {puts $session quit; flush $session}
 catch {close $session}
+puts $log "chain: done [dict size $measured] codes"
 close $log
 puts [join [::murex::chain::report $result] \n]

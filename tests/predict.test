@@ -63,7 +63,8 @@ proc fixtureMhz {segmentsOn coarseOn fineOn {edges 2}} {
 }
 
 # ONE CODE
-# Band 2, coarse 6, fine 5 on the fixture at 1.2 V with 20 fF on every net.
+# Band 2, coarse 6, fine 5 on the fixture at 1.2 V with 20 fF on every ring
+# node and none on the monitor nets and out.
 #   inverters  4 + 3 + 1 + 2                                    10 fF
 #   segments   both on, 2 x (2 + 1.5 + 0.5 + 1)                 10 fF
 #   dummy      1.5 + 0.5                                         2 fF
@@ -75,11 +76,11 @@ proc fixtureMhz {segmentsOn coarseOn fineOn {edges 2}} {
 #   t_d = 120 x 1.2 / 200 = 0.72 ns, period 2 x 5 x 0.72 = 7.2 ns, f = 138.8889 MHz
 # Charge a period:
 #   ring nodes      5 x 120 x 1.2                                720 fC
-#   monitors        5 x (1 + 0.5 + 20) x 1.2                     129 fC
-#   buffer and out  (8 + 2 + 4 + 1 + 100 + 20) x 1.2             162 fC
+#   monitors        5 x (1 + 0.5) x 1.2                          9 fC
+#   buffer and out  (8 + 2 + 4 + 1 + 100) x 1.2                  138 fC
 #   crowbar, ring   5 x (10 + 10 + 2 x (5 + 5) + 2 + 2) x 0.72   158.4 fC
-#   crowbar, buffer (20 + 20) x (1 + 0.5 + 8 + 2 + 20) x 1.2 / 20 = 40 x 1.89   75.6 fC
-#   1245 fC, I = 1245 / 7.2 = 172.9167 uA
+#   crowbar, buffer (20 + 20) x (1 + 0.5 + 8 + 2) x 1.2 / 20 = 40 x 0.69   27.6 fC
+#   1053 fC, I = 1053 / 7.2 = 146.25 uA
 test predict-hand-code {band 2 coarse 6 fine 5 at 20 fF gives the f and current worked out in the comment above} -body {
     set result [fixtureCorner 2 6 5 20]
     set codes [file join $scratch one.txt]
@@ -87,9 +88,9 @@ test predict-hand-code {band 2 coarse 6 fine 5 at 20 fF gives the f and current 
     set run [predict $fixture --params $sizes --wiring-ff 20 --codes $codes]
     list [expr {[relative [dict get $result f_mhz] [expr {1e3 / 7.2}]] < 1e-6}] \
         [expr {[relative [dict get $result f_mhz] [fixtureMhz 2 6 5]] < 1e-6}] \
-        [expr {[relative [dict get $result idd_ua] [expr {1245 / 7.2}]] < 1e-6}] \
+        [expr {[relative [dict get $result idd_ua] [expr {1053 / 7.2}]] < 1e-6}] \
         [lindex [split [dict get $run out] \n] 1]
-} -result {1 1 1 {2 6 5 tt 138.889 172.92}}
+} -result {1 1 1 {2 6 5 tt 138.889 146.25}}
 
 # Each mistake moves f of the same code: one edge a stage (277.8 MHz), band
 # counted from the top so that band 2 has no segment on (84.7 MHz), coarse bit
@@ -180,7 +181,22 @@ test predict-wiring-both {--wiring and --wiring-ff together are refused} -body {
 test predict-params-fine-width {a parameter file with another fine varactor width than the fit's is refused} -body {
     set path [file join $scratch wide.param]
     writeText $path [string map {"w_fvar = 0.42" "w_fvar = 0.5"} [readText $sizes]]
-    refused [predict $fixture --params $path] "murex-tune: corner tt of the fit was characterised with w_fvar = 0.42 um, but the parameter file has 0.5 um"
+    refused [predict $fixture --params $path] "murex-tune: corner tt of the fit was characterised with w_fvar = 0.42, but the parameter file has 0.5"
+} -result {1 1 1}
+
+test predict-params-inverter {a fit made at another base inverter width than the parameter file's is refused} -body {
+    set path [file join $scratch real-wide.param]
+    writeText $path [string map {"wn_base = 0.70" "wn_base = 1.40"} [readText cells/dco.param]]
+    set fit [file join $scratch fits recorded.json]
+    writeText $fit [string map {"\"w_fvar\": 0.42," "\"w_fvar\": 0.42, \"wn_base\": 0.7,"} [readText $fixture]]
+    refused [predict $fit --params $path] "murex-tune: corner tt of the fit was characterised with wn_base = 0.7, but the parameter file has 1.4"
+} -result {1 1 1}
+
+test predict-params-none {a fit that records no sizes of the stage is refused} -body {
+    set fit [file join $scratch fits unrecorded.json]
+    regsub {"params": \{[^\}]*\},} [readText $fixture] {} text
+    writeText $fit $text
+    refused [predict $fit --params $sizes] "murex-tune: corner tt of the fit records no sizes of the stage; characterise and fit again"
 } -result {1 1 1}
 
 # SUMMARY
@@ -263,5 +279,13 @@ test predict-real-order {on the real tt fit f falls with the coarse and fine cod
     }
     lrange $wrong 0 4
 } -result {}
+
+test predict-code-leading-zero {a code with a leading zero reads in decimal, not octal} -body {
+    ::murex::predict::code 0 010 09
+} -result {0 10 9}
+
+test predict-code-hex {a code in hexadecimal is refused} -body {
+    ::murex::predict::code 0 0x0f 0
+} -returnCodes error -result {coarse code "0x0f" is not an integer}
 
 finish

@@ -163,6 +163,8 @@ foreach {mode pattern} {
     stopped {murex-tune: the ring stopped at band 1 coarse 8 fine 8}
     short {murex-tune: too few periods at band 1 coarse 8 fine 8 after the repeat (3 rising crossings in * ns)}
     garbled {murex-tune: band 1 coarse 8 fine 8 gave f "1O2.5", not a positive number}
+    nan {murex-tune: band 1 coarse 8 fine 8 gave f "nan", not a positive number}
+    brace {murex-tune: band 1 coarse 8 fine 8 gave f "?2", not a positive number}
     error {murex-tune: ngspice at band 1 coarse 8 fine 8: Error: measure ring_t_b when(WHEN) : out of interval}
 } {
     test prove-fake-$mode "a stand-in that answers band 1 coarse 8 fine 8 with \"$mode\" fails with no table and no session left" -body {
@@ -177,6 +179,24 @@ test prove-fake-nokit {a kit that is not installed fails before ngspice starts} 
     list [dict get $run status] [printed $run] [string match "murex-tune: process kit nokit is not under *" [dict get $run err]] \
         [dict get $run started] [file exists [file join [dict get $run folder] out]]
 } -result {1 {} 1 0 0}
+
+test prove-fake-out-kept {the folder of the workers keeps every file that is not a worker's} -body {
+    set out [file join $scratch kept]
+    writeText [file join $out fit.json] "kept\n"
+    file mkdir [file join $out worker-1]
+    writeText [file join $out worker-1 stale.log] "old\n"
+    set run [fakeProve {} --out $out]
+    list [dict get $run status] [readText [file join $out fit.json]] [file exists [file join $out worker-1 stale.log]]
+} -result {0 {kept
+} 0}
+
+test prove-fake-duplicate {a codes file that lists one code twice fails before ngspice starts} -body {
+    set codes [file join $scratch twice.txt]
+    writeText $codes "0 0 0\n1 8 8\n0 0 0\n"
+    set run [fakeProve {} --codes $codes]
+    list [dict get $run status] [printed $run] [string match "*:3: code 0 0 0 is listed twice" [dict get $run err]] \
+        [dict get $run started]
+} -result {1 {} 1 0}
 
 # FIXED PROOF LIST ON THE SCHEMATIC
 proc realProof {} {

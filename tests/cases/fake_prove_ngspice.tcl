@@ -2,9 +2,13 @@
 # f is 1.05 FLOOR / 0.8 of ring_period, 5% over the prediction that prove
 # took the floor from, and the current is 100 + 40 band + 2 coarse + fine uA.
 # FAKE_MODE applies to the codes of FAKE_CODES: far (f doubled), stopped,
-# short, garbled, error or die.
+# short, garbled, nan, brace (an unmatched brace in the answer), error or die.
 
-set mode [expr {[info exists env(FAKE_MODE)] ? $env(FAKE_MODE) : "normal"}]
+# a mode read through expr would turn "nan" into a number
+set mode normal
+if {[info exists env(FAKE_MODE)]} {
+    set mode $env(FAKE_MODE)
+}
 set bad [expr {[info exists env(FAKE_CODES)] ? $env(FAKE_CODES) : {}}]
 set marker [open [file join $env(FAKE_PIDS) pid-[pid]] w]
 puts $marker [pid]
@@ -54,6 +58,8 @@ while {[gets stdin line] >= 0} {
                 stopped { set state 0; set f 0 }
                 short { set state -1; set f 0 }
                 garbled { set f 1O2.5 }
+                nan { set f nan }
+                brace { set f "\{2" }
                 error { puts "Error: measure ring_t_b when(WHEN) : out of interval" }
                 die { exit 3 }
             }

@@ -259,6 +259,9 @@ proc ::murex::characterise::deck {corner params libraryPath} {
     lappend lines "set num_threads=1"
     lappend lines "echo \"murex corner $name [dict get $corner process] [dict get $corner temp] $vpp\""
     lappend lines "echo \"murex drain $drainVolts\""
+    foreach size $required {
+        lappend lines "echo \"murex param $size [dict get $params $size]\""
+    }
     foreach {item geometry} $sizes {
         lappend lines "echo \"murex size $item $geometry\""
     }

@@ -8,7 +8,8 @@ namespace eval ::murex::compare {
 }
 
 # Corner, netlist and the measured codes {code f} of a chain log, in the
-# order measured. A code measured twice keeps its last value.
+# order measured. A code measured twice keeps its last value. The log must
+# end with the chain's done line, so that a run cut short never compares.
 proc ::murex::compare::readChainLog {path} {
     if {![file exists $path]} {
         error "chain log $path does not exist"
@@ -18,6 +19,7 @@ proc ::murex::compare::readChainLog {path} {
     close $channel
     set corner {}
     set netlist {}
+    set done {}
     set measured [dict create]
     set lineno 0
     foreach line [split $text \n] {
@@ -29,6 +31,10 @@ proc ::murex::compare::readChainLog {path} {
             set corner $name
         } elseif {[regexp {^chain: netlist (\S+)$} $line -> name]} {
             set netlist $name
+        } elseif {[regexp {^chain: done (\d+) codes$} $line -> done]} {
+            if {$done != [dict size $measured]} {
+                error "$path:$lineno: the chain ends with $done codes, but the log holds [dict size $measured]"
+            }
         } elseif {[regexp {^chain: band (\d+) coarse (\d+) fine (\d+), state (\S+), (\S+) rises in (\S+) ns, (\S+) MHz$} \
                 $line -> band coarse fine state rises stop f]} {
             if {$state ne "1" || ![string is double -strict $f] || $f <= 0} {
@@ -44,6 +50,9 @@ proc ::murex::compare::readChainLog {path} {
     }
     if {[dict size $measured] == 0} {
         error "chain log $path holds no measured code"
+    }
+    if {$done eq ""} {
+        error "chain log $path has no end line, so the chain did not finish"
     }
     set codes {}
     dict for {code f} $measured {

@@ -23,7 +23,7 @@ proc ::murex::fit::read {path} {
     set text [::read $channel]
     close $channel
 
-    set run [dict create size {} op {} cap {} cv {}]
+    set run [dict create param {} size {} op {} cap {} cv {}]
     set lineno 0
     set ended 0
     foreach line [split $text \n] {
@@ -40,13 +40,14 @@ proc ::murex::fit::read {path} {
         }
         set words [regexp -all -inline {\S+} $line]
         set kind [lindex $words 1]
-        set counts {corner 6 drain 3 size 6 op 4 cap 4 cv 5 end 3}
+        set counts {corner 6 drain 3 param 4 size 6 op 4 cap 4 cv 5 end 3}
         if {![dict exists $counts $kind] || [llength $words] != [dict get $counts $kind]} {
             error "$where: cannot parse \"$line\""
         }
         set numbers [switch -- $kind {
             corner {lrange $words 4 5}
             drain {lrange $words 2 2}
+            param {lrange $words 3 3}
             size {lrange $words 3 5}
             op - cap {lrange $words 3 3}
             cv {lrange $words 3 4}
@@ -280,6 +281,14 @@ proc ::murex::fit::corner {run where} {
     set vpp [dict get $run corner vdd]
     set fit [dict create process [dict get $run corner process] \
         temp_c [dict get $run corner temp] vpp $vpp]
+    if {[dict size [dict get $run param]] == 0} {
+        error "$where holds no sizes of the stage"
+    }
+    set sizes [dict create]
+    dict for {name value} [dict get $run param] {
+        dict set sizes $name [lindex $value 0]
+    }
+    dict set fit params $sizes
 
     # OXIDE AND OVERLAP
     set rows {}

@@ -151,7 +151,10 @@ proc ::murex::Model {command fitPath options} {
     if {$wiringFile ne ""} {
         set wiring [::murex::predict::extractedWiring $wiringFile]
     } else {
-        set wiring [::murex::predict::uniformWiring [expr {$wiringFf eq "" ? 0 : $wiringFf}]]
+        if {$wiringFf eq ""} {
+            set wiringFf 0
+        }
+        set wiring [::murex::predict::uniformWiring $wiringFf]
     }
     set codes [expr {[dict get $options codes] eq "" ? [::murex::predict::codes]
         : [::murex::predict::readCodes [dict get $options codes]]}]

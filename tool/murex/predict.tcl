@@ -69,17 +69,23 @@ proc ::murex::predict::readFit {path} {
     return $fit
 }
 
-# The fit must have been made at the stage's own device sizes.
+# The fit must have been made at the stage's own sizes: every size that
+# characterise recorded must equal the parameter file's.
 proc ::murex::predict::checkSizes {fitCorner params name} {
-    foreach {key param} {{fine w_um} w_fvar {fine l_um} l_fvar {coarse finger_w_um} w_cvar {coarse l_um} l_cvar} {
+    if {![dict exists $fitCorner params] || [catch {dict size [dict get $fitCorner params]} count] || $count == 0} {
+        error "corner $name of the fit records no sizes of the stage; characterise and fit again"
+    }
+    dict for {param fitted} [dict get $fitCorner params] {
         if {![dict exists $params $param]} {
             error "the parameter file sets no $param"
         }
-        set fitted [dict get $fitCorner {*}$key]
         set drawn [dict get $params $param]
-        if {abs($fitted - $drawn) > 1e-6} {
-            error "corner $name of the fit was characterised with $param = $fitted um, but the parameter file has $drawn um"
+        if {![string is double -strict $fitted] || abs($fitted - $drawn) > 1e-6} {
+            error "corner $name of the fit was characterised with $param = $fitted, but the parameter file has $drawn"
         }
+    }
+    if {![dict exists $params nf_cvar]} {
+        error "the parameter file sets no nf_cvar"
     }
     set fingers [dict get $params nf_cvar]
     if {$fingers != int($fingers) || $fingers < 2 || int($fingers) % 2} {
@@ -93,14 +99,15 @@ proc ::murex::predict::code {band coarse fine} {
     variable coarseBits
     variable fineUnits
     foreach {name value top} [list band $band [expr {$bands - 1}] coarse $coarse [expr {(1 << $coarseBits) - 1}] fine $fine $fineUnits] {
-        if {![string is integer -strict $value]} {
+        if {![regexp {^[0-9]+$} $value]} {
             error "$name code \"$value\" is not an integer"
         }
+        scan $value %d value
         if {$value < 0 || $value > $top} {
             error "$name code \"$value\" is outside 0 to $top"
         }
     }
-    return [list [expr {$band}] [expr {$coarse}] [expr {$fine}]]
+    return [list [scan $band %d] [scan $coarse %d] [scan $fine %d]]
 }
 
 # Every code of the DCO, band by band, coarse and fine codes rising.
@@ -142,6 +149,9 @@ proc ::murex::predict::readCodes {path} {
         if {[catch {code {*}$words} checked]} {
             error "$path:$lineno: $checked"
         }
+        if {$checked in $result} {
+            error "$path:$lineno: code [join $checked] is listed twice"
+        }
         lappend result $checked
     }
     if {[llength $result] == 0} {
@@ -150,39 +160,34 @@ proc ::murex::predict::readCodes {path} {
     return $result
 }
 
-# Wiring a node in fF: a dict with one entry for each ring node and
-# monitor net, and out.
+# Wiring in fF of the ring nodes, the monitor nets and out. A uniform value
+# goes on the ring nodes only, since the schematic's other nets carry none.
 proc ::murex::predict::uniformWiring {fF} {
     variable ringNets
     variable monitorNets
-    if {![string is double -strict $fF] || $fF < 0} {
+    if {![string is double -strict $fF] || [string match -nocase *n* $fF] || $fF < 0} {
         error "wiring \"$fF\" is not a capacitance of 0 fF or more"
     }
     set wiring [dict create]
-    foreach net [concat $ringNets $monitorNets out] {
+    foreach net $ringNets {
         dict set wiring $net [expr {double($fF)}]
+    }
+    foreach net [concat $monitorNets out] {
+        dict set wiring $net 0.0
     }
     return $wiring
 }
 
-# Wiring of an extracted netlist. Every ring node must be in it; a monitor
-# net or out that Magic did not extract counts as 0 fF.
+# Wiring of an extracted netlist, which must hold every ring node, monitor
+# net and out.
 proc ::murex::predict::extractedWiring {path} {
     variable ringNets
     variable monitorNets
     package require murex::parasitics
-    if {[catch {::murex::parasitics::summary $path $ringNets} summary]} {
+    if {[catch {::murex::parasitics::summary $path [concat $ringNets $monitorNets out]} summary]} {
         error "wiring of $path: $summary"
     }
-    set wiring [dict get $summary wiring]
-    foreach net [concat $monitorNets out] {
-        if {[catch {::murex::parasitics::summary $path [list $net]} one]} {
-            dict set wiring $net 0.0
-        } else {
-            dict set wiring $net [dict get $one wiring $net]
-        }
-    }
-    return $wiring
+    return [dict get $summary wiring]
 }
 
 # Loads (fF) of one ring node in a given band, coarse and fine code, without

@@ -11,7 +11,6 @@ namespace eval ::murex::prove {
     variable floorShare 0.8                     ;# stop floor against the prediction
     variable longestStep 100e-12                ;# s
     variable pointsPerPeriod 64
-    variable failures {(?i)^\s*error|failed!|no such (variable|command)}
 }
 
 proc ::murex::prove::errorPct {predicted simulated} {
@@ -152,9 +151,15 @@ proc ::murex::prove::Fail {message} {
     set finished 1
 }
 
+# An error inside a callback would leave vwait waiting, so it fails the run.
 proc ::murex::prove::Readable {index} {
+    if {[catch {ReadLines $index} message]} {
+        Fail "worker $index: $message"
+    }
+}
+
+proc ::murex::prove::ReadLines {index} {
     variable session
-    variable failure
     set entry [dict get $session $index]
     set pipe [dict get $entry pipe]
     while {[gets $pipe line] >= 0} {
@@ -175,13 +180,12 @@ proc ::murex::prove::Readable {index} {
 
 proc ::murex::prove::Answered {index} {
     variable session
-    variable failures
     variable results
     variable failure
     set entry [dict get $session $index]
     set code [dict get $entry code]
     foreach line [dict get $entry lines] {
-        if {[regexp $failures $line]} {
+        if {[regexp $::murex::ring::failures $line]} {
             Fail "ngspice at [Name $code]: [string trim $line]"
             return
         }
@@ -190,7 +194,7 @@ proc ::murex::prove::Answered {index} {
         set result {}
         foreach line [dict get $entry lines] {
             if {[string match "prove_code *" $line]} {
-                set result [lrange $line 1 end]
+                set result [regexp -all -inline {\S+} [string range $line 11 end]]
             }
         }
         if {[llength $result] != 5} {
@@ -214,7 +218,7 @@ proc ::murex::prove::Answered {index} {
             }
         }
         foreach {name value} [list f $f current $current] {
-            if {![string is double -strict $value] || $value <= 0} {
+            if {![string is double -strict $value] || [string match -nocase *n* $value] || $value <= 0} {
                 Fail "[Name $code] gave $name \"$value\", not a positive number"
                 return
             }
@@ -266,11 +270,20 @@ proc ::murex::prove::simulate {deckText init runDir jobs supply codes} {
     if {![string is integer -strict $jobs] || $jobs < 1} {
         error "the number of workers \"$jobs\" is not a whole number of 1 or more"
     }
+    set seen [dict create]
     foreach entry $codes {
         lassign $entry code predicted
+        if {[dict exists $seen $code]} {
+            error "[Name $code] is listed twice"
+        }
+        dict set seen $code 1
         lappend queue [list $code [format %.6g [expr {$floorShare * $predicted * 1e6}]] [step $predicted]]
     }
-    file delete -force $runDir
+    # only the workers' own folders are cleared, never what else runDir holds
+    file mkdir $runDir
+    foreach old [glob -nocomplain -directory $runDir -type d worker-*] {
+        file delete -force $old
+    }
     set saved [array get ::env OMP_NUM_THREADS]
     set ::env(OMP_NUM_THREADS) 1
     set status [catch {

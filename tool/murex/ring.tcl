@@ -3,6 +3,9 @@
 
 namespace eval ::murex::ring {
     namespace export codeCommands deck
+
+    # ngspice lines that void an answer of a session
+    variable failures {(?i)^\s*error\M|failed!?|no such (variable|vector|command)|checkvalid|singular matrix|timestep too small|fatal|aborted|simulation interrupted}
 }
 
 # alter lines for the sources vb0 vb1 vc0..vc4 vf0..vf15 of benches/chain.sp,
