@@ -308,4 +308,28 @@ test second-ring-current {the supply current of one period matches the charge of
         [dict get $run ten_periods_idd_ua] 0.01 uA
 } -result {}
 
+# SWITCH COMPARISON
+# murex-tune switches sized for the off-capacitance of a 1 um lvt switch
+# must give that switch the resistance of the 1 pF decay.
+test second-switches-command {the switch comparison at 1 um against the decay of 1 pF, and the native switch stated without an off state} -body {
+    set fit [tuned]
+    set run [deck switch]
+    set offFf [dict get $fit switches nfet_01v8_lvt cd_off_ff_per_um]
+    set command [runScript bin/murex-tune switches [file join $::scratch second tune fit.json] --corner tt --off-ff $offFf]
+    if {[dict get $command status] != 0} {
+        error "murex-tune switches failed: [dict get $command err]"
+    }
+    set misses {}
+    if {![regexp -line {^tt nfet_01v8_lvt (\S+) (\S+) } [dict get $command out] -> width ron]} {
+        error "murex-tune switches printed no lvt line"
+    }
+    lappend misses {*}[between "lvt width for its own off-capacitance" $width 0.999 1.001 um]
+    lappend misses {*}[within "lvt on-resistance of murex-tune switches at 1 um" $ron \
+        [expr {[dict get $run tau_lvt] / 1e-12}] 0.05 ohm]
+    if {![regexp -line {^tt: nfet_03v3_nvt has no off state at 1.2 V: \d+ ohm with its gate at 0 V$} [dict get $command out]]} {
+        lappend misses "no statement that the native switch has no off state"
+    }
+    set misses
+} -result {}
+
 finish

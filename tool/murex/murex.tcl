@@ -8,6 +8,7 @@ package require murex::fit
 package require murex::predict
 package require murex::prove
 package require murex::compare
+package require murex::switches
 
 namespace eval ::murex {
     namespace export main
@@ -26,6 +27,8 @@ namespace eval ::murex {
   compare FIT --log CHAINLOG [--wiring NETLIST] [--params FILE]
       compare the prediction with every code of a chain bench's log, on the wiring of the
       netlist that the log names unless --wiring gives another
+  switches FIT [--off-ff VALUE] [--corner NAME]
+      for one off-capacitance, the on-resistance of the lvt and the native switch and which is lower
   help
       print this text}
 }
@@ -310,6 +313,45 @@ proc ::murex::compareCommand {arguments} {
     puts [join $lines \n]
 }
 
+proc ::murex::switchesCommand {arguments} {
+    if {[llength $arguments] == 0 || [string match -* [lindex $arguments 0]]} {
+        error "switches: the fit file comes first"
+    }
+    set fitPath [lindex $arguments 0]
+    lassign [Options switches [lrange $arguments 1 end] [list \
+        {off-ff.arg 1.2 "off-capacitance of the switch in fF"} \
+        {corner.arg "" "one corner of the fit"}]] options rest
+    if {[llength $rest]} {
+        error "switches: unexpected argument \"[join $rest]\""
+    }
+    set fit [::murex::predict::readFit $fitPath]
+    set names [dict keys [dict get $fit corners]]
+    set corner [dict get $options corner]
+    if {$corner ne ""} {
+        if {$corner ni $names} {
+            error "corner $corner is not in $fitPath, which holds [join $names {, }]"
+        }
+        set names [list $corner]
+    }
+    set offFf [dict get $options off-ff]
+    set lines [list "# corner model width_um ron_ohm r0_ohm off_state"]
+    set notes {}
+    foreach name $names {
+        set result [::murex::switches::compare [dict get $fit corners $name] $offFf]
+        foreach model $::murex::switches::models {
+            set sized [dict get $result $model]
+            lappend lines [format "%s %s %.3f %.0f %.4g %s" $name $model [dict get $sized width_um] \
+                [dict get $sized ron_ohm] [dict get $sized r0_ohm] [expr {[dict get $sized off_state] ? "true" : "false"}]]
+            if {![dict get $sized off_state]} {
+                lappend notes [format "%s: %s has no off state at %g V: %.0f ohm with its gate at 0 V" \
+                    $name $model [dict get $fit corners $name vpp] [dict get $sized r0_ohm]]
+            }
+        }
+        lappend notes [format "%s: for %g fF off, %s has the lower on-resistance" $name $offFf [dict get $result lower]]
+    }
+    puts [join [concat $lines $notes] \n]
+}
+
 # Returns the exit status.
 proc ::murex::main {arguments} {
     variable usage
@@ -322,6 +364,7 @@ proc ::murex::main {arguments} {
             predict {predictCommand $rest}
             prove {proveCommand $rest}
             compare {compareCommand $rest}
+            switches {switchesCommand $rest}
             help - -h - --help {puts $usage}
             "" {error "no command\n$usage"}
             default {error "unknown command \"$command\"\n$usage"}

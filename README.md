@@ -115,6 +115,14 @@ codes outside 20%: none
 
 `compare` reads the log of a chain bench run and compares the prediction with every code that the chain measured, on the wiring of the netlist that the chain simulated. CI runs it on the chain of each corner after signoff and prints the worst error. A missing fit, corner, log or netlist, a garbled or truncated input, a code outside the ports (band 3, coarse 32, fine 17), a wiring netlist without the ring nodes, an unknown kit, a missing or dying ngspice and a ring that stops each end the command with a message and exit status 1, before any table is printed.
 
+### Switch comparison
+
+```
+bin/murex-tune switches build/fit/fit.json [--off-ff 1.2] [--corner tt]
+```
+
+`switches` sizes each bank switch for one off-capacitance (fF) and gives its on-resistance at that width, from the fit's measured widths with the conductance interpolated between them, and names the model with the lower on-resistance. nfet_01v8_lvt is sized by its drain capacitance with its gate at 0 V. nfet_03v3_nvt does not turn off at 1.2 V, so it is sized by its drain capacitance when on, and its resistance with the gate at 0 V is printed beside a statement that it has no off state. A width under the kit's least 0.42 um is refused.
+
 ## Benches
 
 signoff runs these benches on the extracted dco at tt, ss_hot and ff_cold.
