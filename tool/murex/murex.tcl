@@ -48,29 +48,53 @@ proc ::murex::Options {command arguments spec} {
     return [list $options $arguments]
 }
 
+proc ::murex::DefaultPdk {} {
+    return [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
+}
+
+# The kit's model library, refused when the kit is not under PDK_ROOT.
+proc ::murex::Library {pdk} {
+    set pdkRoot [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    return [::murex::characterise::library $pdkRoot $pdk]
+}
+
+proc ::murex::Require {command options keys} {
+    foreach key $keys {
+        if {[dict get $options $key] eq ""} {
+            error "$command: --$key is required"
+        }
+    }
+}
+
+# The corners of a fit, or the one asked for.
+proc ::murex::FitCorners {fit fitPath corner} {
+    set names [dict keys [dict get $fit corners]]
+    if {$corner eq ""} {
+        return $names
+    }
+    if {$corner ni $names} {
+        error "corner $corner is not in $fitPath, which holds [join $names {, }]"
+    }
+    return [list $corner]
+}
+
 proc ::murex::Path {path} {
     variable root
     return [file join $root $path]
 }
 
 proc ::murex::characteriseCommand {arguments} {
-    set defaultPdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
     lassign [Options characterise $arguments [list \
         {corner.arg "" "corner of the limits file"} \
         {out.arg "" "folder of the runs"} \
         [list params.arg [Path cells/dco.param] "parameter file of the stage"] \
         [list limits.arg [Path signoff/dco.limits.toml] "limits file with the corners"] \
-        [list pdk.arg $defaultPdk "process kit under PDK_ROOT"]]] options rest
+        [list pdk.arg [DefaultPdk] "process kit under PDK_ROOT"]]] options rest
     if {[llength $rest]} {
         error "characterise: unexpected argument \"[join $rest]\""
     }
-    foreach key {corner out} {
-        if {[dict get $options $key] eq ""} {
-            error "characterise: --$key is required"
-        }
-    }
-    set pdkRoot [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set library [::murex::characterise::library $pdkRoot [dict get $options pdk]]
+    Require characterise $options {corner out}
+    set library [Library [dict get $options pdk]]
     set corner [::murex::corners::find [::murex::corners::read [dict get $options limits]] [dict get $options corner]]
     set params [::murex::param::read [dict get $options params]]
     set runDir [file join [dict get $options out] [dict get $corner name]]
@@ -135,14 +159,7 @@ proc ::murex::fitCommand {arguments} {
 proc ::murex::Model {command fitPath options} {
     set fit [::murex::predict::readFit $fitPath]
     set params [::murex::param::read [dict get $options params]]
-    set names [dict keys [dict get $fit corners]]
-    set corner [dict get $options corner]
-    if {$corner ne ""} {
-        if {$corner ni $names} {
-            error "corner $corner is not in $fitPath, which holds [join $names {, }]"
-        }
-        set names [list $corner]
-    }
+    set names [FitCorners $fit $fitPath [dict get $options corner]]
     foreach name $names {
         ::murex::predict::checkSizes [dict get $fit corners $name] $params $name
     }
@@ -214,22 +231,16 @@ proc ::murex::proveCommand {arguments} {
         error "prove: the fit file comes first"
     }
     set fitPath [lindex $arguments 0]
-    set defaultPdk [expr {[info exists ::env(PDK)] ? $::env(PDK) : "sky130A"}]
     lassign [Options prove [lrange $arguments 1 end] [concat [ModelOptions] [list \
         {netlist.arg "" "netlist that holds the subcircuit dco"} \
         {jobs.arg 1 "ngspice workers"} \
         {out.arg "" "folder of the workers, build/prove/CORNER by default"} \
-        [list pdk.arg $defaultPdk "process kit under PDK_ROOT"]]]] options rest
+        [list pdk.arg [DefaultPdk] "process kit under PDK_ROOT"]]]] options rest
     if {[llength $rest]} {
         error "prove: unexpected argument \"[join $rest]\""
     }
-    foreach key {corner netlist} {
-        if {[dict get $options $key] eq ""} {
-            error "prove: --$key is required"
-        }
-    }
-    set pdkRoot [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-    set library [::murex::characterise::library $pdkRoot [dict get $options pdk]]
+    Require prove $options {corner netlist}
+    set library [Library [dict get $options pdk]]
     set netlist [file normalize [dict get $options netlist]]
     if {![file readable $netlist]} {
         error "netlist $netlist cannot be read"
@@ -282,9 +293,7 @@ proc ::murex::compareCommand {arguments} {
     if {[llength $rest]} {
         error "compare: unexpected argument \"[join $rest]\""
     }
-    if {[dict get $options log] eq ""} {
-        error "compare: --log is required"
-    }
+    Require compare $options log
     set chain [::murex::compare::readChainLog [dict get $options log]]
     set wiring [dict get $options wiring]
     if {$wiring eq ""} {
@@ -325,14 +334,7 @@ proc ::murex::switchesCommand {arguments} {
         error "switches: unexpected argument \"[join $rest]\""
     }
     set fit [::murex::predict::readFit $fitPath]
-    set names [dict keys [dict get $fit corners]]
-    set corner [dict get $options corner]
-    if {$corner ne ""} {
-        if {$corner ni $names} {
-            error "corner $corner is not in $fitPath, which holds [join $names {, }]"
-        }
-        set names [list $corner]
-    }
+    set names [FitCorners $fit $fitPath [dict get $options corner]]
     set offFf [dict get $options off-ff]
     set lines [list "# corner model width_um ron_ohm r0_ohm off_state"]
     set notes {}

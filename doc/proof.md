@@ -11,7 +11,7 @@ Every run below used the fit of `make fit` on cells/dco.param as landed (the fir
 | schematic, no wiring | `make proof JOBS=2` | 1,632 | 100% | 99.9% | 40.7% | -10.06% to -2.73% | -10.06% at 0 0 0 | +22.3% to +26.9% |
 | extracted, its own wiring | `make proof-extracted JOBS=6` | 1,632 | EXT20 | EXT10 | EXT5 | EXTRANGE | EXTWORST | EXTIDD |
 
-Codes are written band, coarse, fine. No code lies outside 20% in either run, so the lists of codes outside are empty. The brief's bar of 20% on 90% of the codes at tt is met on the schematic, and on the extracted dco as well. Each run took every code as one transient of benches/ring_period with its stop floor at 0.8 of the prediction, measured over the last full period from the second rising crossing on. The schematic grid ran 55 minutes on two cores (99.8 CPU minutes) and the extracted grid EXTTIME.
+Codes are written band, coarse, fine. No code lies outside 20% in either run, so the lists of codes outside are empty. The bar of 20% on 90% of the codes at tt is met on the schematic, and on the extracted dco as well. Each run took every code as one transient of benches/ring_period with its stop floor at 0.8 of the prediction, measured over the last full period from the second rising crossing on. The schematic grid ran 55 minutes on two cores (99.8 CPU minutes) and the extracted grid EXTTIME.
 
 ## Other corners, extracted
 
