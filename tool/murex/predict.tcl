@@ -7,7 +7,6 @@ package require murex::param
 namespace eval ::murex::predict {
     namespace export readFit codes readCodes code corner summary
 
-    variable stages 5
     variable bands 3
     variable coarseBits 5
     variable fineUnits 16
@@ -224,6 +223,11 @@ proc ::murex::predict::nodeLoads {fitCorner params band coarse fine} {
         coarse $coarseLoad fine $fineLoad]
 }
 
+# Mean crowbar current (uA) of one inverter over a rising and a falling edge
+proc ::murex::predict::Crowbar {fitCorner cell} {
+    return [expr {[dict get $fitCorner ${cell}_crowbar_p_ua] + [dict get $fitCorner ${cell}_crowbar_n_ua]}]
+}
+
 proc ::murex::predict::Sum {terms} {
     set total 0.0
     dict for {name value} $terms {
@@ -235,7 +239,6 @@ proc ::murex::predict::Sum {terms} {
 # f (MHz) and supply current (uA) of one code at one corner, with the terms
 # that make them up.
 proc ::murex::predict::corner {fitCorner params wiring band coarse fine} {
-    variable stages
     variable ringNets
     variable monitorNets
     variable outLoadFf
@@ -259,26 +262,24 @@ proc ::murex::predict::corner {fitCorner params wiring band coarse fine} {
 
     # charge drawn from vdd in a period (fC), and the crowbar charge of every
     # inverter over the edge at its input
-    dict with fitCorner {}
-    unset coarse fine
+    set c [dict filter $fitCorner key *_ff *_ua]
+    set loadOut [expr {[dict get $c load_out_ff] + [dict get $c load_miller_out_ff]}]
     set monitors 0.0
     foreach net $monitorNets {
-        set monitors [expr {$monitors + ($load_out_ff + $load_miller_out_ff + [dict get $wiring $net]) * $vpp}]
+        set monitors [expr {$monitors + ($loadOut + [dict get $wiring $net]) * $vpp}]
     }
-    set bufferIn [expr {$buffer_in_ff + $buffer_miller_in_ff}]
-    set outNode [expr {$buffer_out_ff + $buffer_miller_out_ff + $outLoadFf + [dict get $wiring out]}]
+    set bufferIn [expr {[dict get $c buffer_in_ff] + [dict get $c buffer_miller_in_ff]}]
+    set outNode [expr {[dict get $c buffer_out_ff] + [dict get $c buffer_miller_out_ff] + $outLoadFf + [dict get $wiring out]}]
     set switched [expr {$ringCharge + $monitors + ($bufferIn + $outNode) * $vpp}]
 
-    set stageCrowbar [expr {$base_crowbar_p_ua + $base_crowbar_n_ua
-        + $band * ($segment_on_crowbar_p_ua + $segment_on_crowbar_n_ua)}]
-    set dummyCrowbar [expr {$load_crowbar_p_ua + $load_crowbar_n_ua}]
+    set stageCrowbar [expr {[Crowbar $c base] + $band * [Crowbar $c segment_on]}]
     set crowbar 0.0
     foreach delay $nodes {
-        set crowbar [expr {$crowbar + ($stageCrowbar + $dummyCrowbar) * $delay}]  ;# uA ns = fC
+        set crowbar [expr {$crowbar + ($stageCrowbar + [Crowbar $c load]) * $delay}]  ;# uA ns = fC
     }
-    set monitorLoad [expr {$load_out_ff + $load_miller_out_ff + $bufferIn + [dict get $wiring [lindex $monitorNets end]]}]
-    set monitorEdge [expr {$monitorLoad * $vpp / $id_load_ua}]  ;# ns
-    set crowbar [expr {$crowbar + ($buffer_crowbar_p_ua + $buffer_crowbar_n_ua) * $monitorEdge}]
+    set monitorLoad [expr {$loadOut + $bufferIn + [dict get $wiring [lindex $monitorNets end]]}]
+    set monitorEdge [expr {$monitorLoad * $vpp / [dict get $c id_load_ua]}]  ;# ns
+    set crowbar [expr {$crowbar + [Crowbar $c buffer] * $monitorEdge}]
 
     set current [expr {$f * ($switched + $crowbar) * 1e-3}]  ;# MHz fC = nA, so uA after 1e-3
     return [dict create f_mhz $f idd_ua $current drive_ua $drive loads $terms \
