@@ -362,11 +362,14 @@ run that covers each one in this landing:
        fit keeps their mean pull-up and pull-down currents, and predict
        counts them over the edge at each input (predict.test checks the
        crowbar charge against the currents integrated in its comment).
-       The current against the extracted ring is in "Model proof". The 8%
-       rule comes with ``size``, and the fine-bench case with the fine
-       bench.
-     - partly covered (the crowbar term is built and measured. The rule
-       and the fine-bench case are to come)
+       At band 0's top at tt on the extracted dco the prediction gives
+       146.3 uA and the ring 106.5 uA (``make proof-extracted`` at commit
+       4afefde), and the crowbar term carries that error ("Model proof").
+       The 8% rule comes with ``size``, and the fine-bench case with the
+       fine bench.
+     - partly covered (the crowbar term is built and measured and reads
+       37% high against the extracted ring. The rule and the fine-bench
+       case are to come)
    * - R24
      - medium
      - The chain's end overlaps compare one code with 100 or 150 MHz, so

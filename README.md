@@ -31,7 +31,7 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
 | layout/ | Magic scripts that draw dcde and dco from the parameter file |
 | scripts/ | build scripts, such as the netlist resolution, and the scripts that run benches outside signoff |
 | signoff/ | the signoff configuration and its pending list |
-| tool/ | the murex Tcl package: the sizing tool murex-tune, parameter files, the netlist and bank-node checks, the wiring summary of an extracted netlist and the chain's choice of codes |
+| tool/ | the murex Tcl package: the sizing tool murex-tune (characterisation, fit, prediction, proof, the chain comparison and the switch comparison), parameter files, the netlist and bank-node checks, the wiring summary of an extracted netlist and the chain's choice of codes |
 | bin/ | the murex-tune launcher |
 | benches/ | the signoff benches, study decks of the extracted ring and the review decks |
 | tests/ | the test suite, its input cases and its known misses |
@@ -88,9 +88,11 @@ bin/murex-tune prove build/fit/fit.json --corner tt --netlist build/netlist/dco.
 bin/murex-tune compare build/fit/fit.json --log CHAIN_LOG
 ```
 
-`predict` gives f and the supply current of every code at every corner of the fit, or of the codes of a file (one a line as band, coarse and fine). A stage's delay is t_d = C_load V_pp / I_D, and a period is the sum of the rising and falling delays of the five ring nodes, so f = 1/(2 N t_d) when every node carries the same load. I_D is the base inverter's drive plus that of each enabled segment. C_load is every load on the node in its state along the switching path: the driving stage's output and the next stage's input, each with its coupling to the other side, the dummy load's input, each coarse and fine unit on or off, and the node's wiring. `--wiring` takes the wiring of each ring node, monitor net and out from an extracted netlist, and `--wiring-ff` puts one value on every node. Without either the wiring is 0, as in the schematic. The supply current is f times the charge that every node swings in a period (ring nodes, the dummy loads' outputs, the buffer's input and out with its 100 fF) plus the crowbar charge of every inverter, which is its mean crowbar current along the switching path times the edge at its input.
+`predict` gives f and the supply current of every code at every corner of the fit, or of the codes of a file (one a line as band, coarse and fine). A stage's delay is t_d = C_load V_pp / I_D, and a period is the sum of the rising and falling delays of the five ring nodes, so f = 1/(2 N t_d) when every node carries the same load. I_D is the base inverter's drive plus that of each enabled segment. C_load is every load on the node in its state along the switching path: the driving stage's output and the next stage's input, each with its coupling to the other side, the dummy load's input, each coarse and fine unit on or off, and the node's wiring. `--wiring` takes the wiring of each ring node, monitor net and out from an extracted netlist, and `--wiring-ff` puts one value on every ring node and none on the monitor nets and out. Without either the wiring is 0, as in the schematic. The supply current is f times the charge that every node swings in a period (ring nodes, the dummy loads' outputs, the buffer's input and out with its 100 fF) plus the crowbar charge of every inverter, which is its mean crowbar current along the switching path times the edge at its input.
 
 The table is followed by a summary of each corner: the fastest and slowest code of each band, how far band 0's fastest code lies above 125 MHz, the lowest band that holds 125 MHz with the coarse code whose fine segment holds it (nearest its middle), the LSB and the coarse step in fine steps (K) there, and the code nearest 125 MHz with its current.
+
+Part of the output of `bin/murex-tune predict build/fit/fit.json --wiring build/extracted/dco.spice --corner tt` at commit 1da9ce1, on the extracted first cut:
 
 ```
 # band coarse fine corner f_mhz idd_ua
@@ -103,15 +105,20 @@ summary tt k_fine_steps 6.718
 
 `prove` simulates the codes on a netlist that holds the subcircuit dco, on `--jobs` ngspice sessions in pipe mode, each with its own folder under build/prove/CORNER and one thread. Each code is one transient of benches/ring_period with its stop floor at 0.8 of the prediction and a step of a 64th of the predicted period, at most 100 ps. f is taken over the last full period, which starts at the second rising crossing or later, and the supply current is the mean over the same period (benches/ring_current). It prints a line a code with the predicted and simulated f and current and their errors, the share of codes whose f lies within 20% of the simulation, the worst f and current errors and the codes outside 20%, and exits with status 1 when that share is under 90%. `make proof` runs the whole grid at tt on the schematic and `make proof-extracted` on the extracted dco with its own wiring, each on every core but one.
 
+Part of the output of `make proof-extracted` at commit 4afefde:
+
 ```
 # band coarse fine f_predicted_mhz f_simulated_mhz f_error_pct idd_predicted_ua idd_simulated_ua idd_error_pct
-0 0 0 130.367 127.615 +2.16 146.26 103.03 +41.96
-2 0 0 243.515 234.290 +3.94 261.79 189.93 +37.84
-share within 20%: 100.0% (2 of 2 codes, tt)
-worst f error: +3.94% at 2 0 0
-worst current error: +41.96% at 0 0 0
-codes outside 20%: none
+0 0 0 130.367 127.615 +2.16 146.26 106.49 +37.35
+0 31 16 67.914 63.233 +7.40 130.67 94.14 +38.79
+2 0 0 243.515 234.290 +3.94 261.79 191.19 +36.92
+share within 20%: 100.0% (1632 of 1632 codes, tt)
+worst f error: +7.40% at 0 31 16
+worst current error: +39.06% at 0 29 0
+codes outside 20.0%: none
 ```
+
+The whole grids, the comparisons at the other corners and where the model's error lies are in doc/proof.md. The current reads 22 to 39% high, because the crowbar charge along the switching path is overstated, so it is not yet fit for sizing.
 
 `compare` reads the log of a chain bench run and compares the prediction with every code that the chain measured, on the wiring of the netlist that the chain simulated. CI runs it on the chain of each corner after signoff and prints the worst error. A missing fit, corner, log or netlist, a garbled or truncated input, a code outside the ports (band 3, coarse 32, fine 17), a wiring netlist without the ring nodes, an unknown kit, a missing or dying ngspice and a ring that stops each end the command with a message and exit status 1, before any table is printed.
 
