@@ -506,7 +506,9 @@ The design reviews did not examine the following:
   against the 12,000 um2 of the area row.
 - The tool's handling of bad inputs. The parameter reader, the netlist
   resolution and the layout script have tests for a missing, garbled or
-  incomplete parameter file (param.test, netlist.test, layout.test). The
-  tool's later steps are not yet covered.
+  incomplete parameter file (param.test, netlist.test, layout.test), and
+  characterise, fit, predict, prove, compare and switches have their own
+  cases of missing, garbled and truncated inputs (fit.test, predict.test,
+  prove.test, compare.test, switches.test). size and write are not built.
 - The 3T-NAND study. This is not yet covered.
 - The delay line. This is not yet covered.
