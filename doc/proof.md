@@ -37,7 +37,11 @@ Our aim is 5% on every code at every corner on the extracted dco. The model does
 | fine bank, fine 0 to 16 | 1.055 / 1.039 / 1.022 | 1.153 / 1.136 / 1.123 |
 | drive, band 0 against band 2 at code 0 | 0.978 | 0.983 |
 
-On the schematic the varactor banks are predicted within 1 to 5.5%, so the coarse lag of the 0.42 um switches does not show at these edge rates, and the fixed loads carry the largest error of f. At code 0 the period is 10% shorter than predicted, and the coupling terms of the inverters and segments are the likely cause. Each coupling is counted twice on each side of a node, as if both sides swung at once, and the couplings make 11.9 of the 89.8 fF on a ring node at band 0, code 0. Counted once, the period would drop by 13%. A ring stage's output starts to move only near the middle of its input's edge, so the truth lies between. On the extracted dco the picture turns round. The period at code 0 lies within 2 to 4% of the prediction, but every step of the banks is 9 to 15% longer than predicted, so the banks carry the largest error there and the slowest codes read highest (+7.4% at 0 31 16). Part of it is the rails. With the vdd and vss resistors of the extracted dco shorted (`tclsh scripts/drop_resistors.tcl build/extracted/dco.spice build/extracted/dco_rails_shorted.spice 'vdd|vss'`, then `bin/murex-tune prove` on the 12 codes that proof_terms.tcl reads, with the wiring of the unshorted netlist, at commit 4afefde), every code lies within 5% (worst +3.57% at 2 31 16), the period at code 0 within 2%, and the coarse and fine steps are 6 to 9% and 9 to 11% longer than predicted. The rails therefore account for about 4 points of the steps' excess. The rest appears only after extraction, since the same banks on the schematic are within 1 to 5.5%, and its cause has not been found. The coupling of the ring node to the bank straps is counted as fixed wiring in every code, and the gate poly's resistance would shorten the steps, not lengthen them.
+On the schematic the varactor banks are predicted within 1 to 5.5%, so the coarse lag of the 0.42 um switches does not show at these edge rates, and the fixed loads carry the largest error of f. At code 0 the period is 10% shorter than predicted, and the coupling terms of the inverters and segments are the likely cause. Each coupling is counted twice on each side of a node, as if both sides swung at once, and the couplings make 11.9 of the 89.8 fF on a ring node at band 0, code 0. Counted once, the period would drop by 13%. A ring stage's output starts to move only near the middle of its input's edge, so the truth lies between.
+
+On the extracted dco the picture turns round. The period at code 0 lies within 2 to 4% of the prediction, but every step of the banks is 9 to 15% longer than predicted, so the banks carry the largest error there and the slowest codes read highest (+7.4% at 0 31 16). Part of it is the rails. With the vdd and vss resistors of the extracted dco shorted (`tclsh scripts/drop_resistors.tcl build/extracted/dco.spice build/extracted/dco_rails_shorted.spice 'vdd|vss'`, then `bin/murex-tune prove` on the 12 codes of coarse 0 and 31 with fine 0 and 16 in each band, with the wiring of the unshorted netlist, at commit 4afefde), every code lies within 5% (worst +3.57% at 2 31 16), the period at code 0 within 2%, and the coarse and fine steps are 6 to 9% and 9 to 11% longer than predicted. The rails therefore account for about 4 points of the steps' excess.
+
+With every resistor shorted (the same run on `tclsh scripts/drop_resistors.tcl build/extracted/dco.spice build/extracted/dco_all_shorted.spice`) the steps are 2 to 7% (coarse) and 5 to 8% (fine) longer than predicted and the period at code 0 is 4 to 5% shorter, close to the schematic. The other resistance of the layout, in the ring poly and the bank wiring, takes about 4 more points, and the extracted capacitance leaves the steps about 3 points longer than on the schematic. So the largest error of f on the extracted dco is the resistance of the layout, which lengthens every varactor's share of the period and which a charge model cannot see. Which resistance it is, ring poly to the far varactor gates or the bank nodes' own wiring, has not been split.
 
 The current carries a larger error than f, +22 to +27% on the schematic and +36 to +39% on the extracted dco, and its crowbar term carries it. At the codes below the simulated charge of a period lies under the predicted switched charge alone, so almost all of the predicted crowbar charge is excess:
 
