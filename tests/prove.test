@@ -225,9 +225,10 @@ test prove-fixed-list {the fixed proof list passes at tt on the schematic with e
         [regexp -line {^share within 20%: 100.0% \(11 of 11 codes, tt\)$} [dict get $run out]] [dict get $run err]
 } -result {0 11 1 {}}
 
-# The model reads the current high on the schematic, where the crowbar along
-# the switching path is large: +28.75% at band 1 coarse 8 fine 8 (tt, the fit
-# of commit 0feb7b1), and +23% to +30% over the whole list.
+# The model reads the current high on the schematic, because the crowbar
+# charge along the switching path is overstated: +23.66% at band 1 coarse 8
+# fine 8, and +22.8% to +26.6% over the list, against the mean supply current
+# of the ring over its measured period (make proof at commit 4afefde).
 test prove-fixed-current {the predicted current at band 1 coarse 8 fine 8 is 15% to 35% over the simulated one} -body {
     set line [lsearch -inline [table [dict get [realProof] out]] {1 8 8 *}]
     set error [lindex $line 8]
