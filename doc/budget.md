@@ -218,17 +218,17 @@ The chain costs 25 to 27 s a code, and the range bench about 50 s a code with th
 
 The CI run of commit dff015b, which adds the tests of murex-tune characterise and fit, ended green in 1,658 s on two cores (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone), with signoff 1,564 s and the test suite 93 s. The two test files of the fit take 51 s of that (fit.test 23.4 s, second.test 28.0 s), most of it four characterisation runs and the second simulations.
 
-The CI run of commit 2ede1dd, which adds the prediction and its proof, ended green in 1,992 s on two cores (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone with a read-only copy of the shared folder beside it). The extracted proof grid ran on the other six cores at the same time.
+The CI run of commit 8f3c3a2, which adds the prediction, its proof and the switch comparison, ended green in 1,665 s on two cores (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone with a read-only copy of the shared folder beside it), with nothing else running on those cores.
 
 | Stage | Seconds |
 |---|---|
-| build, with `make fit` of three corners | 21 |
-| test suite, 296 tests, one core | 173 |
-| signoff | 1,798 (spec 1,747, faults 50, drc, lvs and pex 15) |
-| prediction against the chain's codes | under 1 |
-| in all | 1,992 (33.2 min) |
+| build, with `make fit` of three corners | 22 |
+| test suite, 305 tests, one core | 158 |
+| signoff | 1,484 |
+| prediction against the chain's codes | 1 |
+| in all | 1,665 (27.8 min) |
 
-The suite grew from 100 to 173 s. prove.test (30.8 s) proves the fixed list of 11 codes on the schematic with two workers, 49 CPU s of ngspice, and second.test (61.3 s) gained the ring's supply current over ten periods. The budget's five minutes for build and tests hold.
+The suite grew from 100 to 158 s. prove.test (27 s) proves the fixed list of 11 codes on the schematic with two workers, 49 CPU s of ngspice, and second.test (51 s) gained the ring's supply current over ten periods and the switch comparison. The budget's five minutes for build and tests hold. An earlier run of commit 2ede1dd took 1,992 s, with signoff at 1,798 s, because the extracted proof grid ran on the other six cores and the runs shared the machine's memory.
 
 ## Budget
 
