@@ -118,7 +118,7 @@ worst current error: +39.06% at 0 29 0
 codes outside 20.0%: none
 ```
 
-The whole grids, the comparisons at the other corners and where the model's error lies are in doc/proof.md. The current reads 22 to 39% high, because the crowbar charge along the switching path is overstated, so it is not yet fit for sizing.
+The whole grids, the comparisons at the other corners and where the model's error lies are in doc/proof.md. The current reads 22 to 39% high in those grids (`make proof` and `make proof-extracted` at commit 4afefde), because the crowbar charge along the switching path is overstated, so it is not yet fit for sizing.
 
 `compare` reads the log of a chain bench run and compares the prediction with every code that the chain measured, on the wiring of the netlist that the chain simulated. CI runs it on the chain of each corner after signoff and prints the worst error. A missing fit, corner, log or netlist, a garbled or truncated input, a code outside the ports (band 3, coarse 32, fine 17), a wiring netlist without the ring nodes, an unknown kit, a missing or dying ngspice and a ring that stops each end the command with a message and exit status 1, before any table is printed.
 

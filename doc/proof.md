@@ -28,7 +28,7 @@ CI compares the prediction with every code that the chain bench measures at the 
 
 Our aim is 5% on every code at every corner on the extracted dco. The model does not meet it yet. On the extracted dco at tt 39.0% of the codes lie within 5% and every code within 10%, and the slow codes of band 0 read up to 6.5 to 7.8% high at ss_hot and ff_cold. On the schematic every code reads low, by 2.7 to 10.1%.
 
-`tclsh scripts/proof_terms.tcl FIT PROOF tt [WIRING]` splits the error by the model's terms. Each term is judged by the step of the period that it makes, simulated over predicted:
+`tclsh scripts/proof_terms.tcl FIT PROOF tt [WIRING]` splits the error by the model's terms. The figures below are its output at commit 9974a40 on the two grid runs above, with build/extracted/dco.spice as WIRING for the extracted one, and the charge table comes from the same runs. Each term is judged by the step of the period that it makes, simulated over predicted:
 
 | Term | Schematic, band 0 / 1 / 2 | Extracted, band 0 / 1 / 2 |
 |---|---|---|
@@ -37,7 +37,7 @@ Our aim is 5% on every code at every corner on the extracted dco. The model does
 | fine bank, fine 0 to 16 | 1.055 / 1.039 / 1.022 | 1.153 / 1.136 / 1.123 |
 | drive, band 0 against band 2 at code 0 | 0.978 | 0.983 |
 
-On the schematic the varactor banks are predicted within 1 to 5.5%, so the coarse lag of the 0.42 um switches does not show at these edge rates, and the fixed loads carry the largest error of f. At code 0 the period is 10% shorter than predicted, and the coupling terms of the inverters and segments are the likely cause. Each coupling is counted twice on each side of a node, as if both sides swung at once, and the couplings make 11.9 of the 89.8 fF on a ring node at band 0, code 0. Counted once, the period would drop by 13%. A ring stage's output starts to move only near the middle of its input's edge, so the truth lies between.
+On the schematic the varactor banks are predicted within 1 to 5.5%, so the coarse lag of the 0.42 um switches does not show at these edge rates, and the fixed loads carry the largest error of f. At code 0 the period is 10% shorter than predicted, and the coupling terms of the inverters and segments are the likely cause. Each coupling is counted twice on each side of a node, as if both sides swung at once, and the couplings make 11.9 of the 89.8 fF on a ring node at band 0, code 0 (the sum of the fit's *_miller_* terms and the node load of `::murex::predict::nodeLoads` for the tt fit of `make fit` at commit 4afefde). Counted once, the period would drop by 13%. A ring stage's output starts to move only near the middle of its input's edge, so the truth lies between.
 
 On the extracted dco the picture turns round. The period at code 0 lies within 2 to 4% of the prediction, but every step of the banks is 9 to 15% longer than predicted, so the banks carry the largest error there and the slowest codes read highest (+7.4% at 0 31 16). Part of it is the rails. With the vdd and vss resistors of the extracted dco shorted (`tclsh scripts/drop_resistors.tcl build/extracted/dco.spice build/extracted/dco_rails_shorted.spice 'vdd|vss'`, then `bin/murex-tune prove` on the 12 codes of coarse 0 and 31 with fine 0 and 16 in each band, with the wiring of the unshorted netlist, at commit 4afefde), every code lies within 5% (worst +3.57% at 2 31 16), the period at code 0 within 2%, and the coarse and fine steps are 6 to 9% and 9 to 11% longer than predicted. The rails therefore account for about 4 points of the steps' excess.
 
