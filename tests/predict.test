@@ -78,9 +78,9 @@ proc fixtureMhz {segmentsOn coarseOn fineOn {edges 2}} {
 #   ring nodes      5 x 120 x 1.2                                720 fC
 #   monitors        5 x (1 + 0.5) x 1.2                          9 fC
 #   buffer and out  (8 + 2 + 4 + 1 + 100) x 1.2                  138 fC
-#   crowbar, ring   5 x (10 + 10 + 2 x (5 + 5) + 2 + 2) x 0.72   158.4 fC
-#   crowbar, buffer (20 + 20) x (1 + 0.5 + 8 + 2) x 1.2 / 20 = 40 x 0.69   27.6 fC
-#   1053 fC, I = 1053 / 7.2 = 146.25 uA
+#   crowbar, ring   5 x (10 + 10 + 2 x (5 + 5) + 2 + 2) x 2 x 0.72   316.8 fC
+#   crowbar, buffer (20 + 20) x 2 x (1 + 0.5 + 8 + 2) x 1.2 / 20 = 40 x 1.38   55.2 fC
+#   1239 fC, I = 1239 / 7.2 = 172.083 uA
 test predict-hand-code {band 2 coarse 6 fine 5 at 20 fF gives the f and current worked out in the comment above} -body {
     set result [fixtureCorner 2 6 5 20]
     set codes [file join $scratch one.txt]
@@ -88,9 +88,9 @@ test predict-hand-code {band 2 coarse 6 fine 5 at 20 fF gives the f and current 
     set run [predict $fixture --params $sizes --wiring-ff 20 --codes $codes]
     list [expr {[relative [dict get $result f_mhz] [expr {1e3 / 7.2}]] < 1e-6}] \
         [expr {[relative [dict get $result f_mhz] [fixtureMhz 2 6 5]] < 1e-6}] \
-        [expr {[relative [dict get $result idd_ua] [expr {1053 / 7.2}]] < 1e-6}] \
+        [expr {[relative [dict get $result idd_ua] [expr {1239 / 7.2}]] < 1e-6}] \
         [lindex [split [dict get $run out] \n] 1]
-} -result {1 1 1 {2 6 5 tt 138.889 146.25}}
+} -result {1 1 1 {2 6 5 tt 138.889 172.08}}
 
 # Each mistake moves f of the same code: one edge a stage (277.8 MHz), band
 # counted from the top so that band 2 has no segment on (84.7 MHz), coarse bit
@@ -106,14 +106,15 @@ test predict-hand-mistakes {a factor of 2, a swapped band sense, reversed coarse
 # CROWBAR
 # Each crowbar current of the fit is the .op current of that pull-up or
 # pull-down integrated over the input from 0 to vpp and divided by vpp, so a
-# crowbar current times an edge time is the charge of that edge.
+# crowbar current times an input edge is the charge of that edge. An input
+# edge lasts two delays of the node that drives it.
 # Band 1, coarse 31, fine 16, no wiring:
 #   C = 10 + (5 + 4) + 2 + 31 x 5 + 16 x 1 = 192 fF, I_D = 160 uA, t_d = 192 x 1.2 / 160 = 1.44 ns
-#   ring    5 x (10 + 10 + 1 x (5 + 5) + 2 + 2) uA x 1.44 ns       244.8 fC
-#   buffer  (20 + 20) uA x (1 + 0.5 + 8 + 2) x 1.2 / 20 ns = 40 x 0.69    27.6 fC
-#   crowbar_fc = 272.4 fC
+#   ring    5 x (10 + 10 + 1 x (5 + 5) + 2 + 2) uA x 2 x 1.44 ns   489.6 fC
+#   buffer  (20 + 20) uA x 2 x (1 + 0.5 + 8 + 2) x 1.2 / 20 ns = 40 x 1.38    55.2 fC
+#   crowbar_fc = 544.8 fC
 test predict-crowbar {the crowbar charge of band 1 coarse 31 fine 16 is the one worked out in the comment above} -body {
-    expr {[relative [dict get [fixtureCorner 1 31 16 0] crowbar_fc] 272.4] < 1e-6}
+    expr {[relative [dict get [fixtureCorner 1 31 16 0] crowbar_fc] 544.8] < 1e-6}
 } -result 1
 
 # CODES FILE

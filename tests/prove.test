@@ -225,14 +225,14 @@ test prove-fixed-list {the fixed proof list passes at tt on the schematic with e
         [regexp -line {^share within 20%: 100.0% \(11 of 11 codes, tt\)$} [dict get $run out]] [dict get $run err]
 } -result {0 11 1 {}}
 
-# The model reads the current high on the schematic, because the crowbar
-# charge along the switching path is overstated: +23.66% at band 1 coarse 8
-# fine 8, and +22.8% to +26.6% over the list, against the mean supply current
-# of the ring over its measured period (make proof at commit 4afefde).
-test prove-fixed-current {the predicted current at band 1 coarse 8 fine 8 is 15% to 35% over the simulated one} -body {
+# With the crowbar read along the lagged path the current lands within a few
+# per cent of the ring's mean supply current: -1.97% at band 1 coarse 8 fine 8
+# and -3.08% to +0.10% over the list (this list with the fit of make fit on the
+# tree of this change). Along the old path it read +23.66% there.
+test prove-fixed-current {the predicted current at band 1 coarse 8 fine 8 lies within 5% of the simulated one} -body {
     set line [lsearch -inline [table [dict get [realProof] out]] {1 8 8 *}]
     set error [lindex $line 8]
-    list [llength $line] [expr {$error >= 15 && $error <= 35}]
+    list [llength $line] [expr {abs($error) <= 5}]
 } -result {9 1}
 
 finish

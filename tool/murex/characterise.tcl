@@ -206,18 +206,24 @@ proc ::murex::characterise::deck {corner params libraryPath} {
     }
     lappend lines ""
 
-    # CROWBAR: the same path with each cell on supplies of its own, so that
-    # the pull-up and pull-down currents are read apart
+    # CROWBAR: each edge is a ramp of two stage delays and the next node starts
+    # one delay later, so the output leaves its rail only once the input is
+    # past mid-swing. The pull-up is read while the input rises and the
+    # pull-down while it falls, each cell on supplies of its own.
+    lappend lines "vcbp cbp 0 dc $vpp"
+    lappend lines "vcbn cbn 0 dc 0"
     foreach {cell spec} $cells {
         if {$cell eq "segment_off"} {
             continue
         }
         set subckt [lindex $spec 0]
-        set enables [string map [list vdd pcb_$cell] [lrange $spec 1 end]]
-        lappend lines "vpcb_$cell pcb_$cell 0 dc $vpp"
-        lappend lines "vncb_$cell ncb_$cell 0 dc 0"
-        lappend lines "xcb_$cell bias biasc [join $enables] pcb_$cell ncb_$cell $subckt"
-        lappend crowbar ${cell}_crowbar_p "-i(vpcb_$cell)" ${cell}_crowbar_n "i(vncb_$cell)"
+        foreach side {p n} {
+            set enables [string map [list vdd pcb${side}_$cell] [lrange $spec 1 end]]
+            lappend lines "vpcb${side}_$cell pcb${side}_$cell 0 dc $vpp"
+            lappend lines "vncb${side}_$cell ncb${side}_$cell 0 dc 0"
+            lappend lines "xcb${side}_$cell bias cb$side [join $enables] pcb${side}_$cell ncb${side}_$cell $subckt"
+        }
+        lappend crowbar ${cell}_crowbar_p "-i(vpcbp_$cell)" ${cell}_crowbar_n "i(vncbn_$cell)"
     }
     lappend lines ""
 
@@ -270,6 +276,8 @@ proc ::murex::characterise::deck {corner params libraryPath} {
     lappend lines "let k = 0"
     lappend lines "let v = 0"
     lappend lines "let vc = 0"
+    lappend lines "let vop = 0"
+    lappend lines "let von = 0"
     lappend lines "op"
     foreach {item expression} $currents {
         lappend lines "let value = $expression"
@@ -280,6 +288,16 @@ proc ::murex::characterise::deck {corner params libraryPath} {
     lappend lines "let vc = $vpp - v"
     lappend lines "alter vbias dc = \$&v"
     lappend lines "alter vbiasc dc = \$&vc"
+    lappend lines "let vop = $vpp"
+    lappend lines "if v > [expr {$vpp / 2.0}]"
+    lappend lines "let vop = [expr {1.5 * $vpp}] - v"
+    lappend lines "end"
+    lappend lines "let von = 0"
+    lappend lines "if v < [expr {$vpp / 2.0}]"
+    lappend lines "let von = [expr {$vpp / 2.0}] - v"
+    lappend lines "end"
+    lappend lines "alter vcbp dc = \$&vop"
+    lappend lines "alter vcbn dc = \$&von"
     lappend lines "op"
     foreach {item expression} $crowbar {
         lappend lines "let value = $expression"

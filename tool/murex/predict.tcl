@@ -272,14 +272,15 @@ proc ::murex::predict::corner {fitCorner params wiring band coarse fine} {
     set outNode [expr {[dict get $c buffer_out_ff] + [dict get $c buffer_miller_out_ff] + $outLoadFf + [dict get $wiring out]}]
     set switched [expr {$ringCharge + $monitors + ($bufferIn + $outNode) * $vpp}]
 
+    # an input edge lasts two delays of the node that drives it
     set stageCrowbar [expr {[Crowbar $c base] + $band * [Crowbar $c segment_on]}]
     set crowbar 0.0
     foreach delay $nodes {
-        set crowbar [expr {$crowbar + ($stageCrowbar + [Crowbar $c load]) * $delay}]  ;# uA ns = fC
+        set crowbar [expr {$crowbar + ($stageCrowbar + [Crowbar $c load]) * 2 * $delay}]  ;# uA ns = fC
     }
     set monitorLoad [expr {$loadOut + $bufferIn + [dict get $wiring [lindex $monitorNets end]]}]
-    set monitorEdge [expr {$monitorLoad * $vpp / [dict get $c id_load_ua]}]  ;# ns
-    set crowbar [expr {$crowbar + [Crowbar $c buffer] * $monitorEdge}]
+    set monitorDelay [expr {$monitorLoad * $vpp / [dict get $c id_load_ua]}]  ;# ns
+    set crowbar [expr {$crowbar + [Crowbar $c buffer] * 2 * $monitorDelay}]
 
     set current [expr {$f * ($switched + $crowbar) * 1e-3}]  ;# MHz fC = nA, so uA after 1e-3
     return [dict create f_mhz $f idd_ua $current drive_ua $drive loads $terms \
@@ -306,34 +307,17 @@ proc ::murex::predict::summary {table} {
         dict set result band${band}_slowest_mhz [F $table $band $top $fineUnits]
     }
 
-    # lowest band whose range holds the target, and in it the coarse code
-    # whose fine segment holds it with its middle nearest the target
+    # lowest band whose range holds the target
     set chosen {}
     for {set band 0} {$band < $bands && $chosen eq ""} {incr band} {
-        if {[F $table $band $top $fineUnits] > $target || [F $table $band 0 0] < $target} {
-            continue
-        }
-        set best {}
-        for {set coarse 0} {$coarse <= $top} {incr coarse} {
-            set fast [F $table $band $coarse 0]
-            set slow [F $table $band $coarse $fineUnits]
-            if {$slow <= $target && $target <= $fast} {
-                set distance [expr {abs(($fast + $slow) / 2.0 - $target)}]
-                if {$best eq "" || $distance < [lindex $best 0]} {
-                    set best [list $distance $coarse]
-                }
-            }
-        }
-        if {$best ne ""} {
-            set chosen [list $band [lindex $best 1]]
-        }
+        set chosen [nearTarget $table $band]
     }
     dict set result band0_top_over_target_pct [expr {([F $table 0 0 0] / $target - 1) * 100}]
     if {$chosen eq ""} {
         dict set result target_band none
         return $result
     }
-    lassign $chosen band coarse
+    lassign $chosen band coarse fine
     set lsb [expr {([F $table $band $coarse 0] - [F $table $band $coarse $fineUnits]) / $fineUnits}]
     dict set result target_band $band
     dict set result target_coarse $coarse
@@ -345,6 +329,38 @@ proc ::murex::predict::summary {table} {
     }
     dict set result k_fine_steps [expr {$step / $lsb}]
 
+    dict set result target_fine $fine
+    dict set result target_f_mhz [F $table $band $coarse $fine]
+    dict set result target_idd_ua [lindex [dict get $table [list $band $coarse $fine]] 1]
+    return $result
+}
+
+# In one band, the coarse code whose fine segment holds the target with its
+# middle nearest to it, and the fine code nearest the target there: a list of
+# band, coarse and fine, or empty when the band does not hold the target.
+proc ::murex::predict::nearTarget {table band} {
+    variable coarseBits
+    variable fineUnits
+    variable target
+    set top [expr {(1 << $coarseBits) - 1}]
+    if {[F $table $band $top $fineUnits] > $target || [F $table $band 0 0] < $target} {
+        return {}
+    }
+    set best {}
+    for {set coarse 0} {$coarse <= $top} {incr coarse} {
+        set fast [F $table $band $coarse 0]
+        set slow [F $table $band $coarse $fineUnits]
+        if {$slow <= $target && $target <= $fast} {
+            set distance [expr {abs(($fast + $slow) / 2.0 - $target)}]
+            if {$best eq "" || $distance < [lindex $best 0]} {
+                set best [list $distance $coarse]
+            }
+        }
+    }
+    if {$best eq ""} {
+        return {}
+    }
+    set coarse [lindex $best 1]
     set nearest {}
     for {set fine 0} {$fine <= $fineUnits} {incr fine} {
         set distance [expr {abs([F $table $band $coarse $fine] - $target)}]
@@ -352,11 +368,7 @@ proc ::murex::predict::summary {table} {
             set nearest [list $distance $fine]
         }
     }
-    set fine [lindex $nearest 1]
-    dict set result target_fine $fine
-    dict set result target_f_mhz [F $table $band $coarse $fine]
-    dict set result target_idd_ua [lindex [dict get $table [list $band $coarse $fine]] 1]
-    return $result
+    return [list $band $coarse [lindex $nearest 1]]
 }
 
 proc ::murex::predict::F {table band coarse fine} {
