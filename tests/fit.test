@@ -487,13 +487,13 @@ test fit-arguments {missing or unknown arguments fail with a message} -body {
         {characterise --corner tt --out x --speed 2}
         {fit}
         {fit --corners tt}
-        {size}
+        {resize}
         {}
     } {
         set run [runScript bin/murex-tune {*}$arguments]
         lappend result [dict get $run status] [lindex [split [dict get $run err] \n] 0]
     }
     set result
-} -result {1 {murex-tune: characterise: --out is required} 1 {murex-tune: characterise: unknown option or option without a value in "--corner tt --out x --speed 2"} 1 {murex-tune: fit: the folder of the runs comes first} 1 {murex-tune: fit: the folder of the runs comes first} 1 {murex-tune: unknown command "size"} 1 {murex-tune: no command}}
+} -result {1 {murex-tune: characterise: --out is required} 1 {murex-tune: characterise: unknown option or option without a value in "--corner tt --out x --speed 2"} 1 {murex-tune: fit: the folder of the runs comes first} 1 {murex-tune: fit: the folder of the runs comes first} 1 {murex-tune: unknown command "resize"} 1 {murex-tune: no command}}
 
 finish

@@ -3,7 +3,7 @@
 package require json
 
 namespace eval ::murex::corners {
-    namespace export read find
+    namespace export read find specs
 }
 
 # tcllib has no TOML reader, so Python's tomllib turns the file into JSON.
@@ -67,6 +67,38 @@ proc ::murex::corners::find {corners name} {
         lappend names [dict get $corner name]
     }
     error "unknown corner \"$name\"; the corners are [join $names {, }]"
+}
+
+# The [[spec]] rows of a limits file, each a dict with name and its bounds.
+proc ::murex::corners::specs {path} {
+    if {![file exists $path]} {
+        error "limits file $path does not exist"
+    }
+    set python [auto_execok python3]
+    if {$python eq ""} {
+        error "python3 is not on PATH, and the limits are read with its tomllib"
+    }
+    set script {
+import json, sys, tomllib
+with open(sys.argv[1], "rb") as handle:
+    print(json.dumps(tomllib.load(handle).get("spec", [])))
+}
+    if {[catch {exec {*}$python -c $script $path 2>@1} text]} {
+        regsub {\n?child process exited abnormally$} [string trim $text] {} text
+        set last [lindex [split [string trim $text] \n] end]
+        error "limits file $path cannot be read as TOML: $last"
+    }
+    set specs {}
+    foreach entry [::json::json2dict $text] {
+        if {![dict exists $entry name]} {
+            error "limits file $path: a \[\[spec\]\] has no name"
+        }
+        lappend specs $entry
+    }
+    if {[llength $specs] == 0} {
+        error "limits file $path holds no \[\[spec\]\]"
+    }
+    return $specs
 }
 
 package provide murex::corners 0.1

@@ -9,6 +9,8 @@ package require murex::predict
 package require murex::prove
 package require murex::compare
 package require murex::switches
+package require murex::size
+package require murex::chain
 
 namespace eval ::murex {
     namespace export main
@@ -27,6 +29,14 @@ namespace eval ::murex {
   compare FIT --log CHAINLOG [--wiring NETLIST] [--params FILE]
       compare the prediction with every code of a chain bench's log, on the wiring of the
       netlist that the log names unless --wiring gives another
+  size FIT [--limits FILE] [--params FILE] [--grid FILE] [--model FILE] [--out TABLE] [--top N] [--pdk NAME]
+      search the grid for the sizes with the greatest least margin and write the sizing table
+  check TABLE --fit FIT --wiring NETLIST [--out TABLE]
+      predict the table's candidate again from its own fit and its extracted wiring, and
+      accept the table only where no margin was lost
+  write TABLE --wiring NETLIST [--params-out FILE] [--expected-out FILE] | write TABLE --candidate [--params-out FILE]
+      write the parameter file and the benches' expected frequencies of a checked table, or
+      only the parameter file of a searched one
   switches FIT [--off-ff VALUE] [--corner NAME]
       for one off-capacitance, the on-resistance of the lvt and the native switch and which is lower
   help
@@ -322,6 +332,327 @@ proc ::murex::compareCommand {arguments} {
     puts [join $lines \n]
 }
 
+
+# SIZING
+proc ::murex::SizeLine {rank entry} {
+    set margins [dict get $entry margins]
+    lassign [::murex::size::leastMargin $margins] least name
+    set text [format "%3d %+7.2f %-12s" $rank [expr {100 * $least}] $name]
+    foreach figure {fastest_mhz slowest_mhz m_over_k lsb_low_mhz lsb_high_mhz current_ua area_um2} {
+        append text [format " %+7.2f" [expr {100 * [dict get $margins $figure aim]}]]
+    }
+    append text [format " %5.1f" [expr {100 * [dict get $entry figures lag_share]}]]
+    foreach {name value} [dict get $entry changes] {
+        append text " $name=$value"
+    }
+    return $text
+}
+
+# Figures and margins of one set of sizes from corners of a fit, a wiring
+# dict and an area.
+proc ::murex::Judge {corners wiring area limits} {
+    set figures [::murex::size::figures $corners $wiring $area]
+    set margins [::murex::size::margins $figures $limits]
+    return [dict create figures $figures margins $margins \
+        refusal [::murex::size::refusal $margins]]
+}
+
+proc ::murex::sizeCommand {arguments} {
+    if {[llength $arguments] == 0 || [string match -* [lindex $arguments 0]]} {
+        error "size: the fit file comes first"
+    }
+    set fitPath [lindex $arguments 0]
+    lassign [Options size [lrange $arguments 1 end] [list \
+        [list limits.arg [Path signoff/dco.limits.toml] "limits file of the specification"] \
+        [list params.arg [Path cells/reference.param] "reference parameter file, the sizes of the fit"] \
+        {grid.arg "" "grid file, the built-in grid when empty"} \
+        [list model.arg [Path tool/murex/layout_model.txt] "wiring and area model"] \
+        {out.arg "" "sizing table to write"} \
+        {top.arg 10 "ranked candidates to print"} \
+        [list pdk.arg [DefaultPdk] "process kit under PDK_ROOT whose models the fit holds"]]] options rest
+    if {[llength $rest]} {
+        error "size: unexpected argument \"[join $rest]\""
+    }
+    Library [dict get $options pdk]
+    if {![string is integer -strict [dict get $options top]] || [dict get $options top] < 1} {
+        error "size: --top must be a count of 1 or more"
+    }
+    package require murex::geometry
+    set fit [::murex::predict::readFit $fitPath]
+    set limits [::murex::size::limits [::murex::corners::specs [dict get $options limits]]]
+    set reference [::murex::param::read [dict get $options params]]
+    dict for {name fitCorner} [dict get $fit corners] {
+        ::murex::predict::checkSizes $fitCorner $reference $name
+    }
+    set gridPath [dict get $options grid]
+    set grid [expr {$gridPath eq "" ? $::murex::size::defaultGrid : [::murex::size::readGrid $gridPath]}]
+    set model [::murex::geometry::readModel [dict get $options model]]
+    set candidates [::murex::size::candidates $grid $reference]
+
+    set kept {}
+    set dropped {}
+    foreach sizes $candidates {
+        set changes {}
+        dict for {name values} $grid {
+            lappend changes $name [dict get $sizes $name]
+        }
+        set geometry [::murex::geometry::measure [Path .] $sizes]
+        set reason [::murex::geometry::drawable $geometry]
+        if {$reason eq ""} {
+            set wiring [::murex::geometry::wiring $model $geometry]
+            set corners [dict create]
+            dict for {name fitCorner} [dict get $fit corners] {
+                dict set corners $name [::murex::size::scale $fitCorner $sizes]
+            }
+            if {[catch {Judge $corners $wiring [::murex::geometry::area $model $geometry] $limits} judged]} {
+                set reason $judged
+            } else {
+                set reason [dict get $judged refusal]
+            }
+        }
+        if {$reason ne ""} {
+            lappend dropped [list $changes $reason]
+            continue
+        }
+        dict set judged figures wiring_ff [dict get $wiring n0]
+        lappend kept [dict merge $judged [dict create sizes $sizes changes $changes]]
+    }
+    if {[llength $kept] == 0} {
+        set lines [list "size: no candidate of the grid meets every limit of [dict get $options limits]"]
+        foreach item [lrange $dropped 0 4] {
+            lassign $item changes reason
+            lappend lines "  [join $changes]: $reason"
+        }
+        error [join $lines \n]
+    }
+    set ranked [::murex::size::rank $kept]
+
+    set lines [list [format "# %d candidates, %d kept, %d dropped; margins against the aims in %% of the limit" \
+        [llength $candidates] [llength $kept] [llength $dropped]]]
+    lappend lines "# rank least figure fastest slowest m_over_k lsb_low lsb_high current area lag_pct sizes"
+    set rank 0
+    foreach entry [lrange $ranked 0 [expr {[dict get $options top] - 1}]] {
+        lappend lines [SizeLine [incr rank] $entry]
+    }
+    puts [join $lines \n]
+
+    set chosen [lindex $ranked 0]
+    if {[dict get $options out] ne ""} {
+        ::murex::size::writeTable [dict get $options out] \
+            "sizing table, generated by murex-tune size; check and write take it from here" \
+            [dict create fit $fitPath limits [dict get $options limits] params [dict get $options params] \
+                grid [expr {$gridPath eq "" ? "built-in" : $gridPath}] state searched \
+                sizes [dict get $chosen sizes] searched $chosen]
+        puts "size: table [dict get $options out]"
+    }
+}
+
+proc ::murex::checkCommand {arguments} {
+    if {[llength $arguments] == 0 || [string match -* [lindex $arguments 0]]} {
+        error "check: the sizing table comes first"
+    }
+    set tablePath [lindex $arguments 0]
+    lassign [Options check [lrange $arguments 1 end] [list \
+        {fit.arg "" "fit made at the table's own sizes"} \
+        {wiring.arg "" "extracted netlist of the drawn candidate"} \
+        {out.arg "" "checked table, the table itself when empty"}]] options rest
+    if {[llength $rest]} {
+        error "check: unexpected argument \"[join $rest]\""
+    }
+    Require check $options {fit wiring}
+    package require murex::geometry
+    set table [::murex::size::readTable $tablePath]
+    set sizes [dict get $table sizes]
+    set fit [::murex::predict::readFit [dict get $options fit]]
+    dict for {name fitCorner} [dict get $fit corners] {
+        ::murex::predict::checkSizes $fitCorner $sizes $name
+        dict set fit corners $name params $sizes
+    }
+    set limits [::murex::size::limits [::murex::corners::specs [dict get $table limits]]]
+    set wiring [::murex::predict::extractedWiring [dict get $options wiring]]
+    set geometry [::murex::geometry::measure [Path .] $sizes]
+    set area [expr {[dict get $geometry dco_width_um] * [dict get $geometry dco_height_um]}]
+    set checked [Judge [dict get $fit corners] $wiring $area $limits]
+    set mean 0.0
+    foreach net {n0 n1 n2 n3 n4} {
+        set mean [expr {$mean + [dict get $wiring $net] / 5.0}]
+    }
+    dict set checked figures wiring_ff $mean
+
+    set searched [dict get $table searched]
+    set lines [list "# figure searched checked margin_searched_pct margin_checked_pct"]
+    dict for {name margin} [dict get $checked margins] {
+        lappend lines [format "%-12s %9.3f %9.3f %+7.2f %+7.2f" $name [dict get $searched margins $name value] \
+            [dict get $margin value] [expr {100 * [dict get $searched margins $name aim]}] [expr {100 * [dict get $margin aim]}]]
+    }
+    lassign [::murex::size::leastMargin [dict get $searched margins]] before beforeName
+    lassign [::murex::size::leastMargin [dict get $checked margins]] after afterName
+    lappend lines [format "least margin: searched %+.2f%% (%s), checked %+.2f%% (%s)" \
+        [expr {100 * $before}] $beforeName [expr {100 * $after}] $afterName]
+    puts [join $lines \n]
+    set reason [::murex::size::accept $searched $checked]
+    if {$reason ne ""} {
+        error "check: $reason, so the table is refused"
+    }
+    dict set table state checked
+    dict set table checked $checked
+    dict set table checkfit [dict get $options fit]
+    set out [expr {[dict get $options out] eq "" ? $tablePath : [dict get $options out]}]
+    ::murex::size::writeTable $out "sizing table, generated by murex-tune size and checked by murex-tune check on the drawn candidate" $table
+    puts "check: table $out accepted"
+}
+
+# The frequencies that the benches expect of the checked candidate, from its
+# own fit and extracted wiring: the range bench's two codes, and every code
+# that the chain would measure if the prediction held.
+proc ::murex::Expected {fit sizes wiring} {
+    set fastest {}
+    set slowest {}
+    set chainTop 0.0
+    foreach name [dict keys [dict get $fit corners]] {
+        set fitCorner [dict get $fit corners $name]
+        set predictor [list ::murex::PredictedF $fitCorner $sizes $wiring]
+        lappend fastest [{*}$predictor 2 0 0]
+        lappend slowest [{*}$predictor 0 31 16]
+        set ::murex::chainSeen {}
+        ::murex::chain::build [list ::murex::ChainProbe $predictor]
+        foreach f $::murex::chainSeen {
+            set chainTop [expr {max($chainTop, $f)}]
+        }
+    }
+    return [dict create fastest $fastest slowest $slowest chain_top $chainTop]
+}
+
+proc ::murex::PredictedF {fitCorner sizes wiring band coarse fine} {
+    return [dict get [::murex::predict::corner $fitCorner $sizes $wiring $band $coarse $fine] f_mhz]
+}
+
+proc ::murex::ChainProbe {predictor band coarse fine} {
+    set f [{*}$predictor $band $coarse $fine]
+    lappend ::murex::chainSeen $f
+    return $f
+}
+
+# The largest step on a 5 ps grid, and at most 100 ps, that gives 64 points a
+# period at f (MHz).
+proc ::murex::StepFor {f} {
+    set step [expr {floor(1e6 / (64.0 * $f) / 5.0) * 5.0}]
+    return [expr {min(100.0, max(5.0, $step))}]
+}
+
+proc ::murex::writeCommand {arguments} {
+    if {[llength $arguments] == 0 || [string match -* [lindex $arguments 0]]} {
+        error "write: the sizing table comes first"
+    }
+    set tablePath [lindex $arguments 0]
+    lassign [Options write [lrange $arguments 1 end] [list \
+        [list params-out.arg [Path cells/dco.param] "parameter file to write"] \
+        [list expected-out.arg [Path benches/expected] "expected frequencies of the benches"] \
+        {wiring.arg "" "extracted netlist of the candidate, for the expected frequencies"} \
+        {candidate "only the parameter file of a table not yet checked, to draw and check it"}]] options rest
+    if {[llength $rest]} {
+        error "write: unexpected argument \"[join $rest]\""
+    }
+    set table [::murex::size::readTable $tablePath]
+    set candidate [dict get $options candidate]
+    if {!$candidate} {
+        Require write $options wiring
+        if {[dict get $table state] ne "checked" || ![dict exists $table checkfit]} {
+            error "write: table $tablePath has not been checked on its drawn candidate"
+        }
+    }
+    set sizes [dict get $table sizes]
+    set pairs [dict get $sizes nf_cvar]
+    if {$pairs != 2} {
+        error "write: cells/dco.spice draws a coarse unit as one pair of fingers, so nf_cvar $pairs cannot be written"
+    }
+
+    # parameter file: the reference's lines with the table's values
+    set reference [dict get $table params]
+    if {![file exists $reference]} {
+        error "write: reference parameter file $reference does not exist"
+    }
+    set channel [open $reference r]
+    set text [read $channel]
+    close $channel
+    if {$candidate} {
+        set lines [list "* Generated by murex-tune write --candidate from the sizing table $tablePath (fit [dict get $table fit])," \
+            "* not yet checked on its drawn layout; the reference sizes are $reference"]
+    } else {
+        set lines [list "* Generated by murex-tune write from the sizing table $tablePath (fit [dict get $table fit]," \
+            "* checked with fit [dict get $table checkfit]); the reference sizes are $reference"]
+    }
+    set written {}
+    set header 1
+    foreach line [split [string trimright $text] \n] {
+        if {$header && [string match {[*]*} $line]} {
+            continue
+        }
+        set header 0
+        if {[regexp -nocase {^(\.param\s+)([A-Za-z_][A-Za-z0-9_]*)(\s*=\s*)(\S+)(.*)$} $line -> lead name equals value tail]} {
+            set name [string tolower $name]
+            if {![dict exists $sizes $name]} {
+                error "write: the table has no size $name of $reference"
+            }
+            set value [dict get $sizes $name]
+            set line "$lead$name$equals[format %g $value]$tail"
+            lappend written $name
+        }
+        lappend lines $line
+    }
+    dict for {name value} $sizes {
+        if {$name ni $written} {
+            error "write: the table's size $name is not in $reference"
+        }
+    }
+    set paramsOut [dict get $options params-out]
+    set channel [open $paramsOut.tmp w]
+    puts $channel [join $lines \n]
+    close $channel
+    set check [::murex::param::read $paramsOut.tmp]
+    dict for {name value} $sizes {
+        if {abs([dict get $check $name] - $value) > 1e-9} {
+            file delete $paramsOut.tmp
+            error "write: $name reads back as [dict get $check $name], not $value"
+        }
+    }
+
+    if {$candidate} {
+        file rename -force $paramsOut.tmp $paramsOut
+        puts "write: $paramsOut"
+        return
+    }
+
+    # expected frequencies
+    set fit [::murex::predict::readFit [dict get $table checkfit]]
+    dict for {name fitCorner} [dict get $fit corners] {
+        ::murex::predict::checkSizes $fitCorner $sizes $name
+    }
+    set wiring [::murex::predict::extractedWiring [dict get $options wiring]]
+    set expected [Expected $fit $sizes $wiring]
+    set fastLeast [::tcl::mathfunc::min {*}[dict get $expected fastest]]
+    set fastGreatest [::tcl::mathfunc::max {*}[dict get $expected fastest]]
+    set slowLeast [::tcl::mathfunc::min {*}[dict get $expected slowest]]
+    set slowGreatest [::tcl::mathfunc::max {*}[dict get $expected slowest]]
+    set lines [list "*ng_script" \
+        "* Generated by murex-tune write from the sizing table $tablePath, with fit [dict get $table checkfit]" \
+        "* and the wiring of [dict get $options wiring]. The ring's predicted frequencies, the least over" \
+        "* the corners, and steps of 64 points a period at the greatest." \
+        [format "let expect_fast = %.4ge6" $fastLeast] \
+        [format "let expect_slow = %.4ge6" $slowLeast] \
+        [format "let step_fast = %ge-12" [StepFor $fastGreatest]] \
+        [format "let step_slow = %ge-12" [StepFor $slowGreatest]] \
+        [format "let chain_floor = %.4ge6" $slowLeast] \
+        [format "let chain_step = %ge-12" [StepFor [dict get $expected chain_top]]]]
+    set expectedOut [dict get $options expected-out]
+    set channel [open $expectedOut.tmp w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $paramsOut.tmp $paramsOut
+    file rename -force $expectedOut.tmp $expectedOut
+    puts "write: $paramsOut and $expectedOut"
+}
+
 proc ::murex::switchesCommand {arguments} {
     if {[llength $arguments] == 0 || [string match -* [lindex $arguments 0]]} {
         error "switches: the fit file comes first"
@@ -367,6 +698,9 @@ proc ::murex::main {arguments} {
             prove {proveCommand $rest}
             compare {compareCommand $rest}
             switches {switchesCommand $rest}
+            size {sizeCommand $rest}
+            check {checkCommand $rest}
+            write {writeCommand $rest}
             help - -h - --help {puts $usage}
             "" {error "no command\n$usage"}
             default {error "unknown command \"$command\"\n$usage"}
