@@ -131,11 +131,14 @@ proc foot_vss {places} {
     set cut1 [expr {$x(spine) + 0.07 + $rule(m1_space)}]
     rect m1 0 $y(vss0) $cut0 $y(vss1)
     rect m1 $cut1 $y(vss0) $x(ptap1) $y(vss1)
-    # a contact too near the edge mcon takes that one through its pad
+    # A contact too near the edge mcon takes that one through its pad. The
+    # first contact is joined to the edge mcon in li also when it has an mcon
+    # of its own, since the edge mcon's li alone is under li.6's area.
     foreach cx $places {
         if {$cx > $rule(vss_rail) / 2.0 + 0.36 && ($cx < $cut0 - 0.115 || $cx > $cut1 + 0.115)} {
             mcon_at $cx $yc
-        } elseif {$cx == [lindex $places 0]} {
+        }
+        if {$cx == [lindex $places 0]} {
             rect li [expr {$rule(vss_rail) / 2.0 - $rule(licon) / 2.0}] [expr {$yc - $rule(licon) / 2.0}] \
                 $cx [expr {$yc + $rule(licon) / 2.0}]
         }
