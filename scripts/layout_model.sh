@@ -105,6 +105,8 @@ for layout in "${layouts[@]}"; do
         echo "layout_model.sh: $name cannot be drawn, see $log" >&2
         exit 1
     fi
+    fingers=$(sed -n 's/^\.param[[:space:]]\+nf_cvar[[:space:]]*=[[:space:]]*\([0-9]*\).*/\1/p' "$params")
+    [ "$fingers" = 2 ] || tclsh scripts/layout_model.tcl fingers build/netlist/dco.spice "$fingers"
     geometry=$(tclsh scripts/layout_model.tcl measure "$params")
     read -r _ gds_width gds_height < <(magic -dnull -noconsole -rcfile "$magicrc" "$out/bbox.tcl" 2>> "$log" | grep '^bbox')
     line="$line $geometry gds_width=$gds_width gds_height=$gds_height"

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Usage: tclsh scripts/layout_model.tcl measure PARAMS
 #        tclsh scripts/layout_model.tcl wiring EXTRACTED
+#        tclsh scripts/layout_model.tcl fingers NETLIST COUNT
 #        tclsh scripts/layout_model.tcl fit RESULTS COMMIT NOTE
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -15,7 +16,7 @@ set others {mon0 mon1 mon2 mon3 mon4 out}
 set terms {ring_field_um straps spine_um}
 
 proc usage {} {
-    puts stderr "usage: layout_model.tcl measure PARAMS | wiring EXTRACTED | fit RESULTS COMMIT NOTE"
+    puts stderr "usage: layout_model.tcl measure PARAMS | wiring EXTRACTED | fingers NETLIST COUNT | fit RESULTS COMMIT NOTE"
     exit 2
 }
 
@@ -28,6 +29,48 @@ proc measureOne {path} {
 proc wiringOne {path} {
     set summary [::murex::parasitics::summary $path [concat $::nodes $::others]]
     puts [join [lmap {net fF} [dict get $summary wiring] {format %s=%.3f $net $fF}]]
+}
+
+# cells/dco.spice writes two varactor fingers a coarse unit whatever nf_cvar
+# says. Copies of the pair are added to a built netlist, so that a layout of
+# more fingers can pass LVS and be extracted.
+proc fingersOne {path count} {
+    if {$count != int($count) || $count < 2 || int($count) % 2} {
+        error "a coarse unit needs an even finger count, not $count"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+    set out {}
+    set inUnit 0
+    set pair {}
+    set finger 0
+    foreach line $lines {
+        if {[string index $line 0] ne "+"} {
+            set finger [expr {$inUnit && [regexp -nocase {^xv[ab]\s} $line]}]
+        }
+        if {[regexp -nocase {^\.subckt\s+cunit\s} $line]} {
+            set inUnit 1
+        } elseif {$finger && [string index $line 0] ne "+"} {
+            lappend pair $line
+        } elseif {$finger} {
+            lset pair end "[lindex $pair end]\n$line"
+        } elseif {$inUnit && [regexp -nocase {^\.ends} $line]} {
+            if {[llength $pair] != 2} {
+                error "$path: the coarse unit holds [llength $pair] varactor fingers, not xva and xvb"
+            }
+            for {set added 2} {$added < $count} {incr added 2} {
+                foreach device $pair letter [list [format %c [expr {97 + $added}]] [format %c [expr {98 + $added}]]] {
+                    lappend out [regsub -nocase {^xv[ab]} $device xv$letter]
+                }
+            }
+            set inUnit 0
+        }
+        lappend out $line
+    }
+    set channel [open $path w]
+    puts -nonewline $channel [join $out \n]
+    close $channel
 }
 
 # FIT
@@ -185,6 +228,10 @@ switch -- [lindex $argv 0] {
     wiring {
         if {[llength $argv] != 2} usage
         set command [list wiringOne [lindex $argv 1]]
+    }
+    fingers {
+        if {[llength $argv] != 3} usage
+        set command [list fingersOne {*}[lrange $argv 1 end]]
     }
     fit {
         if {[llength $argv] != 4} usage
