@@ -102,76 +102,104 @@ proc meanWiring {row} {
     return [mean [lmap node $::nodes {dict get $row $node}]]
 }
 
-proc modelMean {row coefficients} {
-    set value [lindex $coefficients end]
-    foreach term $::terms k [lrange $coefficients 0 end-1] {
-        set value [expr {$value + $k * [dict get $row $term]}]
-    }
-    return $value
-}
-
 proc changes {row} {
     set text [string map {, " "} [dict get $row changes]]
     return [expr {$text eq "" ? "as cells/dco.param" : $text}]
 }
 
-proc fit {path commit note} {
-    set rows [readResults $path]
-    set fitted [lmap row $rows {expr {[dict get $row role] eq "fitted" ? $row : [continue]}}]
-    set heldOut [lmap row $rows {expr {[dict get $row role] eq "held_out" ? $row : [continue]}}]
-    if {[llength $fitted] == 0 || [llength $heldOut] != 1} {
-        error "$path holds [llength $fitted] fitted layouts and [llength $heldOut] held-out ones, not some and one"
-    }
-
-    # Mean ring wiring. A term that no fitted layout moves cannot be told
-    # from the constant, so it is set to 0 and named.
+# Least squares of target on terms and a constant: a dict of term -> value
+# and constant. A term that no fitted layout moves cannot be told from the
+# constant, so it is set to 0 and listed under lost.
+proc linear {rows target terms} {
     set used {}
     set lost {}
-    foreach term $::terms {
-        set values [lsort -unique -real [lmap row $fitted {dict get $row $term}]]
+    foreach term $terms {
+        set values [lsort -unique -real [lmap row $rows {dict get $row $term}]]
         if {[llength $values] > 1} {
             lappend used $term
         } else {
             lappend lost $term
         }
     }
-    set points [lmap row $fitted {
-        concat [meanWiring $row] [lmap term $used {dict get $row $term}] 1.0
+    set points [lmap row $rows {
+        concat [dict get $row $target] [lmap term $used {dict get $row $term}] 1.0
     }]
     set solved [::murex::fit::leastSquares $points]
-    set coefficients {}
-    foreach term $::terms {
+    set result [dict create lost $lost constant [lindex $solved end]]
+    foreach term $terms {
         set at [lsearch $used $term]
-        lappend coefficients [expr {$at < 0 ? 0.0 : [lindex $solved $at]}]
+        dict set result $term [expr {$at < 0 ? 0.0 : [lindex $solved $at]}]
     }
-    lappend coefficients [lindex $solved end]
+    return $result
+}
 
-    # node offsets from the mean, monitor nets and out, GDS margins
+proc spread {values} {
+    return [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+}
+
+proc fit {path commit note} {
+    set rows {}
+    foreach row [readResults $path] {
+        dict set row mean [meanWiring $row]
+        lappend rows $row
+    }
+    set fitted [lmap row $rows {expr {[dict get $row role] eq "fitted" ? $row : [continue]}}]
+    set heldOut [lmap row $rows {expr {[dict get $row role] eq "held_out" ? $row : [continue]}}]
+    if {[llength $fitted] == 0 || [llength $heldOut] != 1} {
+        error "$path holds [llength $fitted] fitted layouts and [llength $heldOut] held-out ones, not some and one"
+    }
+
+    # mean ring wiring, and each node's offset from it
+    set ring [linear $fitted mean $::terms]
+    set model [dict create \
+        field_ff_per_um [dict get $ring ring_field_um] strap_ff [dict get $ring straps] \
+        spine_ff_per_um [dict get $ring spine_um] constant_ff [dict get $ring constant]]
     foreach node $::nodes {
-        set offset($node) [mean [lmap row $fitted {expr {[dict get $row $node] - [meanWiring $row]}}]]
+        set offsets($node) [lmap row $fitted {expr {[dict get $row $node] - [dict get $row mean]}}]
+        dict set model offset_${node}_ff [mean $offsets($node)]
     }
+
+    # monitor nets and out; mon4 alone runs out of its column, to the buffer
     foreach net $::others {
-        set values [lmap row $fitted {dict get $row $net}]
-        set other($net) [mean $values]
-        set spread($net) [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
+        set values($net) [lmap row $fitted {dict get $row $net}]
+        dict set model ${net}_ff [mean $values($net)]
     }
-    set marginX [mean [lmap row $fitted {expr {[dict get $row gds_width] - [dict get $row dco_width_um]}}]]
-    set marginY [mean [lmap row $fitted {expr {[dict get $row gds_height] - [dict get $row dco_height_um]}}]]
+    set monitor [linear $fitted mon4 {monitor_track_um foot_height_um}]
+    dict set model mon4_ff [dict get $monitor constant]
+    dict set model mon4_track_ff_per_um [dict get $monitor monitor_track_um]
+    dict set model mon4_foot_ff_per_um [dict get $monitor foot_height_um]
+
+    # area margins by search, coarse then fine, for the least squared error
+    set best {0.0 0.0}
+    foreach {step reach} {0.01 0.5 0.0005 0.01} {
+        lassign $best centreX centreY
+        set least Inf
+        set count [expr {int(round($reach / $step))}]
+        for {set i -$count} {$i <= $count} {incr i} {
+            set marginX [expr {$centreX + $i * $step}]
+            for {set j -$count} {$j <= $count} {incr j} {
+                set marginY [expr {$centreY + $j * $step}]
+                set sum 0.0
+                foreach row $fitted {
+                    set error [expr {[dict get $row dco_area] - ([dict get $row dco_width_um] + $marginX) \
+                        * ([dict get $row dco_height_um] + $marginY)}]
+                    set sum [expr {$sum + $error * $error}]
+                }
+                if {$sum < $least} {
+                    set least $sum
+                    set best [list $marginX $marginY]
+                }
+            }
+        }
+    }
+    dict set model margin_x_um [lindex $best 0]
+    dict set model margin_y_um [lindex $best 1]
 
     # errors of the model, extracted or reported less model
-    set model [dict create \
-        field_ff_per_um [lindex $coefficients 0] strap_ff [lindex $coefficients 1] \
-        spine_ff_per_um [lindex $coefficients 2] constant_ff [lindex $coefficients 3] \
-        margin_x_um $marginX margin_y_um $marginY]
-    foreach node $::nodes {
-        dict set model offset_${node}_ff $offset($node)
-    }
-    foreach net $::others {
-        dict set model ${net}_ff $other($net)
-    }
     foreach row $rows {
         set wiring [::murex::geometry::wiring $model $row]
-        set meanError [expr {[meanWiring $row] - [modelMean $row $coefficients]}]
+        set meanModel [mean [lmap node $::nodes {dict get $wiring $node}]]
+        set meanError [expr {[dict get $row mean] - $meanModel}]
         set nodeError 0.0
         foreach node $::nodes {
             set error [expr {[dict get $row $node] - [dict get $wiring $node]}]
@@ -179,42 +207,51 @@ proc fit {path commit note} {
                 set nodeError $error
             }
         }
+        set monitorError [expr {[dict get $row mon4] - [dict get $wiring mon4]}]
         set areaError [expr {[dict get $row dco_area] - [::murex::geometry::area $model $row]}]
-        dict set errors [dict get $row name] [list $meanError $nodeError $areaError \
-            [expr {100.0 * $meanError / [meanWiring $row]}] [expr {100.0 * $areaError / [dict get $row dco_area]}]]
+        dict set errors [dict get $row name] [list $meanError [expr {100.0 * $meanError / [dict get $row mean]}] \
+            $nodeError $monitorError $areaError [expr {100.0 * $areaError / [dict get $row dco_area]}]]
     }
 
     puts "# Generated by scripts/layout_model.sh at commit $commit ($note); do not edit."
     puts ""
     puts "# RING WIRING, fF"
-    puts "# mean of n0 to n4 = field_ff_per_um * ring_field_um + strap_ff * straps + spine_ff_per_um * spine_um + constant_ff"
-    puts "# and each node adds its own offset"
+    puts "# mean of n0 to n4 = field_ff_per_um * ring_field_um + strap_ff * straps + spine_ff_per_um * spine_um + constant_ff,"
+    puts "# and each node adds its offset (spread over the fitted layouts in brackets)"
     foreach key {field_ff_per_um strap_ff spine_ff_per_um constant_ff} {
         puts [format "%s = %.5f" $key [dict get $model $key]]
     }
-    foreach term $lost {
-        puts "# $term is [dict get [lindex $fitted 0] $term] in every fitted layout, so it cannot be fitted; its share lies in constant_ff"
+    foreach term [dict get $ring lost] {
+        puts "# $term is [dict get [lindex $fitted 0] $term] in every fitted layout and cannot be fitted, so its share lies in constant_ff"
     }
     foreach node $::nodes {
-        puts [format "offset_%s_ff = %.4f" $node $offset($node)]
+        puts [format "%-31s # (%.3f)" [format "offset_%s_ff = %.4f" $node [dict get $model offset_${node}_ff]] [spread $offsets($node)]]
     }
     puts ""
-    puts "# MONITOR NETS AND OUT, fF, the mean of the fitted layouts (spread in brackets)"
-    foreach net $::others {
-        puts [format "%s_ff = %.4f                 # (%.3f)" $net $other($net) $spread($net)]
+    puts "# MONITOR NETS AND OUT, fF"
+    puts "# mon0 to mon3 and out are the mean of the fitted layouts (spread in brackets)."
+    puts "# mon4 = mon4_ff + mon4_track_ff_per_um * monitor_track_um + mon4_foot_ff_per_um * foot_height_um"
+    foreach net {mon0 mon1 mon2 mon3 out} {
+        puts [format "%-31s # (%.3f)" [format "%s_ff = %.4f" $net [dict get $model ${net}_ff]] [spread $values($net)]]
+    }
+    foreach key {mon4_ff mon4_track_ff_per_um mon4_foot_ff_per_um} {
+        puts [format "%s = %.5f" $key [dict get $model $key]]
+    }
+    foreach term [dict get $monitor lost] {
+        puts "# $term is [dict get [lindex $fitted 0] $term] in every fitted layout and cannot be fitted, so its share lies in mon4_ff"
     }
     puts ""
     puts "# AREA, um2 = (dco_width_um + margin_x_um) * (dco_height_um + margin_y_um)"
-    puts "# The margins are the implants outside the guard ring's outline in GDS."
-    puts [format "margin_x_um = %.4f" $marginX]
-    puts [format "margin_y_um = %.4f" $marginY]
+    puts "# fitted to signoff's dco.area_um2; the margins are the implants outside the guard ring"
+    puts [format "margin_x_um = %.4f" [dict get $model margin_x_um]]
+    puts [format "margin_y_um = %.4f" [dict get $model margin_y_um]]
     puts ""
-    puts "# LAYOUTS, with the error of the model: extracted less model for the mean ring"
-    puts "# wiring (fF and %) and the worst node (fF), signoff's area less model (um2 and %)"
+    puts "# LAYOUTS, with the model's error: extracted less model for the mean ring wiring"
+    puts "# (fF and %), the worst ring node and mon4 (fF), and signoff's area less model (um2 and %)"
     foreach row [concat $fitted $heldOut] {
-        lassign [dict get $errors [dict get $row name]] meanError nodeError areaError meanShare areaShare
-        puts [format "# %-24s mean %+7.3f fF %+6.2f%%  node %+7.3f fF  area %+7.2f um2 %+6.3f%%  drc %s" \
-            [dict get $row name] $meanError $meanShare $nodeError $areaError $areaShare [dict get $row drc]]
+        lassign [dict get $errors [dict get $row name]] meanError meanShare nodeError monitorError areaError areaShare
+        puts [format "# %-22s mean %+6.3f fF %+6.2f%%  node %+6.3f  mon4 %+6.3f  area %+6.2f um2 %+6.3f%%  drc %s" \
+            [dict get $row name] $meanError $meanShare $nodeError $monitorError $areaError $areaShare [dict get $row drc]]
         puts "layout [dict get $row name] [dict get $row role] [changes $row]"
     }
     puts "end"

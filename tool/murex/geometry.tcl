@@ -14,7 +14,7 @@ namespace eval ::murex::geometry {
     variable modelKeys {
         field_ff_per_um strap_ff spine_ff_per_um constant_ff
         offset_n0_ff offset_n1_ff offset_n2_ff offset_n3_ff offset_n4_ff
-        mon0_ff mon1_ff mon2_ff mon3_ff mon4_ff out_ff
+        mon0_ff mon1_ff mon2_ff mon3_ff mon4_ff mon4_track_ff_per_um mon4_foot_ff_per_um out_ff
         margin_x_um margin_y_um
     }
 }
@@ -70,15 +70,23 @@ proc ::murex::geometry::Draw {root params} {
             size [$child eval {set ::dcde_size}] \
             diff_space [$child eval {set ::rule(diff_space)}]]
 
-        # dco outline; its shapes are not needed
+        # dco outline and its m2 and m3 routes
         if {[catch {$child eval [list source [file join $root layout dco.tcl]]} message]} {
             error "layout/dco.tcl cannot be read: $message"
         }
-        $child eval {proc rect args {}}
+        $child eval {
+            set ::routes {}
+            proc rect {layer x0 y0 x1 y1} {
+                if {$layer in {m2 m3}} {
+                    lappend ::routes [list $layer [on_grid $x0] [on_grid $y0] [on_grid $x1] [on_grid $y1]]
+                }
+            }
+        }
         if {[catch {$child eval draw_dco} message]} {
             error "layout/dco.tcl cannot draw this parameter set: $message"
         }
         dict set drawing dco_size [$child eval {set ::dco_size}]
+        dict set drawing routes [$child eval {set ::routes}]
     } finally {
         interp delete $child
     }
@@ -260,6 +268,21 @@ proc ::murex::geometry::measure {root params} {
         }
     }
 
+    # monitor route of the last column (x4, mirrored second from the left) to
+    # the buffer: the m3 track under the gap and the m2 stack up to it
+    set monitorTrack [expr {$y(gap) - 2.65}]
+    set monitorX [expr {2 * $width - $x(mon)}]
+    set track 0.0
+    set stack 0.0
+    foreach shape [dict get $drawing routes] {
+        lassign $shape layer x0 y0 x1 y1
+        if {$layer eq "m3" && abs(($y0 + $y1) / 2.0 - $monitorTrack) < 1e-3} {
+            set track [expr {max($track, $x1 - $x0)}]
+        } elseif {$layer eq "m2" && abs(($x0 + $x1) / 2.0 - $monitorX) < 1e-3} {
+            set stack [expr {max($stack, $y1 - $y0)}]
+        }
+    }
+
     lassign [dict get $drawing dco_size] dcoWidth dcoHeight
     set result [dict create \
         pitch_um [Round $pitch] \
@@ -272,7 +295,10 @@ proc ::murex::geometry::measure {root params} {
         spine_um [Round $spine] \
         column_width_um $width \
         column_height_um $height \
-        pullup_step_um [Round $pullupStep]]
+        foot_height_um [Round $y(tap0)] \
+        pullup_step_um [Round $pullupStep] \
+        monitor_track_um [Round $track] \
+        monitor_stack_um [Round $stack]]
     foreach part {foot coarse fine} {
         dict set result ${part}_span_um [Round [Farthest $diffusion($part) $centres]]
     }
@@ -348,7 +374,7 @@ proc ::murex::geometry::readModel {path} {
 proc ::murex::geometry::wiring {model geometry} {
     variable ringNets
     variable otherNets
-    foreach key {ring_field_um straps spine_um} {
+    foreach key {ring_field_um straps spine_um monitor_track_um foot_height_um} {
         if {![dict exists $geometry $key]} {
             error "the geometry lacks $key"
         }
@@ -364,6 +390,9 @@ proc ::murex::geometry::wiring {model geometry} {
     foreach net $otherNets {
         dict set result $net [dict get $model ${net}_ff]
     }
+    dict set result mon4 [expr {[dict get $model mon4_ff] \
+        + [dict get $model mon4_track_ff_per_um] * [dict get $geometry monitor_track_um] \
+        + [dict get $model mon4_foot_ff_per_um] * [dict get $geometry foot_height_um]}]
     return $result
 }
 
