@@ -333,6 +333,7 @@ proc ::murex::geometry::readModel {path} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
+        regsub {\s+#.*$} $line {} line
         if {$ended} {
             error "$path:$lineno: text after end"
         }
