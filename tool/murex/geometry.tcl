@@ -225,9 +225,8 @@ proc ::murex::geometry::measure {root params} {
         }
     }
 
-    # coarse rows: pitch as the mean step between varactor strips of a group,
-    # which the grid makes uneven for some widths, and the
-    # step of the first pull-up above the row's lowest diffusion
+    # Coarse rows. The pitch is the mean step between the varactor strips of a
+    # group, because the grid makes single steps uneven for some widths.
     set strips [lsort -real -unique [lmap shape $by(ndiff) {
         lassign $shape - x0 y0
         if {abs($x0 - $x(cv)) > 1e-6 || $y0 < $y(tap0) || $y0 > $tap1} continue
@@ -268,19 +267,18 @@ proc ::murex::geometry::measure {root params} {
         }
     }
 
-    # monitor route of the last column (x4, mirrored second from the left) to
-    # the buffer: the m3 track under the gap and the m2 stack up to it
+    # Monitor track of x4 to the buffer, on m3 under the gap. It is found by
+    # the place that layout/dco.tcl gives it, so a moved track is an error.
     set monitorTrack [expr {$y(gap) - 2.65}]
-    set monitorX [expr {2 * $width - $x(mon)}]
     set track 0.0
-    set stack 0.0
     foreach shape [dict get $drawing routes] {
         lassign $shape layer x0 y0 x1 y1
         if {$layer eq "m3" && abs(($y0 + $y1) / 2.0 - $monitorTrack) < 1e-3} {
             set track [expr {max($track, $x1 - $x0)}]
-        } elseif {$layer eq "m2" && abs(($x0 + $x1) / 2.0 - $monitorX) < 1e-3} {
-            set stack [expr {max($stack, $y1 - $y0)}]
         }
+    }
+    if {$track == 0} {
+        error "layout/dco.tcl draws no m3 monitor track at y [format %.3f $monitorTrack] um"
     }
 
     lassign [dict get $drawing dco_size] dcoWidth dcoHeight
@@ -297,8 +295,7 @@ proc ::murex::geometry::measure {root params} {
         column_height_um $height \
         foot_height_um [Round $y(tap0)] \
         pullup_step_um [Round $pullupStep] \
-        monitor_track_um [Round $track] \
-        monitor_stack_um [Round $stack]]
+        monitor_track_um [Round $track]]
     foreach part {foot coarse fine} {
         dict set result ${part}_span_um [Round [Farthest $diffusion($part) $centres]]
     }
