@@ -31,7 +31,7 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
 | layout/ | Magic scripts that draw dcde and dco from the parameter file |
 | scripts/ | build scripts, such as the netlist resolution, and the scripts that run benches outside signoff |
 | signoff/ | the signoff configuration and its pending list |
-| tool/ | the murex Tcl package: the sizing tool murex-tune (characterisation, fit, prediction, proof, the chain comparison and the switch comparison), parameter files, the netlist and bank-node checks, the wiring summary of an extracted netlist and the chain's choice of codes |
+| tool/ | the murex Tcl package: the sizing tool murex-tune (characterisation, fit, prediction, proof, the chain comparison and the switch comparison), parameter files, the netlist and bank-node checks, the wiring summary of an extracted netlist, the chain's choice of codes, and the column geometry with the wiring, area and DRC limits fitted on extracted layouts, described in the note "Ring wiring and area against the column geometry" |
 | bin/ | the murex-tune launcher |
 | benches/ | the signoff benches, study decks of the extracted ring and the review decks |
 | tests/ | the test suite, its input cases and its known misses |
