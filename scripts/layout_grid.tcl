@@ -32,8 +32,11 @@ set channel [open [lindex $argv 0] r]
 set lines [split [read $channel] \n]
 close $channel
 
+set model [::murex::geometry::readModel [file join $root tool murex layout_model.txt]]
 set total 0
 set agreed 0
+set seconds 0.0
+set ranges [dict create]
 set outcomes [dict create]
 set disagreements {}
 foreach line $lines {
@@ -52,7 +55,19 @@ foreach line $lines {
             default {dict set sizes $key $value}
         }
     }
-    set verdict [::murex::geometry::drawable [::murex::geometry::measure $root [sizeSet $sizes]]]
+    set start [clock microseconds]
+    set geometry [::murex::geometry::measure $root [sizeSet $sizes]]
+    set seconds [expr {$seconds + ([clock microseconds] - $start) / 1e6}]
+    set verdict [::murex::geometry::drawable $geometry]
+    if {$verdict eq ""} {
+        set wiring [::murex::geometry::wiring $model $geometry]
+        set mean [expr {([dict get $wiring n0] + [dict get $wiring n1] + [dict get $wiring n2] \
+            + [dict get $wiring n3] + [dict get $wiring n4]) / 5.0}]
+        foreach {name value} [list mean_ring_ff $mean mon4_ff [dict get $wiring mon4] \
+                                  area_um2 [::murex::geometry::area $model $geometry]] {
+            dict lappend ranges $name $value
+        }
+    }
     set predicted [expr {$verdict eq "" ? "pass" : [lindex [split $verdict :] 0]}]
     set found [lsort -unique [lmap rule [split $rules ,] {lindex [split [lindex [split $rule /] 1] :] 0}]]
     incr total
@@ -72,6 +87,10 @@ foreach line $lines {
 }
 
 puts "$total sets, drawable agrees with the DRC on $agreed"
+puts [format "measure took %.0f ms a set" [expr {1000.0 * $seconds / max($total, 1)}]]
+dict for {name values} $ranges {
+    puts [format "drawable sets: %s from %.2f to %.2f" $name [tcl::mathfunc::min {*}$values] [tcl::mathfunc::max {*}$values]]
+}
 puts "w_csw w_cpu: DRC outcomes over the other sizes"
 dict for {key values} $outcomes {
     set counts {}
