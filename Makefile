@@ -10,10 +10,16 @@ NETLIST := build/netlist/dco.spice
 PAPER_NETLIST := build/netlist/dcde_paper.spice
 LAYOUT_SOURCES := layout/build.tcl layout/draw.tcl layout/dcde.tcl layout/dco.tcl tool/murex/param.tcl
 
-.PHONY: all netlist layout test signoff review study fit proof proof-extracted clean
+.PHONY: all dco size netlist layout test signoff review study fit proof proof-extracted clean
 
-all: netlist layout
+# The main job: size the DCO, write its parameter file and sign off its
+# layout, ending with the sized figures.
+all: dco
+
+dco: size
+	$(MAKE) netlist layout
 	signoff run signoff/dco.toml --only drc,lvs,pex
+	@cat build/size/figures.txt
 
 netlist: $(NETLIST) $(PAPER_NETLIST)
 
@@ -85,3 +91,9 @@ review: netlist
 	scripts/run_deck.sh benches/review/ring.sp ring_tt tt 27
 	scripts/run_deck.sh benches/review/ring.sp ring_ss_hot ss 125
 	scripts/run_deck.sh benches/review/ring.sp ring_ff_cold ff -40
+
+# SIZING
+# Rounds of search, drawing, extraction and check (scripts/size_dco.sh), which
+# write cells/dco.param, cells/dco.size and benches/expected.
+size:
+	scripts/size_dco.sh

@@ -3,8 +3,9 @@
 # Runs a bench deck of benches/ outside signoff, in build/review/RUN: the
 # kit's models at PROCESS, the temperature, vdd = 1.2 and the cells of NETLIST
 # go before the deck, $ROOT becomes the project's folder, and each NAME=VALUE
-# replaces the value of the deck's .csparam NAME. scripts/run_deck.sh then
-# runs it and prints its figures.
+# replaces the value of the deck's .csparam NAME, or of an expected frequency
+# that benches/expected sets, after the deck has read it. scripts/run_deck.sh
+# then runs it and prints its figures.
 set -euo pipefail
 
 if [ $# -lt 5 ]; then
@@ -40,11 +41,14 @@ mkdir -p "$run"
 } > "$run/bench.sp"
 for pair in "$@"; do
     parameter=${pair%%=*}
-    if ! grep -q "^\.csparam $parameter = " "$run/bench.sp"; then
-        echo "run_bench.sh: $deck has no .csparam $parameter" >&2
+    if grep -q "^\.csparam $parameter = " "$run/bench.sp"; then
+        sed -i "s|^\.csparam $parameter = .*|.csparam $parameter = ${pair#*=}|" "$run/bench.sp"
+    elif grep -q "^let $parameter = " "$root/benches/expected" && grep -q "^expected$" "$run/bench.sp"; then
+        sed -i "s|^expected$|expected\nlet $parameter = ${pair#*=}|" "$run/bench.sp"
+    else
+        echo "run_bench.sh: $deck has no .csparam $parameter, and benches/expected sets no $parameter" >&2
         exit 1
     fi
-    sed -i "s|^\.csparam $parameter = .*|.csparam $parameter = ${pair#*=}|" "$run/bench.sp"
 done
 
 exec "$root/scripts/run_deck.sh" "$run/bench.sp" "$name"

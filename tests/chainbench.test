@@ -53,11 +53,15 @@ test chainbench-report {the bench prints the chain of the same codes that the mo
         [expr {[llength [lsearch -all $lines {overlap_mhz = *}]] > 2}] [string match "*band 1*" [dict get $run out]]
 } -result {0 1 1 1}
 
-test chainbench-first-floor {the first code runs with the start floor of 35 MHz at a 100 ps step} -body {
+# The start floor is 0.7 of the slowest frequency that benches/expected
+# gives, and the step is its chain step.
+test chainbench-first-floor {the first code runs with the start floor and the step of benches/expected} -body {
     set run [chainBench]
     regexp -line {^ring_period (\S+) (\S+)$} [dict get $run log] -> floor step
-    list [expr {abs($floor - 35e6) < 1}] $step
-} -result {1 100e-12}
+    regexp -line {^let chain_floor = (\S+)$} [readText benches/expected] -> slowest
+    regexp -line {^let chain_step = (\S+)$} [readText benches/expected] -> chainStep
+    list [expr {abs($floor - 0.7 * $slowest) < 1}] [expr {$step == $chainStep}]
+} -result {1 1}
 
 test chainbench-code-bits {the bits of band 1 coarse 31 fine 0 and of band 0 coarse 31 fine 16 are set as the code says} -body {
     set run [chainBench]

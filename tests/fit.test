@@ -10,10 +10,11 @@ foreach {name value} {PDK_ROOT /opt/pdk PDK sky130A} {
 set corners {tt ss_hot ff_cold}
 set runs [file join $scratch runs]
 
-# One run of every corner, shared by the tests below
+# One run of every corner at the reference sizes, the first cut whose figures
+# the reviews and the budget note give, shared by the tests below
 set characterised {}
 foreach corner $corners {
-    set result [runScript bin/murex-tune characterise --corner $corner --out $runs]
+    set result [runScript bin/murex-tune characterise --corner $corner --out $runs --params cells/reference.param]
     if {[dict get $result status] != 0} {
         puts stderr "characterise $corner failed: [dict get $result err]"
     } else {
@@ -176,7 +177,7 @@ test fit-least-squares-singular {sizes that do not separate the terms fail} -bod
 } -returnCodes error -result "the fit is singular: the sizes do not separate its terms"
 
 # KIT LIMITS OF THE DEVICES
-set params [::murex::param::read cells/dco.param]
+set params [::murex::param::read cells/reference.param]
 
 proc deviceLine {model w l} {
     ::murex::devices::line x d g s b $model $w $l single $::params
@@ -229,14 +230,15 @@ test fit-deck-params {a missing parameter or an odd finger count fails} -body {
 
 test fit-geometry-as-drawn {the tool writes the fine varactor, a segment device and a coarse finger as the netlist does} -body {
     set text [readText build/netlist/dco.spice]
+    set sized [::murex::param::read cells/dco.param]
     set result {}
     foreach {subckt instance model w l style nf} {
         funit xvar sky130_fd_pr__nfet_01v8_lvt w_fvar l_fvar single 1
         segment xen sky130_fd_pr__nfet_01v8_lvt wn_en l_inv strip nf_seg
         cunit xva sky130_fd_pr__nfet_01v8_lvt w_cvar l_cvar paired 1
     } {
-        set fingers [expr {[string is integer $nf] ? $nf : int([dict get $params $nf])}]
-        set line [::murex::devices::line x d g s b $model [dict get $params $w] [dict get $params $l] $style $params $fingers]
+        set fingers [expr {[string is integer $nf] ? $nf : int([dict get $sized $nf])}]
+        set line [::murex::devices::line x d g s b $model [dict get $sized $w] [dict get $sized $l] $style $sized $fingers]
         set written [dict create]
         foreach {match name value} [regexp -all -inline {(\w+)=(\S+)} $line] {
             dict set written $name $value

@@ -1,7 +1,7 @@
 source [file join [file dirname [info script]] support.tcl]
 package require murex::geometry
 
-set landed [::murex::param::read cells/dco.param]
+set landed [::murex::param::read cells/reference.param]  ;# the first cut, the layout the model calls landed
 set fixture [::murex::geometry::readModel tests/cases/layout_model.txt]
 
 proc sized {args} {

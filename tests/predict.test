@@ -187,7 +187,7 @@ test predict-params-fine-width {a parameter file with another fine varactor widt
 
 test predict-params-inverter {a fit made at another base inverter width than the parameter file's is refused} -body {
     set path [file join $scratch real-wide.param]
-    writeText $path [string map {"wn_base = 0.70" "wn_base = 1.40"} [readText cells/dco.param]]
+    writeText $path [string map {"wn_base = 0.70" "wn_base = 1.40"} [readText cells/reference.param]]
     set fit [file join $scratch fits recorded.json]
     writeText $fit [string map {"\"w_fvar\": 0.42," "\"w_fvar\": 0.42, \"wn_base\": 0.7,"} [readText $fixture]]
     refused [predict $fit --params $path] "murex-tune: corner tt of the fit was characterised with wn_base = 0.7, but the parameter file has 1.4"

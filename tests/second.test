@@ -27,9 +27,11 @@ proc netlist {} {
     once netlist makeNetlist
 }
 
+# The decks of tests/cases/second are drawn at the reference sizes, the first
+# cut of the stage, so the netlist and the fit they are held against are too.
 proc makeNetlist {} {
     set out [file join $::scratch second dco.spice]
-    set run [runScript scripts/netlist.tcl cells/dco.param cells/dco.spice $out]
+    set run [runScript scripts/netlist.tcl cells/reference.param cells/dco.spice $out]
     if {[dict get $run status] != 0} {
         error "scripts/netlist.tcl failed: [dict get $run err]"
     }
@@ -43,7 +45,7 @@ proc tuned {} {
 
 proc makeFit {} {
     set out [file join $::scratch second tune]
-    foreach command [list [list characterise --corner tt --out $out] [list fit $out --corners tt]] {
+    foreach command [list [list characterise --corner tt --out $out --params cells/reference.param] [list fit $out --corners tt]] {
         set run [runScript bin/murex-tune {*}$command]
         if {[dict get $run status] != 0} {
             error "murex-tune [lindex $command 0] failed: [dict get $run err]"

@@ -73,15 +73,20 @@ test size-rank-orders {the greatest least margin goes first in both orders} -bod
 } -result {{{80 5000} {88 4000}} {{80 5000} {88 4000}}}
 
 # Least margins 0.05 and 0.047 lie within the tie of 0.005, so the smaller
-# area goes first. With equal areas the grid's order stands.
-test size-rank-tie {a tie goes to the smaller area, then to the grid's order} -body {
+# area goes first. With equal areas the greater least margin goes first, and
+# with equal margins too the grid's order stands.
+test size-rank-tie {a tie goes to the smaller area, then to the greater least margin, then to the grid's order} -body {
     set small [entry 85.3 4000]
     set large [entry 85 5000]
-    set first [entry 85 4500]
-    set second [entry 85.1 4500]
+    set better [entry 85 4500]
+    set worse [entry 85.1 4500]
+    set first [entry 85.2 4200]
+    set second [entry 85.2 4200]
+    dict set second name second
     list [names [::murex::size::rank [list $small $large]]] [names [::murex::size::rank [list $large $small]]] \
+        [names [::murex::size::rank [list $better $worse]]] [names [::murex::size::rank [list $worse $better]]] \
         [names [::murex::size::rank [list $first $second]]] [names [::murex::size::rank [list $second $first]]]
-} -result {{{85.3 4000} {85 5000}} {{85.3 4000} {85 5000}} {{85 4500} {85.1 4500}} {{85.1 4500} {85 4500}}}
+} -result {{{85.3 4000} {85 5000}} {{85.3 4000} {85 5000}} {{85 4500} {85.1 4500}} {{85 4500} {85.1 4500}} {{85.2 4200} second} {second {85.2 4200}}}
 
 # BAND 0 TOP
 # A made-up table: f = top_b / (1 + 0.03 coarse + 0.004 fine), current
@@ -199,5 +204,99 @@ test size-table-garbled {a sizing table with an unknown line or no searched figu
     writeText $path "fit x\nlimits y\nparams z\nstate searched\nsize wn_base 0.7\n"
     list {*}$garbled [catch {::murex::size::readTable $path} message] $message
 } -match glob -result {1 {*:6: cannot parse "width 3"} 1 {sizing table * holds no searched figures}}
+
+# COMMAND
+# A grid of two candidates around the reference, run through bin/murex-tune.
+set smallGrid [file join $scratch grid_small.txt]
+writeText $smallGrid "wn_base 0.70 0.77\n"
+
+proc sizeRun {args} {
+    runScript bin/murex-tune size {*}$args
+}
+
+proc refusedRun {run pattern} {
+    list [dict get $run status] [string match $pattern [dict get $run err]]
+}
+
+test size-command {a small grid prints both candidates ranked and writes a table that reads back} -body {
+    set table [file join $scratch table.txt]
+    set run [sizeRun $fixture --params cells/reference.param --grid $smallGrid --out $table]
+    set ranked [lsearch -all -inline -regexp [split [dict get $run out] \n] {^\s+[0-9]+ }]
+    set entry [::murex::size::readTable $table]
+    list [dict get $run status] [llength $ranked] [dict get $entry state] [dict exists $entry sizes wp_base] \
+        [expr {[dict get $entry sizes wp_base] == 2 * [dict get $entry sizes wn_base]}]
+} -result {0 2 searched 1 1}
+
+test size-no-candidate {a limits file that no candidate meets is refused} -body {
+    set limits [file join $scratch limits_high.toml]
+    writeText $limits [string map {"min = 150\n" "min = 1000\n"} [readText signoff/dco.limits.toml]]
+    refusedRun [sizeRun $fixture --params cells/reference.param --grid $smallGrid --limits $limits] \
+        {*no candidate of the grid meets every limit*fastest_mhz*}
+} -result {1 1}
+
+test size-missing-fit {a missing fit fails} -body {
+    refusedRun [sizeRun [file join $scratch nofit.json] --grid $smallGrid] {*fit file * does not exist}
+} -result {1 1}
+
+test size-garbled-fit {a garbled fit fails} -body {
+    set path [file join $scratch garbled_fit.json]
+    writeText $path [string range [readText $fixture] 0 500]
+    refusedRun [sizeRun $path --grid $smallGrid] {*fit file * is not JSON}
+} -result {1 1}
+
+test size-missing-limits {a missing limits file fails} -body {
+    refusedRun [sizeRun $fixture --grid $smallGrid --limits [file join $scratch nolimits.toml]] {*limits file * does not exist}
+} -result {1 1}
+
+test size-garbled-limits {a limits file that is not TOML fails} -body {
+    set path [file join $scratch garbled.toml]
+    writeText $path "\[\[spec\]\nname = \n"
+    refusedRun [sizeRun $fixture --grid $smallGrid --limits $path] {*cannot be read as TOML*}
+} -result {1 1}
+
+test size-limits-row-missing {a limits file without the current row fails} -body {
+    set path [file join $scratch no_current.toml]
+    writeText $path [regsub {\[\[spec\]\]\nname = "current".*?\n\n} [readText signoff/dco.limits.toml] {}]
+    refusedRun [sizeRun $fixture --grid $smallGrid --limits $path] {*the limits file has no max of row current}
+} -result {1 1}
+
+test size-nokit {the kit nokit fails} -body {
+    refusedRun [sizeRun $fixture --grid $smallGrid --pdk nokit] {*process kit nokit is not under*}
+} -result {1 1}
+
+test size-grid-outside-command {a grid width of 0.41 um fails in the command} -body {
+    set grid [file join $scratch grid_narrow.txt]
+    writeText $grid "w_fvar 0.41\n"
+    refusedRun [sizeRun $fixture --grid $grid] {*w_fvar = 0.41 um lies under the least lvt width*}
+} -result {1 1}
+
+# WRITE
+# The parameter file of a table, read back by murex::param and by the layout
+# code (its stubbed drawing in murex::geometry), gives the table's sizes.
+test size-write-readback {write's parameter file reads back with the table's sizes in the parameter reader and the layout} -body {
+    package require murex::geometry
+    set table [file join $scratch table.txt]
+    set params [file join $scratch written.param]
+    set run [runScript bin/murex-tune write $table --candidate --params-out $params]
+    set sizes [dict get [::murex::size::readTable $table] sizes]
+    set read [::murex::param::read $params]
+    set same 1
+    dict for {name value} $sizes {
+        if {abs([dict get $read $name] - $value) > 1e-9} {
+            set same 0
+        }
+    }
+    set drawn [::murex::geometry::measure $root $read]
+    set fromTable [::murex::geometry::measure $root $sizes]
+    list [dict get $run status] $same [string match "* Generated by murex-tune write*" [lindex [split [readText $params] \n] 0]] \
+        [expr {$drawn eq $fromTable}]
+} -result {0 1 1 1}
+
+test size-write-unchecked {write refuses a table that has not been checked, unless asked for the candidate only} -body {
+    set run [runScript bin/murex-tune write [file join $scratch table.txt] --wiring x.spice \
+        --params-out [file join $scratch never.param]]
+    list [dict get $run status] [string match "*has not been checked on its drawn candidate" [dict get $run err]] \
+        [file exists [file join $scratch never.param]]
+} -result {1 1 0}
 
 finish

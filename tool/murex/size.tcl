@@ -436,7 +436,8 @@ proc ::murex::size::refusal {margins} {
 }
 
 # A searched table is accepted on its drawn candidate when every limit still
-# holds and the least margin has not fallen. Returns the reason it is not.
+# holds and the least margin has not fallen by more than the table's
+# rounding. Returns the reason it is not.
 proc ::murex::size::accept {searched checked} {
     set refusal [refusal [dict get $checked margins]]
     if {$refusal ne ""} {
@@ -444,7 +445,7 @@ proc ::murex::size::accept {searched checked} {
     }
     lassign [leastMargin [dict get $searched margins]] before beforeName
     lassign [leastMargin [dict get $checked margins]] after afterName
-    if {$after < $before - 1e-9} {
+    if {$after < $before - 1e-8} {
         return [format "the drawn candidate lost margin, %+.2f%% (%s) against %+.2f%% (%s) searched" \
             [expr {100 * $after}] $afterName [expr {100 * $before}] $beforeName]
     }
@@ -463,7 +464,8 @@ proc ::murex::size::leastMargin {margins} {
 
 # Kept candidates from the greatest least margin down. Least margins within
 # tie of the best are equal, and among them the smaller area goes first, then
-# the grid's order. The rest follow by least margin.
+# the greater least margin, then the grid's order. The rest follow by least
+# margin.
 proc ::murex::size::rank {entries} {
     variable tie
     set keyed {}
@@ -484,7 +486,7 @@ proc ::murex::size::rank {entries} {
             lappend rest $item
         }
     }
-    set tied [lsort -real -index 1 [lsort -integer -index 2 $tied]]
+    set tied [lsort -real -index 1 [lsort -real -decreasing -index 0 [lsort -integer -index 2 $tied]]]
     set result {}
     foreach item [concat $tied $rest] {
         lappend result [lindex $item 3]
@@ -492,12 +494,49 @@ proc ::murex::size::rank {entries} {
     return $result
 }
 
+# PARAMETER FILE
+# The lines of the reference parameter file with every .param set to the
+# value of SIZES, its leading comment replaced by HEADER.
+proc ::murex::size::paramLines {reference sizes header} {
+    set channel [open $reference r]
+    set text [read $channel]
+    close $channel
+    set lines $header
+    set written {}
+    set leading 1
+    foreach line [split [string trimright $text] \n] {
+        if {$leading && [string match {[*]*} $line]} {
+            continue
+        }
+        set leading 0
+        if {[regexp -nocase {^(\.param\s+)([A-Za-z_][A-Za-z0-9_]*)(\s*=\s*)(\S+)(.*)$} $line -> lead name equals value tail]} {
+            set name [string tolower $name]
+            if {![dict exists $sizes $name]} {
+                error "the sizes have no $name of $reference"
+            }
+            set size [dict get $sizes $name]
+            if {![string is double -strict $value] || $value != $size} {
+                set value [format %g $size]
+            }
+            set line "$lead$name$equals$value$tail"
+            lappend written $name
+        }
+        lappend lines $line
+    }
+    dict for {name value} $sizes {
+        if {$name ni $written} {
+            error "the size $name is not in $reference"
+        }
+    }
+    return $lines
+}
+
 # TABLE
 # A sizing table: a header line, then key lines. size writes it with the
 # searched figures, and check adds the figures of the drawn candidate.
 proc ::murex::size::writeTable {path header entry} {
     set lines [list "# $header"]
-    foreach key {fit limits params grid state checkfit} {
+    foreach key {fit limits params grid anchor state checkfit} {
         if {[dict exists $entry $key]} {
             lappend lines "$key [dict get $entry $key]"
         }
@@ -511,7 +550,7 @@ proc ::murex::size::writeTable {path header entry} {
         }
         set figures [dict get $entry $stage figures]
         dict for {name margin} [dict get $entry $stage margins] {
-            lappend lines [format "%s %s %.6g %.6f %.6f" $stage $name [dict get $margin value] \
+            lappend lines [format "%s %s %.10g %.10g %.10g" $stage $name [dict get $margin value] \
                 [dict get $margin aim] [dict get $margin limit]]
         }
         foreach key {lag_share band0_top_over_target_pct wiring_ff} {
@@ -549,7 +588,7 @@ proc ::murex::size::readTable {path} {
         set words [regexp -all -inline {\S+} $line]
         set key [lindex $words 0]
         switch -- $key {
-            fit - limits - params - grid - state - checkfit {
+            fit - limits - params - grid - anchor - state - checkfit {
                 if {[llength $words] != 2} {
                     error "$path:$lineno: $key takes one value"
                 }
