@@ -11,7 +11,6 @@ cd "$(dirname "$0")/.."
 out=build/layout_model
 results=$out/results.txt
 model=tool/murex/layout_model.txt
-magicrc=${PDK_ROOT:-/opt/pdk}/${PDK:-sky130A}/libs.tech/magic/${PDK:-sky130A}.magicrc
 held_out=nf_cvar_4_w_csw_0.52
 
 # layout names and their parameter changes
@@ -43,16 +42,6 @@ if [ -n "$(git status --porcelain --untracked-files=no -- cells layout scripts t
 fi
 commit=$(git rev-parse --short HEAD)
 mkdir -p "$out"
-
-cat > "$out/bbox.tcl" <<'EOF'
-gds read build/gds/dco.gds
-load dco
-select top cell
-units microns
-lassign [box values] x0 y0 x1 y1
-puts [format "bbox %.3f %.3f" [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
-quit -noprompt
-EOF
 
 one_line() {
     tr '\n' ' ' | tr -s ' ' | sed 's/"/'"'"'/g; s/ $//'
@@ -99,7 +88,7 @@ for layout in "${layouts[@]}"; do
     [ "$name" = "$held_out" ] && role=held_out
     line="$name role=$role changes=${changes// /,}"
 
-    # drawing, geometry and the GDS box
+    # drawing and geometry
     built=$params
     if ! make -B MUREX_PARAMS="$params" MUREX_GDS=build/gds netlist layout >> "$log" 2>&1; then
         echo "layout_model.sh: $name cannot be drawn, see $log" >&2
@@ -108,8 +97,7 @@ for layout in "${layouts[@]}"; do
     fingers=$(sed -n 's/^\.param[[:space:]]\+nf_cvar[[:space:]]*=[[:space:]]*\([0-9]*\).*/\1/p' "$params")
     [ "$fingers" = 2 ] || tclsh scripts/layout_model.tcl fingers build/netlist/dco.spice "$fingers"
     geometry=$(tclsh scripts/layout_model.tcl measure "$params")
-    read -r _ gds_width gds_height < <(magic -dnull -noconsole -rcfile "$magicrc" "$out/bbox.tcl" 2>> "$log" | grep '^bbox')
-    line="$line $geometry gds_width=$gds_width gds_height=$gds_height"
+    line="$line $geometry"
 
     # drc, lvs and the area as signoff reports it
     signoff run -j 2 signoff/dco.toml --only drc,lvs > "$out/$name.signoff" 2>&1 || true
