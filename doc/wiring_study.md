@@ -67,7 +67,7 @@ The models are these. Every ring node carries the mean model plus its own offset
 
 ## Fit of the models
 
-`scripts/layout_model.sh` was run at commit bec5726 and took 195 s for 19 layouts, on a machine busy with simulations. Each layout is drawn, checked by `signoff run -j 2 signoff/dco.toml --only drc,lvs`, which also reports the area, and extracted by `signoff extract signoff/dco.toml dco`. The script then writes tool/murex/layout_model.txt and restores the landed layout in build/. Note that cells/dco.spice writes two varactor fingers a coarse unit whatever nf_cvar says, so an nf_cvar 4 layout fails LVS and cannot be extracted. The script adds a copy of the pair to the built netlist of such a layout.
+`scripts/layout_model.sh` was run at commit 0d0fa53 and took 190 s for 19 layouts, on a machine busy with simulations. A run at bec5726 gave the same constants to the last digit. Each layout is drawn, checked by `signoff run -j 2 signoff/dco.toml --only drc,lvs`, which also reports the area, and extracted by `signoff extract signoff/dco.toml dco`. The script then writes tool/murex/layout_model.txt and restores the landed layout in build/. Note that cells/dco.spice writes two varactor fingers a coarse unit whatever nf_cvar says, so an nf_cvar 4 layout fails LVS and cannot be extracted. The script adds a copy of the pair to the built netlist of such a layout.
 
 | Constant | Value |
 |---|---|
