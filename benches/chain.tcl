@@ -26,8 +26,29 @@ foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
     }
 }
 set supply $env(SIGNOFF_VDD)
-set step 100e-12                        ;# every printed code lies under about 170 MHz
-set floorStart 35.0                     ;# MHz, before any code is measured
+
+# EXPECTED FREQUENCIES
+# murex-tune write puts the sized ring's slowest predicted frequency and the
+# step for the fastest code that the chain would measure into benches/expected.
+set expected [dict create]
+set expectedFile [file join $root benches expected]
+if {[catch {open $expectedFile r} channel]} {
+    fail "cannot read $expectedFile: $channel"
+}
+foreach line [split [read $channel] \n] {
+    if {[regexp {^let\s+([a-z_]+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+        dict set expected $name $value
+    }
+}
+close $channel
+foreach name {chain_floor chain_step} {
+    if {![dict exists $expected $name] || ![string is double -strict [dict get $expected $name]]
+            || [dict get $expected $name] <= 0} {
+        fail "$expectedFile gives no positive $name"
+    }
+}
+set step [dict get $expected chain_step]
+set floorStart [expr {0.7 * [dict get $expected chain_floor] / 1e6}]  ;# MHz, before any code is measured
 set low [expr {[info exists env(CHAIN_LOW)] ? $env(CHAIN_LOW) : 100.0}]
 set high [expr {[info exists env(CHAIN_HIGH)] ? $env(CHAIN_HIGH) : 150.0}]
 

@@ -10,18 +10,15 @@ xdco vdd vss band band code code code code code
 cload out 0 100f
 .ic v(xdco.n0)=0
 .csparam supply = {vdd}
-* expected frequencies: the lowest over the corners
-.csparam expect_fast = 180e6
-.csparam expect_slow = 50e6
 .csparam floor_share = 0.7
-* steps from the step-halving test: about 64 points a period or more
-.csparam step_fast = 50e-12
-.csparam step_slow = 100e-12
 
 .control
 set num_threads=1
 set sourcepath = ( $ROOT/benches )
 save out vdd
+
+* expected frequencies and steps of the sized ring, written by murex-tune write
+expected
 
 * FASTEST CODE: band 2, coarse and fine 0
 let floor = floor_share * expect_fast

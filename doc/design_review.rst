@@ -8,7 +8,8 @@ of nfet varactors. Every bank node has an nfet_01v8_lvt switch to vss and a
 pfet_01v8_lvt pull-up to vdd on the same control bit, and all five stages
 share one control word. The first table keeps every finding of the design
 reviews of the plan (R1 to R15 of the first plan, R16 to R20 of the band
-stage and R21 to R24 of the plan's third revision), the second every finding
+stage, R21 to R24 of the plan's third revision and R25 to R32 of the review
+of the sizing step's changes), the second every finding
 of the second review's short runs, each with the test or run that covers it and the state of that test
 in this landing. The figures in the failing cases are the reviews' own, from
 their short runs of single devices and small rings.
@@ -342,11 +343,16 @@ run that covers each one in this landing:
      - A geometric wiring model from the drawing rules, checked on a layout
        it was not fitted on. The chosen candidate is characterised, drawn,
        extracted and predicted again before ``write`` accepts it.
-     - ``predict --wiring`` already takes each node's wiring from an
-       extracted netlist (predict.test). The wiring model, size's test of a
-       wider switch and the extracted figures of the sized DCO come with
-       the sizing issue.
-     - to come (sizing)
+     - The wiring model of tool/murex/layout_model.txt takes ring poly
+       over field, strap crossings and spine length from the drawing code
+       and is checked on a layout it was not fitted on, nf_cvar 4 with
+       w_csw 0.52 um (geometry.test, and the note "Ring wiring and area
+       against the column geometry"). ``check`` predicts the drawn
+       candidate again from its own fit and extracted wiring and refuses a
+       table that lost margin (size-accept in size.test). In the sizing
+       run the first round's table lost 0.16 points and was refused
+       ("Sizing").
+     - covered
    * - R23
      - high
      - At tt band 0 tops out at 127.4 MHz, 1.9% over 125 MHz, and band 1
@@ -367,9 +373,11 @@ run that covers each one in this landing:
        4afefde), and the crowbar term carries that error ("Model proof").
        The 8% rule comes with ``size``, and the fine-bench case with the
        fine bench.
-     - partly covered (the crowbar term is built and measured and reads
-       37% high against the extracted ring. The rule and the fine-bench
-       case are to come)
+       The crowbar path was then changed to the lagged one of R31, and on
+       the schematic proof list the current reads -3.1 to +0.1% against the
+       ring (prove-fixed-current in prove.test). size applies the 8% rule
+       (size-band-top in size.test).
+     - partly covered (the fine-bench case comes with the fine bench)
    * - R24
      - medium
      - The chain's end overlaps compare one code with 100 or 150 MHz, so
@@ -386,6 +394,104 @@ run that covers each one in this landing:
        chain case with its low end just above 100 MHz over P2 and just
        below it over P1 comes with the sparse chain.
      - partly covered (the P1 chain and its case come with the fine bench)
+
+   * - R25
+     - high
+     - The extracted ring reads 2 to 8% slower than the prediction, so a
+       band 0 top predicted at 135 MHz could land at 124 to 132 MHz
+       (estimate), and the current score jumps about 1.32 times at the
+       8% bound, which the maximin will sit on.
+     - Require more than 8%, or tie the bound to the bias that the proof
+       measures.
+     - Not changed. The bias is smallest at band 0's top: +2.2% at 0 0 0
+       on the extracted dco at tt (``make proof-extracted`` at commit
+       4afefde), against the 8% of the rule, and the 2 to 8% spread
+       belongs to the slow codes. size scores the greater current of
+       bands 0 and 1 whenever band 0's top lies under 8% (size-band-top
+       in size.test with 7.9% and 8.1%).
+     - open (the sized ring's own band 0 top is compared in "Sizing")
+   * - R26
+     - high
+     - The limits are judged on a prediction that reads high, and the
+       check after extraction predicts again, so the bias is never seen.
+       A candidate predicted at 150 to 163 MHz at ss_hot can extract at
+       138 to 160 MHz (estimate), and the ss 125 C, 1.15 V crossing runs
+       0.923 times ss_hot.
+     - Judge the frequency limits on the prediction derated by the worst
+       bias, predict the supply crossings, or refuse a drawn candidate on
+       a ring run of its range codes.
+     - size judges range_high at the prediction over 1.08, the worst f
+       error on the extracted dco rounded up (size-fast-bias and
+       size-limits in size.test). range_low keeps the raw prediction,
+       which reads high and so errs on the safe side. The sized DCO's
+       range and chain run on its extracted layout in every CI run.
+     - partly covered (the crossings are not predicted, and the check
+       predicts and does not simulate)
+   * - R27
+     - medium
+     - The base inverter and the segments are written as single devices of
+       nf x w, while extraction may give one device a finger. The lvt nfet
+       current per um at W 0.42 / 0.70 / 1.40 um is 110.8 / 122.2 / 128.4 uA
+       at tt, so the band 2 drive split into fingers falls 6.7% at ss_hot,
+       and linear width scaling misses the narrow-width slope.
+     - Check how the fingers are extracted, write and characterise them as
+       drawn, and fit drive at two widths.
+     - Not checked yet. The chosen candidate is characterised at its own
+       sizes before its table is accepted, which catches the scaling error
+       of the search but not the device split.
+     - open
+   * - R28
+     - medium
+     - The coarse lag's time constant is the switch's on-resistance times
+       the unit's inversion capacitance, about Cox W L of its fingers, not
+       the bank node's drain capacitance. One unit of two fingers on a
+       0.42 um switch holds 96.7% (tt) and 95.9% (ss_hot) of its on-charge
+       at the end of a ramp of 2 t_d.
+     - tau = R_on(w_csw) x Cox W L of every finger on the bank node.
+     - ``::murex::size::lag`` takes tau that way, at the fit's Ron at the
+       switch's width, and size cuts each unit's on-load to that share in
+       an edge of 1.6 ns before it predicts (size-lag-hand and
+       size-lag-coarse in size.test). The lag is counted, not met by
+       width, because the wider switch breaks the layout (R29).
+     - covered in size. The ring proof keeps the settled load, which the
+       schematic ring matches ("Model proof")
+   * - R29
+     - medium
+     - Only w_csw = w_cpu = 0.42 um keeps the coarse row pitch within the
+       LU.2 reach, so most of the grid cannot be drawn, and w_fpu is
+       refused only because it is tied to w_cpu.
+     - Drop those grid points or price a tap row. Untie w_fpu.
+     - size asks ``::murex::geometry::drawable`` for every candidate and
+       drops those that break LU.2 or psdm.2 as drawn (geometry.test).
+       w_fpu is a grid size of its own.
+     - covered
+   * - R30
+     - low
+     - The fine unit's loads are linear in W with an intercept of about
+       -0.09 fF, so scaling from 0.42 to 0.60 um reads the fine step 2.7 to
+       3.9% low.
+     - Fit the fine unit at two widths and interpolate.
+     - The chosen candidate is characterised at its own sizes and its LSB
+       predicted again before the table is accepted ("Sizing").
+     - partly covered (the search still scales one fit)
+   * - R31
+     - low
+     - The lagged crowbar path reads 48 to 106% of a chain's simulated
+       crowbar charge, but the term is under 2% of the switched charge.
+       Its 25 even points put two or three samples where current flows.
+     - Keep the path, sample it finely between s 0.45 and 0.75.
+     - characterise reads the lagged path at 25 points. On the schematic
+       proof list the current now reads -3.1 to +0.1% against the ring,
+       where the old path read +23 to +27% (prove-fixed-current in
+       prove.test).
+     - covered (the finer sampling is not built)
+   * - R32
+     - low
+     - Margins are continuous, so an exact tie never happens, and a wider
+       switch can win on rounding.
+     - Least margins within 0.005 are a tie, going to the smaller area.
+     - ``::murex::size::rank`` (size-rank-tie in size.test).
+     - covered
 
 Second review
 -------------
@@ -509,6 +615,7 @@ The design reviews did not examine the following:
   incomplete parameter file (param.test, netlist.test, layout.test), and
   characterise, fit, predict, prove, compare and switches have their own
   cases of missing, garbled and truncated inputs (fit.test, predict.test,
-  prove.test, compare.test, switches.test). size and write are not built.
+  prove.test, compare.test, switches.test), and so do size, check and
+  write (size.test) and the geometric models (geometry.test).
 - The 3T-NAND study. This is not yet covered.
 - The delay line. This is not yet covered.

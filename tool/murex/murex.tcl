@@ -358,6 +358,14 @@ proc ::murex::Judge {corners wiring area limits} {
         refusal [::murex::size::refusal $margins]]
 }
 
+proc ::murex::MeanRing {wiring} {
+    set sum 0.0
+    foreach net {n0 n1 n2 n3 n4} {
+        set sum [expr {$sum + [dict get $wiring $net]}]
+    }
+    return [expr {$sum / 5.0}]
+}
+
 proc ::murex::sizeCommand {arguments} {
     if {[llength $arguments] == 0 || [string match -* [lindex $arguments 0]]} {
         error "size: the fit file comes first"
@@ -430,7 +438,7 @@ proc ::murex::sizeCommand {arguments} {
             lappend dropped [list $changes $reason]
             continue
         }
-        dict set judged figures wiring_ff [dict get $wiring n0]
+        dict set judged figures wiring_ff [MeanRing $wiring]
         lappend kept [dict merge $judged [dict create sizes $sizes changes $changes]]
     }
     if {[llength $kept] == 0} {
@@ -491,11 +499,7 @@ proc ::murex::checkCommand {arguments} {
     set geometry [::murex::geometry::measure [Path .] $sizes]
     set area [::murex::geometry::area [::murex::geometry::readModel [dict get $options model]] $geometry]
     set checked [Judge [dict get $fit corners] $wiring $area $limits]
-    set mean 0.0
-    foreach net {n0 n1 n2 n3 n4} {
-        set mean [expr {$mean + [dict get $wiring $net] / 5.0}]
-    }
-    dict set checked figures wiring_ff $mean
+    dict set checked figures wiring_ff [MeanRing $wiring]
 
     set searched [dict get $table searched]
     set lines [list "# figure searched checked margin_searched_pct margin_checked_pct"]

@@ -9,7 +9,7 @@ make
 make test
 ```
 
-`make` builds the netlist and the layout and prints the signoff verdict of drc, lvs and pex. `make test` runs the test suite, which ends with a line of the form `N passed, N failed`. A test that is known to fail for now is listed in tests/misses.txt with its reason, and is reported as a known miss without failing the run.
+`make` is the main job. It sizes the DCO with murex-tune (scripts/size_dco.sh): it fits the reference sizes of cells/reference.param, searches the sizing grid, draws, extracts and characterises the winner, checks it, and writes cells/dco.param, the sizing table cells/dco.size and the benches' expected frequencies benches/expected. It then builds the netlist and the layout of the sized DCO, prints the signoff verdict of drc, lvs and pex and ends with the table of the sized figures, searched against checked. It takes about 10 minutes. `make test` runs the test suite, which ends with a line of the form `N passed, N failed`. A test that is known to fail for now is listed in tests/misses.txt with its reason, and is reported as a known miss without failing the run.
 
 ## Tools
 
@@ -27,11 +27,11 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
 
 | folder | contents |
 | --- | --- |
-| cells/ | the netlist of dcde and dco, its parameter file cells/dco.param, and the paper stage dcde_paper |
+| cells/ | the netlist of dcde and dco, its parameter file cells/dco.param (written by murex-tune) with its sizing table cells/dco.size, the reference sizes cells/reference.param, and the paper stage dcde_paper |
 | layout/ | Magic scripts that draw dcde and dco from the parameter file |
 | scripts/ | build scripts, such as the netlist resolution, and the scripts that run benches outside signoff |
 | signoff/ | the signoff configuration and its pending list |
-| tool/ | the murex Tcl package: the sizing tool murex-tune (characterisation, fit, prediction, proof, the chain comparison and the switch comparison), parameter files, the netlist and bank-node checks, the wiring summary of an extracted netlist, the chain's choice of codes, and the column geometry with the wiring, area and DRC limits fitted on extracted layouts, described in the note "Ring wiring and area against the column geometry" |
+| tool/ | the murex Tcl package: the sizing tool murex-tune (characterisation, fit, prediction, proof, the chain comparison, the switch comparison, and sizing with its check and writer), parameter files, the netlist and bank-node checks, the wiring summary of an extracted netlist, the chain's choice of codes, and the column geometry with the wiring, area and DRC limits fitted on extracted layouts, described in the note "Ring wiring and area against the column geometry" |
 | bin/ | the murex-tune launcher |
 | benches/ | the signoff benches, study decks of the extracted ring and the review decks |
 | tests/ | the test suite, its input cases and its known misses |
@@ -71,7 +71,7 @@ bin/murex-tune fit build/fit
 | base_in_ff, base_out_ff, load_in_ff | input and output loads of the base inverter and of the dummy load (buffer_* for the output buffer) |
 | segment_on_*, segment_off_* | the same for an enabled and a disabled segment |
 | *_miller_in_ff, *_miller_out_ff | coupling of output to input and of input to output |
-| *_crowbar_p_ua, *_crowbar_n_ua | mean pull-up and pull-down current along the switching path, from .op at each bias, for the base inverter, an enabled segment, the dummy load and the buffer |
+| *_crowbar_p_ua, *_crowbar_n_ua | mean pull-up current while the input rises and pull-down current while it falls, from .op at each input level, for the base inverter, an enabled segment, the dummy load and the buffer. The output stays at its rail until the input passes mid-swing and reaches mid-swing when the input reaches its rail, as when every edge lasts two stage delays |
 | fine unit_on_ff, unit_off_ff, r, dcu_ff | loads of one fine unit with its bank node at vss and at vdd, their ratio and difference |
 | coarse finger_on_ff, finger_off_ff, r | the same per L 1.0 um finger, fitted over the finger counts in units |
 | switches MODEL ron_ohm_um, r0_ohm_um | resistance times width at vpp and at 0 V on the gate, from 50 mV on the drain |
@@ -118,9 +118,21 @@ worst current error: +39.06% at 0 29 0
 codes outside 20.0%: none
 ```
 
-The whole grids, the comparisons at the other corners and where the model's error lies are in doc/proof.md. The current reads 22 to 39% high in those grids (`make proof` and `make proof-extracted` at commit 4afefde), because the crowbar charge along the switching path is overstated, so it is not yet fit for sizing.
+The whole grids, the comparisons at the other corners and where the model's error lies are in doc/proof.md. In those grids the current read 22 to 39% high (`make proof` and `make proof-extracted` at commit 4afefde), because the crowbar path held the output at vpp - V while the input passed V. The crowbar is now read along a lagged path (see the key table), and on the schematic proof list the current reads -3.1 to +0.1% against the ring (prove-fixed-current in tests/prove.test).
 
 `compare` reads the log of a chain bench run and compares the prediction with every code that the chain measured, on the wiring of the netlist that the chain simulated. CI runs it on the chain of each corner after signoff and prints the worst error. A missing fit, corner, log or netlist, a garbled or truncated input, a code outside the ports (band 3, coarse 32, fine 17), a wiring netlist without the ring nodes, an unknown kit, a missing or dying ngspice and a ring that stops each end the command with a message and exit status 1, before any table is printed.
+
+### Sizing
+
+```
+bin/murex-tune size FIT [--limits FILE] [--params FILE] [--grid FILE] [--anchor NETLIST] [--out TABLE] [--top N]
+bin/murex-tune check TABLE --fit FIT --wiring NETLIST
+bin/murex-tune write TABLE --wiring NETLIST | write TABLE --candidate --params-out FILE
+```
+
+`size` searches a grid of stage sizes (the built-in one, or a file of one size a line with its values) from the fit of the reference sizes in `--params`. It scales the fit's drive, loads and crowbar currents to each candidate's widths, cuts each bank unit's on-load to the share its switch reaches in an edge at 125 MHz, takes the ring wiring and the area from the geometric models of tool/murex/layout_model.txt (moved onto the wiring of the reference's own extracted layout by `--anchor`), drops candidates that the layout cannot draw clean, and predicts every code at every corner. A candidate is kept when every limit of the limits file holds, with range_high judged at the prediction over 1.08, the worst f error on the extracted dco. Its margins are taken against the aims (165 and 90 MHz, M/K 1.25, LSB 0.35 to 0.7 MHz, 120 uA at tt, 6,000 um2) as shares of the limits, and the greatest least margin wins. Least margins within 0.005 are a tie, which goes to the smaller area, then to the greater least margin. When band 0's top at tt lies less than 8% above 125 MHz, the current is scored as the greater of bands 0 and 1 near 125 MHz. `size` prints the ranked candidates with their margins in % of the limit and writes the winner's sizing table. A limits file that no candidate meets, a missing or garbled fit, limits file or grid, a size outside the kit's lvt models (L under 0.35 um, W under 0.42 um) and an unknown kit each end it with a message and exit status 1.
+
+`check` predicts the table's candidate again from a fit made at its own sizes and from the wiring of its extracted layout, and accepts the table only when every limit still holds and the least margin has not fallen. `write` turns a checked table into cells/dco.param, whose first lines name the table and the fits, and into benches/expected, the ng_script that gives the range bench its expected frequencies and steps and the chain bench its start floor and step. scripts/size_dco.sh runs these steps in rounds, each starting from the last drawn candidate, and `make` runs it.
 
 ### Switch comparison
 
