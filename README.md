@@ -9,7 +9,7 @@ make
 make test
 ```
 
-`make` is the main job. It sizes the DCO with murex-tune (scripts/size_dco.sh): it fits the reference sizes of cells/reference.param, searches the sizing grid, draws, extracts and characterises the winner, checks it, and writes cells/dco.param, the sizing table cells/dco.size and the benches' expected frequencies benches/expected. It then builds the netlist and the layout of the sized DCO, prints the signoff verdict of drc, lvs and pex and ends with the table of the sized figures, searched against checked. It takes about 10 minutes. `make test` runs the test suite, which ends with a line of the form `N passed, N failed`. A test that is known to fail for now is listed in tests/misses.txt with its reason, and is reported as a known miss without failing the run.
+`make` is the main job. It sizes the DCO with murex-tune (scripts/size_dco.sh): it fits the reference sizes of cells/reference.param, searches the sizing grid, draws, extracts and characterises the winner, checks it, and writes cells/dco.param, the sizing table cells/dco.size and the benches' expected frequencies benches/expected. It then builds the netlist and the layout of the sized DCO, prints the signoff verdict of drc, lvs and pex and ends with the table of the sized figures, searched against checked. It takes about 8 minutes, most of it the two rounds of `make size` (6.4 minutes at commit d3b0bea). `make test` runs the test suite, which ends with a line of the form `N passed, N failed`. A test that is known to fail for now is listed in tests/misses.txt with its reason, and is reported as a known miss without failing the run.
 
 ## Tools
 
