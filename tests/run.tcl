@@ -91,14 +91,76 @@ set seen [dict create]
 set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] murex-run-[pid]]
 file mkdir $scratch
 
-foreach testFile [lsort [glob -nocomplain -directory $here *.test]] {
-    set label tests/[file tail $testFile]
+# The files run beside each other, as many at a time as the machine has
+# cores or MUREX_TEST_JOBS says, and are reported in name order once all
+# have ended.
+proc cores {} {
+    if {[info exists ::env(MUREX_TEST_JOBS)]} {
+        set jobs $::env(MUREX_TEST_JOBS)
+        if {![string is integer -strict $jobs] || $jobs < 1} {
+            puts "MUREX_TEST_JOBS must be a count of 1 or more, not \"$jobs\""
+            puts "0 passed, 1 failed"
+            exit 1
+        }
+        return $jobs
+    }
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+proc startFile {testFile} {
+    global here scratch fileTimeout running
     set resultFile [file join $scratch [file rootname [file tail $testFile]].results]
-    set start [clock milliseconds]
-    set status [catch {
-        exec timeout $fileTimeout [info nameofexecutable] [file join $here run.tcl] -child $testFile $resultFile 2>@1
-    } output options]
-    set seconds [format %.1f [expr {([clock milliseconds] - $start) / 1000.0}]]
+    set command [list timeout $fileTimeout [info nameofexecutable] [file join $here run.tcl] -child $testFile $resultFile]
+    set channel [open |[concat $command [list 2>@1]] r]
+    fconfigure $channel -blocking 0
+    dict set running $channel [dict create file $testFile results $resultFile start [clock milliseconds] output ""]
+    fileevent $channel readable [list readFile $channel]
+}
+
+proc readFile {channel} {
+    global running finished
+    set text [read $channel]
+    dict with running $channel {
+        append output $text
+    }
+    if {![eof $channel]} {
+        return
+    }
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel} message options]
+    set entry [dict get $running $channel]
+    dict unset running $channel
+    dict set entry status $status
+    dict set entry options $options
+    dict set entry seconds [format %.1f [expr {([clock milliseconds] - [dict get $entry start]) / 1000.0}]]
+    dict set finished [dict get $entry file] $entry
+    set ::changed 1
+}
+
+set queue [lsort [glob -nocomplain -directory $here *.test]]
+set jobs [cores]
+set running [dict create]
+set finished [dict create]
+set pending $queue
+while {[llength $pending] > 0 || [dict size $running] > 0} {
+    while {[llength $pending] > 0 && [dict size $running] < $jobs} {
+        startFile [lindex $pending 0]
+        set pending [lrange $pending 1 end]
+    }
+    vwait ::changed
+}
+
+foreach testFile $queue {
+    set label tests/[file tail $testFile]
+    set entry [dict get $finished $testFile]
+    set resultFile [dict get $entry results]
+    set status [dict get $entry status]
+    set options [dict get $entry options]
+    set output [dict get $entry output]
+    set seconds [dict get $entry seconds]
 
     set records {}
     if {[file exists $resultFile]} {
