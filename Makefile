@@ -8,9 +8,11 @@ export PDK_ROOT PDK MUREX_PARAMS MUREX_GDS
 
 NETLIST := build/netlist/dco.spice
 PAPER_NETLIST := build/netlist/dcde_paper.spice
+FIT := build/fit/fit.json
+FIT_SOURCES := $(addprefix tool/murex/,characterise.tcl fit.tcl devices.tcl corners.tcl param.tcl)
 LAYOUT_SOURCES := layout/build.tcl layout/draw.tcl layout/dcde.tcl layout/dco.tcl tool/murex/param.tcl
 
-.PHONY: all dco size netlist layout test signoff review study fit proof proof-extracted clean
+.PHONY: all dco size netlist layout test signoff chain-dense review study fit proof proof-extracted clean
 
 # The main job: size the DCO, write its parameter file and sign off its
 # layout, ending with the sized figures.
@@ -37,18 +39,21 @@ $(MUREX_GDS)/dcde.gds $(MUREX_GDS)/dco.gds &: $(MUREX_PARAMS) $(LAYOUT_SOURCES)
 		|| { cat $(MUREX_GDS)/layout.log; exit 1; }
 	@grep "^layout:" $(MUREX_GDS)/layout.log
 
-test: netlist
+test: netlist $(FIT)
 	tclsh tests/run.tcl
 
-signoff: netlist layout
+signoff: netlist layout $(FIT)
 	signoff run signoff/dco.toml
+
+# The dense chain, every coarse code of each band, at the three corners:
+# before each release and outside CI
+chain-dense: netlist layout $(FIT)
+	CHAIN_DENSE=1 signoff run signoff/dco.toml --only lvs,pex,spec
 
 clean:
 	rm -rf build
 
 # Device constants of the band stage at every corner
-FIT := build/fit/fit.json
-FIT_SOURCES := $(addprefix tool/murex/,characterise.tcl fit.tcl devices.tcl corners.tcl param.tcl)
 
 fit: $(FIT)
 

@@ -2,7 +2,9 @@
 # Usage: tclsh benches/chain.tcl
 # The chain bench, run by signoff once a corner as a command bench. One
 # ngspice session in pipe mode holds the models and the extracted dco, and
-# the chain module asks it for one code at a time.
+# the chain module asks it for one code at a time. It measures the sparse
+# cover that the prediction plans (build/fit/fit.json, or CHAIN_FIT, on the
+# wiring of the netlist), or every coarse code with CHAIN_DENSE=1.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tool]
@@ -58,6 +60,34 @@ set channel [open $deck w]
 puts $channel [::murex::ring::deck $root [list ".include $env(SIGNOFF_HEADER)" ".include $env(SIGNOFF_NETLIST)"]]
 close $channel
 
+# PREDICTION
+set dense [expr {[info exists env(CHAIN_DENSE)] && $env(CHAIN_DENSE) eq "1"}]
+if {!$dense} {
+    package require murex::param
+    package require murex::predict
+    if {![info exists env(SIGNOFF_CORNER)] || $env(SIGNOFF_CORNER) eq ""} {
+        fail "SIGNOFF_CORNER is not set, and the sparse chain needs the corner's prediction"
+    }
+    set fitPath [expr {[info exists env(CHAIN_FIT)] ? $env(CHAIN_FIT) : [file join $root build fit fit.json]}]
+    if {[catch {
+        set fit [::murex::predict::readFit $fitPath]
+        set params [::murex::param::read [file join $root cells dco.param]]
+        if {![dict exists $fit corners $env(SIGNOFF_CORNER)]} {
+            error "the fit $fitPath has no corner $env(SIGNOFF_CORNER)"
+        }
+        set fitCorner [dict get $fit corners $env(SIGNOFF_CORNER)]
+        ::murex::predict::checkSizes $fitCorner $params $env(SIGNOFF_CORNER)
+        set wiring [::murex::predict::extractedWiring $env(SIGNOFF_NETLIST)]
+    } message]} {
+        fail "prediction: $message"
+    }
+}
+
+proc predicted {band coarse fine} {
+    global fitCorner params wiring
+    dict get [::murex::predict::corner $fitCorner $params $wiring $band $coarse $fine] f_mhz
+}
+
 # SESSION
 set logName [file join $env(SIGNOFF_DIR) chain.log]
 set log [open $logName w]
@@ -106,8 +136,12 @@ ask {}
 set measured [dict create]
 
 proc measure {band coarse fine} {
-    global measured supply step floorStart
-    set floor [expr {[::murex::chain::floor $measured $band $coarse $fine $floorStart] * 1e6}]
+    global measured supply step floorStart dense
+    if {$dense} {
+        set floor [expr {[::murex::chain::floor $measured $band $coarse $fine $floorStart] * 1e6}]
+    } else {
+        set floor [expr {0.8 * [predicted $band $coarse $fine] * 1e6}]
+    }
 
     set commands [::murex::ring::codeCommands $supply $band $coarse $fine $floor $step]
     lappend commands {echo "chain_code $ring_state $ring_f_mhz $ring_rises $ring_stop_ns"}
@@ -133,7 +167,12 @@ proc measure {band coarse fine} {
 }
 
 # CHAIN
-if {[catch {::murex::chain::build measure -low $low -high $high} result]} {
+if {$dense} {
+    set status [catch {::murex::chain::build measure -low $low -high $high} result]
+} else {
+    set status [catch {::murex::chain::sparse measure predicted -low $low -high $high} result]
+}
+if {$status} {
     fail $result
 }
 catch {puts $session quit; flush $session}

@@ -407,4 +407,61 @@ test chain-search-linear {on a bank linear in 1/f the start code takes at most f
     list [expr {$code == $expected}] [expr {[llength $::searched] <= 4}]
 } -result {1 1}
 
+# SPARSE COVER
+# A made-up bank: f = 1.4^band / (1/130 + 0.00025 coarse + 0.0001 fine), so
+# band 0 runs from 130 down to 58.7 MHz and each coarse step moves its
+# segment by 3 to 4 MHz against a fine span of about 17 to 26 MHz.
+proc bankMhz {band coarse fine} {
+    expr {pow(1.4, $band) / (1.0 / 130 + 0.00025 * $coarse + 0.0001 * $fine)}
+}
+
+set sparseMeasured {}
+proc sparseMeasure {band coarse fine} {
+    lappend ::sparseMeasured [list $band $coarse $fine]
+    bankMhz $band $coarse $fine
+}
+
+proc segmentNames {result} {
+    lmap segment [dict get $result segments] {list [dict get $segment band] [dict get $segment coarse]}
+}
+
+# With the measurement equal to the prediction the cover is planned alone.
+# Band 0 coarse 4 is the fastest segment whose slow end, 130 / 1.338 =
+# 97.16 MHz, lies 1 MHz under 100. Its fast end, 1 / (1/130 + 0.001) =
+# 115.04 MHz, reaches band 1 coarse 12, which runs from 113.89 to
+# 130.94 MHz (1.15 MHz of overlap). Band 1 coarse 6 runs from 129.72 to
+# 152.30 MHz (1.22 MHz) and passes 150.
+test chain-sparse-plan {the fewest segments whose predicted overlaps are at least 1 MHz, worked out above} -body {
+    set ::sparseMeasured {}
+    set result [::murex::chain::sparse sparseMeasure bankMhz]
+    list [segmentNames $result] [dict get $result measured] [llength $::sparseMeasured]
+} -result {{{0 4} {1 12} {1 6}} 6 6}
+
+# The fake ring puts band 1 coarse 12's fast end 2 MHz lower than planned,
+# at 128.94 MHz, so its pair with band 1 coarse 6 opens to -0.78 MHz and
+# coarse 9, between them, is measured and inserted.
+proc shiftedMeasure {band coarse fine} {
+    set f [bankMhz $band $coarse $fine]
+    if {$band == 1 && $coarse == 12 && $fine == 0} {
+        set f [expr {$f - 2.0}]
+    }
+    return $f
+}
+
+test chain-sparse-refill {a planned overlap of more than 1 MHz that measures short gets the skipped code inserted} -body {
+    set result [::murex::chain::sparse shiftedMeasure bankMhz]
+    set values [lmap overlap [dict get $result overlaps] {dict get $overlap value}]
+    list [segmentNames $result] [expr {[tcl::mathfunc::min {*}$values] >= 0.5}]
+} -result {{{0 4} {1 12} {1 9} {1 6}} 1}
+
+test chain-sparse-ends {a chain whose measured high end falls short gets the next faster code} -body {
+    set result [::murex::chain::sparse {apply {{band coarse fine} {expr {0.97 * [bankMhz $band $coarse $fine]}}}} bankMhz]
+    set names [segmentNames $result]
+    list [lindex $names end] [expr {[dict get [lindex [dict get $result overlaps] end] value] >= 0.5}]
+} -result {{1 5} 1}
+
+test chain-sparse-bad-prediction {a prediction that is not a frequency fails} -body {
+    ::murex::chain::sparse sparseMeasure {apply {{band coarse fine} {return nan}}}
+} -returnCodes error -result {sparse: the prediction of band 0 coarse 0 fine 16 is "nan", not a frequency}
+
 finish

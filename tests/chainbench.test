@@ -2,7 +2,8 @@ source [file join [file dirname [info script]] support.tcl]
 package require murex::chain
 
 # The chain bench against tests/cases/fake_ngspice.tcl, which stands in for
-# ngspice on PATH. Returns a dict of status, out, err and the fake's log.
+# ngspice on PATH. Returns a dict of status, out, err and the fake's log. The
+# dense chain runs unless the arguments set CHAIN_DENSE to empty.
 proc chainBench {args} {
     set folder [file join $::scratch bench[clock microseconds]]
     file mkdir [file join $folder bin]
@@ -13,7 +14,7 @@ proc chainBench {args} {
     writeText [file join $folder dco.spice] "* dco\n"
     set settings [dict create PATH [file join $folder bin]:$::env(PATH) \
         SIGNOFF_HEADER [file join $folder header.spice] SIGNOFF_NETLIST [file join $folder dco.spice] \
-        SIGNOFF_DIR $folder SIGNOFF_VDD 1.2 FAKE_LOG [file join $folder fake.log]]
+        SIGNOFF_DIR $folder SIGNOFF_VDD 1.2 FAKE_LOG [file join $folder fake.log] CHAIN_DENSE 1]
     foreach {name value} $args {
         dict set settings $name $value
     }
@@ -115,6 +116,47 @@ test chainbench-no-header {a missing SIGNOFF_HEADER ends the bench before ngspic
 test chainbench-netlist-unreadable {an unreadable netlist ends the bench} -body {
     set run [chainBench SIGNOFF_NETLIST [file join $::scratch absent.spice]]
     list [dict get $run status] [string match "*absent.spice, which cannot be read*" [dict get $run err]]
+} -result {1 1}
+
+# SPARSE COVER
+# The prediction of make fit's fit at tt on the wiring of a made-up
+# extraction plans the cover, and the fake ring measures it.
+proc sparseBench {args} {
+    if {![file exists build/fit/fit.json]} {
+        error "build/fit/fit.json does not exist, run make fit first"
+    }
+    chainBench CHAIN_DENSE {} SIGNOFF_CORNER tt SIGNOFF_NETLIST [file join $::root tests cases chain_wiring.spice] {*}$args
+}
+
+test chainbench-sparse {the sparse cover measures fewer codes than the dense chain and prints a covering chain} -body {
+    set sparse [sparseBench]
+    set dense [chainBench]
+    regexp {chain: \d+ segments, (\d+) codes measured} [dict get $sparse out] -> sparseCodes
+    regexp {chain: \d+ segments, (\d+) codes measured} [dict get $dense out] -> denseCodes
+    set overlaps [regexp -all -inline -line {^overlap_mhz = (\S+)$} [dict get $sparse out]]
+    set least [tcl::mathfunc::min {*}[lmap {match value} $overlaps {set value}]]
+    list [dict get $sparse status] [expr {$sparseCodes < $denseCodes}] [expr {$least >= 0}]
+} -result {0 1 1}
+
+test chainbench-sparse-floor {each code of the sparse cover runs with its floor at 0.8 of its prediction} -body {
+    set run [sparseBench]
+    set floors [regexp -all -inline -line {^ring_period (\S+) \S+$} [dict get $run log]]
+    list [dict get $run status] [expr {[llength $floors] > 0}] [expr {[lindex $floors 1] < 250e6 && [lindex $floors 1] > 40e6}]
+} -result {0 1 1}
+
+test chainbench-sparse-no-fit {a missing fit stops the sparse chain with a message} -body {
+    set run [sparseBench CHAIN_FIT [file join $::scratch nofit.json]]
+    list [expr {[dict get $run status] != 0}] [string match "*prediction: fit file * does not exist*" [dict get $run err]]
+} -result {1 1}
+
+test chainbench-sparse-no-corner {the sparse chain without SIGNOFF_CORNER fails} -body {
+    set run [sparseBench SIGNOFF_CORNER {}]
+    list [expr {[dict get $run status] != 0}] [string match "*SIGNOFF_CORNER is not set*" [dict get $run err]]
+} -result {1 1}
+
+test chainbench-sparse-no-ring-nodes {a netlist without the ring nodes stops the sparse chain} -body {
+    set run [sparseBench SIGNOFF_NETLIST [file join $::root tests cases extracted.spice]]
+    list [expr {[dict get $run status] != 0}] [string match "*prediction: wiring of *" [dict get $run err]]
 } -result {1 1}
 
 finish

@@ -1,5 +1,8 @@
 namespace eval ::murex::chain {
-    namespace export build overlaps report floor
+    namespace export build sparse overlaps report floor
+
+    variable planned 1.0                        ;# MHz, least predicted overlap of a sparse cover
+    variable refill 0.5                         ;# MHz, a measured overlap under this gets a code inserted
 }
 
 # Walk the tuning codes from LOW up to HIGH and measure the overlaps of the
@@ -118,6 +121,169 @@ proc ::murex::chain::report {result} {
     }
     lappend lines [format "chain: high edge %.3f MHz" [dict get [lindex $overlaps end] edge]]
     return $lines
+}
+
+# SPARSE COVER
+# The fewest segments whose predicted overlaps are each at least planned,
+# chosen from PREDICT, a command prefix called as {*}$PREDICT band coarse fine
+# at global level that returns MHz. They are measured with MEASURE, and
+# wherever a measured overlap lies under refill a skipped code is inserted
+# beside it and measured too. Returns what build returns.
+proc ::murex::chain::sparse {measure predict args} {
+    variable planned
+    variable refill
+    set settings [Settings $args]
+    set low [dict get $settings -low]
+    set high [dict get $settings -high]
+    set bands [dict get $settings -bands]
+    set last [expr {[dict get $settings -coarse] - 1}]
+    set fine [dict get $settings -fine]
+
+    # predicted segments, a dict of {band coarse} to {slow fast}
+    set predicted [dict create]
+    for {set band 0} {$band < $bands} {incr band} {
+        for {set coarse 0} {$coarse <= $last} {incr coarse} {
+            set ends {}
+            foreach end [list $fine 0] {
+                if {[catch {uplevel #0 [list {*}$predict $band $coarse $end]} text] || [Decimal $text] eq "" || $text <= 0} {
+                    error "sparse: the prediction of band $band coarse $coarse fine $end is \"$text\", not a frequency"
+                }
+                lappend ends [Decimal $text]
+            }
+            dict set predicted [list $band $coarse] $ends
+        }
+    }
+
+    # START: the lowest band that reaches under low, and in it the segment
+    # with the fastest end whose slow end lies planned under low
+    set start {}
+    for {set band 0} {$band < $bands && $start eq ""} {incr band} {
+        foreach coarse [lsort -integer -decreasing [Range $last]] {
+            lassign [dict get $predicted [list $band $coarse]] slow fast
+            if {$slow <= $low - $planned} {
+                set start [list $band $coarse]
+            }
+        }
+    }
+    if {$start eq ""} {
+        set start [list 0 $last]
+    }
+
+    # COVER: from each segment the one that reaches highest while it still
+    # overlaps by planned
+    set chosen [list $start]
+    set current $start
+    while {[lindex [dict get $predicted $current] 1] < $high} {
+        set reach [lindex [dict get $predicted $current] 1]
+        set best {}
+        set nearest {}
+        dict for {key ends} $predicted {
+            lassign $ends slow fast
+            if {[lindex $key 0] < [lindex $current 0] || $fast <= $reach} {
+                continue
+            }
+            set overlap [expr {$reach - $slow}]
+            if {$overlap >= $planned && ($best eq "" || $fast > [lindex $best 1])} {
+                set best [list $key $fast]
+            }
+            if {$nearest eq "" || $overlap > [lindex $nearest 1]} {
+                set nearest [list $key $overlap]
+            }
+        }
+        if {$best ne ""} {
+            set current [lindex $best 0]
+        } elseif {$nearest ne ""} {
+            set current [lindex $nearest 0]
+        } else {
+            break
+        }
+        lappend chosen $current
+    }
+
+    # MEASURE, and refill every overlap under refill where a code is left
+    set context [dict create measure $measure fine $fine cache {}]
+    while 1 {
+        set segments {}
+        foreach key $chosen {
+            lappend segments [Segment context {*}$key]
+        }
+        set segments [lsort -real -command [list ::murex::chain::ByFast] $segments]
+        set overlaps [Overlaps $segments $low $high]
+        set added 0
+        foreach overlap $overlaps {
+            if {[dict get $overlap value] >= $refill} {
+                continue
+            }
+            set key [Refill $overlap $last $chosen]
+            if {$key ne ""} {
+                lappend chosen $key
+                set added 1
+                break
+            }
+        }
+        if {!$added} {
+            break
+        }
+    }
+    dict create segments $segments overlaps $overlaps measured [dict size [dict get $context cache]]
+}
+
+proc ::murex::chain::Range {last} {
+    set codes {}
+    for {set code 0} {$code <= $last} {incr code} {
+        lappend codes $code
+    }
+    return $codes
+}
+
+proc ::murex::chain::ByFast {a b} {
+    set difference [expr {[dict get $a fast] - [dict get $b fast]}]
+    expr {$difference < 0 ? -1 : $difference > 0 ? 1 : 0}
+}
+
+# The code to insert for an overlap that measured short: between the two
+# codes of a pair in one band, else the slower neighbour of the faster
+# segment or the faster neighbour of the slower one, and beyond a chain end
+# its neighbour outside. Empty when every such code is already in.
+proc ::murex::chain::Refill {overlap last chosen} {
+    set options {}
+    switch -- [dict get $overlap kind] {
+        pair {
+            set slower [dict get $overlap slower]
+            set faster [dict get $overlap faster]
+            set bandS [dict get $slower band]
+            set codeS [dict get $slower coarse]
+            set bandF [dict get $faster band]
+            set codeF [dict get $faster coarse]
+            if {$bandS == $bandF && $codeS - $codeF >= 2} {
+                lappend options [list $bandS [expr {($codeS + $codeF) / 2}]]
+            }
+            if {$codeF < $last} {
+                lappend options [list $bandF [expr {$codeF + 1}]]
+            }
+            if {$codeS > 0} {
+                lappend options [list $bandS [expr {$codeS - 1}]]
+            }
+        }
+        low_end {
+            set segment [dict get $overlap segment]
+            if {[dict get $segment coarse] < $last} {
+                lappend options [list [dict get $segment band] [expr {[dict get $segment coarse] + 1}]]
+            }
+        }
+        high_end {
+            set segment [dict get $overlap segment]
+            if {[dict get $segment coarse] > 0} {
+                lappend options [list [dict get $segment band] [expr {[dict get $segment coarse] - 1}]]
+            }
+        }
+    }
+    foreach key $options {
+        if {$key ni $chosen} {
+            return $key
+        }
+    }
+    return ""
 }
 
 # OVERLAPS
