@@ -331,8 +331,12 @@ run that covers each one in this landing:
        sizing, extracted figures and simulation cost", CI time on two
        cores. This landing adds the proof's fixed list to the suite and the
        prediction of the chain's codes to CI, and records that run.
-     - partly covered (the sparse chain, the cost per ns and the suite
-       beside itself come with the fine bench, mono's windows with mono)
+       The chain now measures a sparse cover planned from the prediction
+       (chain-sparse-plan and chain-sparse-refill in chain.test), 18 to 20
+       codes a corner against 36 to 38 for the dense chain, and the suite
+       runs its files beside each other ("CI time on two cores").
+     - partly covered (the P1 pairs, the cost per ns and the fine bench's
+       share come with the fine bench, mono's windows with mono)
    * - R22
      - high
      - The coarse row pitch is max(w_cvar, w_csw, w_cpu) + 0.28 um, so

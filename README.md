@@ -9,7 +9,7 @@ make
 make test
 ```
 
-`make` is the main job. It sizes the DCO with murex-tune (scripts/size_dco.sh): it fits the reference sizes of cells/reference.param, searches the sizing grid, draws, extracts and characterises the winner, checks it, and writes cells/dco.param, the sizing table cells/dco.size and the benches' expected frequencies benches/expected. It then builds the netlist and the layout of the sized DCO, prints the signoff verdict of drc, lvs and pex and ends with the table of the sized figures, searched against checked. It takes about 8 minutes, most of it the two rounds of `make size` (6.4 minutes at commit d3b0bea). `make test` runs the test suite, which ends with a line of the form `N passed, N failed`. A test that is known to fail for now is listed in tests/misses.txt with its reason, and is reported as a known miss without failing the run.
+`make` is the main job. It sizes the DCO with murex-tune (scripts/size_dco.sh): it fits the reference sizes of cells/reference.param, searches the sizing grid, draws, extracts and characterises the winner, checks it, and writes cells/dco.param, the sizing table cells/dco.size and the benches' expected frequencies benches/expected. It then builds the netlist and the layout of the sized DCO, prints the signoff verdict of drc, lvs and pex and ends with the table of the sized figures, searched against checked. It takes about 8 minutes, most of it the two rounds of `make size` (6.4 minutes at commit d3b0bea). `make test` runs the test suite, its files beside each other on every core (or `MUREX_TEST_JOBS` of them), and ends with a line of the form `N passed, N failed`. A test that is known to fail for now is listed in tests/misses.txt with its reason, and is reported as a known miss without failing the run.
 
 ## Tools
 
@@ -149,7 +149,9 @@ signoff runs these benches on the extracted dco at tt, ss_hot and ff_cold.
 | bench | prints | method |
 | --- | --- | --- |
 | range (benches/range.sp) | f_max_mhz, f_min_mhz | the fastest code (band 2, coarse and fine 0) and the slowest (band 0, coarse 31, fine 16) |
-| chain (benches/chain.tcl with benches/chain.sp) | overlap_mhz, one for each neighbouring pair of segments and one for each end | the chain of segments that covers 100 to 150 MHz, chosen code by code in one ngspice session |
+| chain (benches/chain.tcl with benches/chain.sp) | overlap_mhz, one for each neighbouring pair of segments and one for each end | the chain of segments that covers 100 to 150 MHz, measured code by code in one ngspice session |
+
+The chain is a sparse cover. From the prediction of build/fit/fit.json on the wiring of the netlist that signoff gives it, the bench plans the fewest segments whose predicted overlaps are each at least 1 MHz, starting in the lowest band that reaches under 100 MHz. It measures them, and wherever a measured overlap falls under 0.5 MHz it inserts a skipped code beside it and measures that too. `make chain-dense` runs the dense chain, every coarse code of each band in order, through signoff outside CI (CHAIN_DENSE=1).
 
 Each code is one transient from `.ic v(xdco.n0)=0`, run by the ngspice script benches/ring_period. Its stop time holds 2.5 periods of a frequency under the one expected, a run with fewer than three rising crossings at out is repeated once with twice the stop time, and f is taken over the last full period. A ring that has stopped prints no f. A run that is still too short after the repeat fails. `scripts/run_bench.sh` runs a bench deck outside signoff, `scripts/step_halving.sh` and `scripts/settling.sh` print the step-halving and settling figures of the extracted dco, and the planted fault ring_node_open (tests/faults) cuts ring node n2 in the dco layout.
 
