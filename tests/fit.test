@@ -470,7 +470,7 @@ proc withTools {tools args} {
 test fit-no-python {without python3 the corners cannot be read, and the tool says so} -body {
     set result [withTools {} characterise --corner tt --out [file join $scratch nopython]]
     list [dict get $result status] [dict get $result err]
-} -result {1 {murex-tune: python3 is not on PATH, and the corners are read with its tomllib}}
+} -result {1 {murex-tune: python3 is not on PATH, and the limits file is read with its tomllib}}
 
 test fit-no-ngspice {without ngspice characterise fails before it writes a run} -body {
     set result [withTools python3 characterise --corner tt --out [file join $scratch nongspice]]

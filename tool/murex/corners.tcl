@@ -6,28 +6,33 @@ namespace eval ::murex::corners {
     namespace export read find specs
 }
 
-# tcllib has no TOML reader, so Python's tomllib turns the file into JSON.
-proc ::murex::corners::read {path} {
+# The entries of one array of tables of a limits file. tcllib has no TOML
+# reader, so Python's tomllib turns the file into JSON.
+proc ::murex::corners::Entries {path table} {
     if {![file exists $path]} {
         error "limits file $path does not exist"
     }
     set python [auto_execok python3]
     if {$python eq ""} {
-        error "python3 is not on PATH, and the corners are read with its tomllib"
+        error "python3 is not on PATH, and the limits file is read with its tomllib"
     }
     set script {
 import json, sys, tomllib
 with open(sys.argv[1], "rb") as handle:
-    print(json.dumps(tomllib.load(handle).get("corner", [])))
+    print(json.dumps(tomllib.load(handle).get(sys.argv[2], [])))
 }
-    if {[catch {exec {*}$python -c $script $path 2>@1} text]} {
+    if {[catch {exec {*}$python -c $script $path $table 2>@1} text]} {
         regsub {\n?child process exited abnormally$} [string trim $text] {} text
         set last [lindex [split [string trim $text] \n] end]
         error "limits file $path cannot be read as TOML: $last"
     }
+    return [::json::json2dict $text]
+}
+
+proc ::murex::corners::read {path} {
     set corners {}
     set seen {}
-    foreach entry [::json::json2dict $text] {
+    foreach entry [Entries $path corner] {
         foreach key {name process vdd temp} {
             if {![dict exists $entry $key]} {
                 error "limits file $path: a \[\[corner\]\] has no $key"
@@ -71,25 +76,8 @@ proc ::murex::corners::find {corners name} {
 
 # The [[spec]] rows of a limits file, each a dict with name and its bounds.
 proc ::murex::corners::specs {path} {
-    if {![file exists $path]} {
-        error "limits file $path does not exist"
-    }
-    set python [auto_execok python3]
-    if {$python eq ""} {
-        error "python3 is not on PATH, and the limits are read with its tomllib"
-    }
-    set script {
-import json, sys, tomllib
-with open(sys.argv[1], "rb") as handle:
-    print(json.dumps(tomllib.load(handle).get("spec", [])))
-}
-    if {[catch {exec {*}$python -c $script $path 2>@1} text]} {
-        regsub {\n?child process exited abnormally$} [string trim $text] {} text
-        set last [lindex [split [string trim $text] \n] end]
-        error "limits file $path cannot be read as TOML: $last"
-    }
     set specs {}
-    foreach entry [::json::json2dict $text] {
+    foreach entry [Entries $path spec] {
         if {![dict exists $entry name]} {
             error "limits file $path: a \[\[spec\]\] has no name"
         }
