@@ -230,6 +230,23 @@ The CI run of commit 8f3c3a2, which adds the prediction, its proof and the switc
 
 The suite grew from 100 to 158 s. prove.test (27 s) proves the fixed list of 11 codes on the schematic with two workers, 49 CPU s of ngspice, and second.test (51 s) gained the ring's supply current over ten periods and the switch comparison. The budget's five minutes for build and tests hold. An earlier run of commit 2ede1dd took 1,992 s, with signoff at 1,798 s, because the extracted proof grid ran on the other six cores and the runs shared the machine's memory.
 
+The sized DCO landed first with the dense chain. The CI run of commit e45686e ended green in 1,923 s on two cores (`CI=true HOME=$(mktemp -d) taskset -c 6,7 bash .ci/run` on a fresh clone), with the test suite at 144 s and signoff at 1,760 s, while other runs shared the machine. The dense chain measured 36, 38 and 38 codes at tt, ss_hot and ff_cold, at a step of 80 ps from benches/expected instead of the earlier 100 ps.
+
+The CI run of commit 58ee192, which adds the sparse chain and runs the test files beside each other, ended green in 1,075 s (17.9 min) on two cores (`CI=true HOME=$(mktemp -d) taskset -c 4,5 bash .ci/run` on a fresh clone with a read-only copy of the shared folder beside it).
+
+| Stage or check | tt | ss_hot | ff_cold | All |
+|---|---|---|---|---|
+| build, with `make fit` | | | | 17 s |
+| test suite, 364 tests, files beside each other | | | | 86 s |
+| range bench | about 70 s | about 62 s | about 73 s | about 205 s |
+| chain bench, sparse | 403 s, 18 codes | 363 s, 18 codes | 446 s, 20 codes | 1,212 s, 56 codes |
+| spec check in all | | | | 924 s |
+| faults (ring_node_open) | | | | 46 s |
+| signoff in all | | | | 971 s |
+| CI in all | | | | 1,075 s (17.9 min) |
+
+The chain times run from the chain's deck to the end of its log. The sparse chain costs 21.6 s a code and measures 56 codes where the dense one measured 112, and the suite takes 86 s on two cores against 158 s one file at a time. The fine bench and its fault, about 40 CPU minutes at today's cost per ns, would bring CI to about 40 minutes on two cores, so the cost per ns is no longer needed to fit them, but mono and the stretch benches still count against the rest.
+
 ## Budget
 
 The plan's budget assumed 0.7 CPU s per simulated ns at a 50 ps step. The extracted dco runs at 1.42 to 1.46 s (25e019f), and the benches now use the step that the halving test allows, so the measured CPU minutes replace the plan's:
