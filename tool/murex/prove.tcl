@@ -130,7 +130,9 @@ proc ::murex::prove::Send {index commands code} {
         puts $pipe "echo $marker"
         flush $pipe
     } message]} {
-        Fail "ngspice of worker $index ended before [Name $code]: $message"
+        # A worker that dies on a code's first lines breaks the pipe before
+        # its reader sees the end, so both report it the same way.
+        Fail "ngspice of worker $index ended at [Name $code]; see [file join [dict get $entry dir] session.log]"
     }
 }
 
