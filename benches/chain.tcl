@@ -104,11 +104,15 @@ proc ask {commands} {
     global session log asked
     incr asked
     set marker "@@end $asked@@"
-    foreach command $commands {
-        puts $session $command
+    if {[catch {
+        foreach command $commands {
+            puts $session $command
+        }
+        puts $session "echo $marker"
+        flush $session
+    }]} {
+        fail "ngspice ended before it answered; see $::logName"
     }
-    puts $session "echo $marker"
-    flush $session
     set lines {}
     while 1 {
         if {[gets $session line] < 0} {
