@@ -37,10 +37,10 @@ write_params() {
     for change in "${changes[@]}"; do
         expressions+=(-e "s/^\(\.param[[:space:]]\+${change%%=*}[[:space:]]*=[[:space:]]*\)[^[:space:]]*/\1${change#*=}/")
     done
-    sed "${expressions[@]}" cells/dco.param > "$path"
+    sed "${expressions[@]}" cells/reference.param > "$path"
     for change in "${changes[@]}"; do
         if ! grep -q "^\.param[[:space:]]\+${change%%=*}[[:space:]]*=[[:space:]]*${change#*=}\([[:space:]]\|$\)" "$path"; then
-            echo "layout_grid.sh: cells/dco.param sets no ${change%%=*}" >&2
+            echo "layout_grid.sh: cells/reference.param sets no ${change%%=*}" >&2
             exit 1
         fi
     done

@@ -10,7 +10,7 @@ if {[llength $argv] != 1} {
     puts stderr "usage: layout_grid.tcl DRC_RESULTS"
     exit 2
 }
-set landed [::murex::param::read [file join $root cells dco.param]]
+set landed [::murex::param::read [file join $root cells reference.param]]
 
 # the tied sizes follow their leaders as in layout_grid.sh
 proc sizeSet {sizes} {

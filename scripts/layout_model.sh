@@ -3,8 +3,10 @@
 # Draws, checks and extracts each layout below in build/gds, build/netlist and
 # build/extracted, because signoff/dco.toml reads those paths, and fits the
 # wiring and area models of tool/murex/geometry.tcl on all but the held-out
-# one. Writes tool/murex/layout_model.txt. The landed parameter file is drawn
-# and extracted again on the way out, also after a failure.
+# one. Writes tool/murex/layout_model.txt. Each layout is the reference sizes
+# of cells/reference.param with its changes, and "landed" is the reference
+# itself. cells/dco.param is drawn and extracted again on the way out, also
+# after a failure.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
@@ -69,17 +71,17 @@ for layout in "${layouts[@]}"; do
 
     # parameter file
     if [ "$name" = landed ]; then
-        params=cells/dco.param
+        params=cells/reference.param
     else
         params=$out/$name.param
         expressions=()
         for change in $changes; do
             expressions+=(-e "s/^\(\.param[[:space:]]\+${change%%=*}[[:space:]]*=[[:space:]]*\)[^[:space:]]*/\1${change#*=}/")
         done
-        sed "${expressions[@]}" cells/dco.param > "$params"
+        sed "${expressions[@]}" cells/reference.param > "$params"
         for change in $changes; do
             if ! grep -q "^\.param[[:space:]]\+${change%%=*}[[:space:]]*=[[:space:]]*${change#*=}\([[:space:]]\|$\)" "$params"; then
-                echo "layout_model.sh: cells/dco.param sets no ${change%%=*}" >&2
+                echo "layout_model.sh: cells/reference.param sets no ${change%%=*}" >&2
                 exit 1
             fi
         done

@@ -104,7 +104,7 @@ proc meanWiring {row} {
 
 proc changes {row} {
     set text [string map {, " "} [dict get $row changes]]
-    return [expr {$text eq "" ? "as cells/dco.param" : $text}]
+    return [expr {$text eq "" ? "as cells/reference.param" : $text}]
 }
 
 # Least squares of target on terms and a constant: a dict of term -> value

@@ -42,7 +42,7 @@ for width in "${widths[@]}"; do
     folder=$out/w$width
     mkdir -p "$folder"
     sed -e "s/^\(\.param[[:space:]]\+w_csw[[:space:]]*=[[:space:]]*\)[^[:space:]]*/\1$width/" \
-        -e "s/^\(\.param[[:space:]]\+w_cpu[[:space:]]*=[[:space:]]*\)[^[:space:]]*/\1$width/" cells/dco.param > "$folder/dco.param"
+        -e "s/^\(\.param[[:space:]]\+w_cpu[[:space:]]*=[[:space:]]*\)[^[:space:]]*/\1$width/" cells/reference.param > "$folder/dco.param"
     make -B MUREX_PARAMS="$folder/dco.param" MUREX_GDS="$folder" layout > "$folder/make.log" 2>&1 ||
         { tail -5 "$folder/make.log" >&2; exit 1; }
     reach=$(tclsh scripts/layout_model.tcl measure "$folder/dco.param" | tr ' ' '\n' | sed -n 's/^coarse_span_um=//p')

@@ -189,17 +189,17 @@ for variant in "${selected[@]}"; do
 
     # parameter file
     if [ "$name" = landed ]; then
-        params=cells/dco.param
+        params=cells/reference.param
     else
         params=$out/$name.param
         expressions=()
         for change in $changes; do
             expressions+=(-e "s/^\(\.param[[:space:]]\+${change%%=*}[[:space:]]*=[[:space:]]*\)[^[:space:]]*/\1${change#*=}/")
         done
-        sed "${expressions[@]}" cells/dco.param > "$params"
+        sed "${expressions[@]}" cells/reference.param > "$params"
         for change in $changes; do
             if ! grep -q "^\.param[[:space:]]\+${change%%=*}[[:space:]]*=[[:space:]]*${change#*=}\([[:space:]]\|$\)" "$params"; then
-                echo "wiring_study.sh: cells/dco.param sets no ${change%%=*}" >&2
+                echo "wiring_study.sh: cells/reference.param sets no ${change%%=*}" >&2
                 exit 1
             fi
         done
