@@ -12,7 +12,7 @@ FIT := build/fit/fit.json
 FIT_SOURCES := $(addprefix tool/murex/,characterise.tcl fit.tcl devices.tcl corners.tcl param.tcl)
 LAYOUT_SOURCES := layout/build.tcl layout/draw.tcl layout/dcde.tcl layout/dco.tcl tool/murex/param.tcl
 
-.PHONY: all dco size netlist layout test signoff chain-dense review study fit proof proof-extracted clean
+.PHONY: all dco size netlist layout test signoff chain-dense fine-settling review study fit proof proof-extracted clean
 
 # The main job: size the DCO, write its parameter file and sign off its
 # layout, ending with the sized figures.
@@ -45,10 +45,28 @@ test: netlist $(FIT)
 signoff: netlist layout $(FIT)
 	signoff run signoff/dco.toml
 
+CORNERS := tt ss_hot ff_cold
+
 # The dense chain, every coarse code of each band, at the three corners:
 # before each release and outside CI
 chain-dense: netlist layout $(FIT)
-	CHAIN_DENSE=1 signoff run signoff/dco.toml --only lvs,pex,spec
+	mkdir -p build/chain-dense
+	for corner in $(CORNERS); do \
+		CHAIN_DENSE=1 signoff sim signoff/dco.toml chain --corner $$corner > build/chain-dense/$$corner.txt 2>&1 \
+			|| { tail -n 20 build/chain-dense/$$corner.txt; exit 1; }; \
+		grep -E '^(chain:|overlap_mhz)' build/chain-dense/$$corner.txt | head -n 3; \
+	done
+
+# The fine bench with every step over P2 as well, at the three corners:
+# P1 steps against P2 steps, outside CI
+fine-settling: netlist layout
+	mkdir -p build/fine-settling
+	for corner in $(CORNERS); do \
+		FINE_SETTLING=1 signoff sim signoff/dco.toml fine --corner $$corner > build/fine-settling/$$corner.txt 2>&1 \
+			|| { tail -n 20 build/fine-settling/$$corner.txt; exit 1; }; \
+		grep -E '^fine: settling, worst' build/fine-settling/$$corner.txt || exit 1; \
+	done
+	! grep -q 'OUTSIDE 2%' build/fine-settling/*.txt
 
 clean:
 	rm -rf build

@@ -32,6 +32,7 @@ cload out 0 100f
 
 .control
 set num_threads=1
+set numdgt = 12
 set sourcepath = ( $ROOT/benches )
 save out vdd
 .endc

@@ -4,7 +4,9 @@
 # ngspice session in pipe mode holds the models and the extracted dco, and
 # the chain module asks it for one code at a time. It measures the sparse
 # cover that the prediction plans (build/fit/fit.json, or CHAIN_FIT, on the
-# wiring of the netlist), or every coarse code with CHAIN_DENSE=1.
+# wiring of the netlist), or every coarse code with CHAIN_DENSE=1. Pairs
+# inside a band are taken over the first period (P1), the chain's ends and
+# band entries over a later one (P2).
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root tool]
@@ -17,15 +19,8 @@ proc fail {message} {
 }
 
 # SETTINGS
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
-    if {![info exists env($name)] || $env($name) eq ""} {
-        fail "$name is not set"
-    }
-}
-foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST} {
-    if {![file readable $env($name)]} {
-        fail "$name names $env($name), which cannot be read"
-    }
+if {[catch {::murex::ring::environment {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {SIGNOFF_HEADER SIGNOFF_NETLIST}} message]} {
+    fail $message
 }
 set supply $env(SIGNOFF_VDD)
 
@@ -90,84 +85,56 @@ proc predicted {band coarse fine} {
 
 # SESSION
 set logName [file join $env(SIGNOFF_DIR) chain.log]
-set log [open $logName w]
-puts $log "chain: corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : {unknown}}]"
-puts $log "chain: netlist $env(SIGNOFF_NETLIST)"
-if {[catch {open "|ngspice -p [list $deck] 2>@1" r+} session]} {
-    fail "ngspice cannot be started: $session"
+if {[catch {::murex::ring::start $deck $logName} message]} {
+    fail $message
 }
-fconfigure $session -buffering line
-set asked 0
-
-# Sends COMMANDS and returns what ngspice printed up to the end marker.
-proc ask {commands} {
-    global session log asked
-    incr asked
-    set marker "@@end $asked@@"
-    if {[catch {
-        foreach command $commands {
-            puts $session $command
-        }
-        puts $session "echo $marker"
-        flush $session
-    }]} {
-        fail "ngspice ended before it answered; see $::logName"
-    }
-    set lines {}
-    while 1 {
-        if {[gets $session line] < 0} {
-            fail "ngspice ended before it answered; see $::logName"
-        }
-        puts $log $line
-        if {$line eq $marker} {
-            break
-        }
-        lappend lines $line
-    }
-    foreach line $lines {
-        if {[regexp $::murex::ring::failures $line]} {
-            fail "ngspice: $line"
-        }
-    }
-    return $lines
-}
-
-ask {}
+::murex::ring::note "chain: corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : {unknown}}]"
+::murex::ring::note "chain: netlist $env(SIGNOFF_NETLIST)"
 
 # ONE CODE
 # The stop time counts periods of a floor under the code's frequency (see
 # ::murex::chain::floor). A floor that turns out too high costs the repeat.
+# A run over P2 gives the code's P1 as well, so a P1 asked for later is
+# read from it.
 set measured [dict create]
+set runs [dict create]
 
-proc measure {band coarse fine} {
-    global measured supply step floorStart dense
+proc measure {band coarse fine period} {
+    global measured runs supply step floorStart dense
+    set code [list $band $coarse $fine]
+    if {[dict exists $runs $code $period]} {
+        return [dict get $runs $code $period]
+    }
     if {$dense} {
         set floor [expr {[::murex::chain::floor $measured $band $coarse $fine $floorStart] * 1e6}]
     } else {
         set floor [expr {0.8 * [predicted $band $coarse $fine] * 1e6}]
     }
 
-    set commands [::murex::ring::codeCommands $supply $band $coarse $fine $floor $step]
-    lappend commands {echo "chain_code $ring_state $ring_f_mhz $ring_rises $ring_stop_ns"}
-    set result {}
-    foreach line [ask $commands] {
-        if {[string match "chain_code *" $line]} {
-            set result [lrange $line 1 end]
-        }
+    if {[catch {::murex::ring::measure $supply $band $coarse $fine $floor $step $period} result]} {
+        fail $result
     }
-    if {[llength $result] != 4} {
-        fail "band $band coarse $coarse fine $fine gave no result"
-    }
-    lassign $result state f rises stop
-    puts $::log "chain: band $band coarse $coarse fine $fine, state $state, $rises rises in $stop ns, $f MHz"
+    set state [dict get $result state]
+    set name "band $band coarse $coarse fine $fine"
+    set rises [dict get $result rises]
+    set stop [dict get $result stop]
     switch -- $state {
         1 {}
-        0 {fail "the ring stopped at band $band coarse $coarse fine $fine"}
-        -1 {fail "too few periods at band $band coarse $coarse fine $fine after the repeat ($rises rising crossings in $stop ns)"}
-        default {fail "band $band coarse $coarse fine $fine gave the state '$state'"}
+        0 {fail "the ring stopped at $name"}
+        -1 {fail "too few periods at $name after the repeat ($rises rising crossings in $stop ns)"}
+        default {fail "$name gave the state '$state'"}
     }
-    dict set measured [list $band $coarse $fine] $f
-    return $f
+    set f [dict get $result f]
+    set f1 [dict get $result f1]
+    dict set runs $code p1 $f1
+    if {$rises >= 3} {
+        ::murex::ring::note "chain: $name, state $state, $rises rises in $stop ns, $f MHz"
+        dict set runs $code p2 $f
+        dict set measured $code $f
+    } else {
+        ::murex::ring::note "chain: $name, state $state, $rises rises in $stop ns, first period $f1 MHz"
+    }
+    return [dict get $runs $code $period]
 }
 
 # CHAIN
@@ -179,8 +146,6 @@ if {$dense} {
 if {$status} {
     fail $result
 }
-catch {puts $session quit; flush $session}
-catch {close $session}
-puts $log "chain: done [dict size $measured] codes"
-close $log
+::murex::ring::note "chain: done [dict size $runs] codes"
+::murex::ring::stop
 puts [join [::murex::chain::report $result] \n]

@@ -32,13 +32,18 @@ proc readTable {path} {
 
 # The MEASURE of these tests. It looks a code up in tests/cases/chain_NAME.txt
 # unless OVERRIDES (a dict of the same form) holds it, logs every call in
-# ::calls and fails on a code that is missing or asked for twice.
-proc lookup {name overrides band coarse fine} {
+# ::calls and fails on a code that is missing or asked for twice over the
+# same period. Over p1 it reads ::firstPeriod (a dict of the same form)
+# where that holds the code, and the table's value otherwise.
+proc lookup {name overrides band coarse fine {period p2}} {
     set key [list $band $coarse $fine]
-    if {$key in $::calls} {
-        error "band $band coarse $coarse fine $fine measured twice"
+    if {[list {*}$key $period] in $::calls} {
+        error "band $band coarse $coarse fine $fine measured twice over $period"
     }
-    lappend ::calls $key
+    lappend ::calls [list {*}$key $period]
+    if {$period eq "p1" && [dict exists $::firstPeriod $key]} {
+        return [dict get $::firstPeriod $key]
+    }
     if {[dict exists $overrides $key]} {
         return [dict get $overrides $key]
     }
@@ -52,6 +57,12 @@ proc lookup {name overrides band coarse fine} {
     dict get $::tables $path $key
 }
 set tables [dict create]
+set firstPeriod [dict create]
+
+# distinct codes of ::calls, either period
+proc calledCodes {} {
+    lsort -unique [lmap call $::calls {lrange $call 0 2}]
+}
 
 proc chain {name args} {
     set ::calls {}
@@ -106,9 +117,9 @@ test chain-clean-overlaps {every overlap of the clean table matches the hand sum
 test chain-clean-once {no code is measured twice and only fine codes 0 and 16 are asked for} -body {
     set result [chain clean]
     set fines [lsort -unique [lmap call $::calls {lindex $call 2}]]
-    list [expr {[dict get $result measured] == [llength $::calls]}] \
+    list [expr {[dict get $result measured] == [llength [calledCodes]]}] \
         [expr {[llength [lsort -unique $::calls]] == [llength $::calls]}] \
-        [expr {[llength $::calls] <= 2 * 35 + 20}] $fines
+        [expr {[llength [calledCodes]] <= 2 * 35 + 20}] $fines
 } -result {1 1 1 {0 16}}
 
 test chain-clean-fine {with -fine 8 the slow end is read at fine code 8} -body {
@@ -132,7 +143,7 @@ test chain-kinds {each overlap names the edge or the two segments it lies betwee
     list [dict get $low kind] [dict get $low edge] [dict get $low segment] \
         [dict get $pair kind] [dict get $pair slower] [dict get $pair faster] \
         [dict get $high kind] [dict get $high segment] [dict get $high edge]
-} -result {low_end 100.0 {band 0 coarse 3 slow 99.999 fast 106.0} pair {band 0 coarse 0 slow 116.0 fast 124.0} {band 1 coarse 3 slow 115.0 fast 128.0} high_end {band 1 coarse 0 slow 142.0 fast 150.0} 150.0}
+} -result {low_end 100.0 {band 0 coarse 3 slow 99.999 slow_period p2 fast 106.0 fast_period p1} pair {band 0 coarse 0 slow 116.0 slow_period p1 fast 124.0 fast_period p2} {band 1 coarse 3 slow 115.0 slow_period p2 fast 128.0 fast_period p1} high_end {band 1 coarse 0 slow 142.0 slow_period p1 fast 150.0 fast_period p2} 150.0}
 
 # GAPS AND BAND EDGES
 test chain-gap-list {a segment list with a 2 MHz gap gives a pair overlap of -2} -body {
@@ -278,36 +289,36 @@ test chain-reversed {a coarse bank that is not monotonic still gives a chain wit
 } -result {{{0 3} {0 2} {0 1} {0 0}} {4.000 -6.000 20.000 -6.000 2.000} 1 {overlaps: segment 2 (band 0 coarse 1) is out of order, its fast end 118.0 MHz lies below 126.0 MHz of the one before}}
 
 # BAD MEASUREMENTS
-proc broken {band coarse fine} {
+proc broken {band coarse fine {period p2}} {
     error "no simulator"
 }
 
 test chain-measure-error {an error from MEASURE ends build with the code named} -body {
     ::murex::chain::build broken
-} -returnCodes error -result {build: measuring band 0 coarse 31 fine 16 failed: no simulator}
+} -returnCodes error -result {build: measuring band 0 coarse 31 fine 16 over P2 failed: no simulator}
 
 test chain-measure-missing {a code missing from the table ends build} -body {
     chain edge_in -bands 2
-} -returnCodes error -result {build: measuring band 0 coarse 31 fine 16 failed: no band 0 coarse 31 fine 16 in tests/cases/chain_edge_in.txt}
+} -returnCodes error -result {build: measuring band 0 coarse 31 fine 16 over P2 failed: no band 0 coarse 31 fine 16 in tests/cases/chain_edge_in.txt}
 
 test chain-measure-garbled {a garbled value ends build with the code named} -body {
     patched clean {{0 13 0} 1O1.5}
-} -returnCodes error -result {build: measuring band 0 coarse 13 fine 0 gave "1O1.5", not a positive frequency in MHz}
+} -returnCodes error -result {build: measuring band 0 coarse 13 fine 0 over P2 gave "1O1.5", not a positive frequency in MHz}
 
 test chain-measure-negative {a negative value ends build} -body {
     patched clean {{0 13 0} -101.5}
-} -returnCodes error -result {build: measuring band 0 coarse 13 fine 0 gave "-101.5", not a positive frequency in MHz}
+} -returnCodes error -result {build: measuring band 0 coarse 13 fine 0 over P2 gave "-101.5", not a positive frequency in MHz}
 
 test chain-measure-zero {a zero value ends build} -body {
     patched clean {{0 13 0} 0.0}
-} -returnCodes error -result {build: measuring band 0 coarse 13 fine 0 gave "0.0", not a positive frequency in MHz}
+} -returnCodes error -result {build: measuring band 0 coarse 13 fine 0 over P2 gave "0.0", not a positive frequency in MHz}
 
 test chain-measure-nonfinite {NaN, Inf and a value past the double range each end build} -body {
     lmap value {NaN Inf 1e400 {}} {
         catch {patched clean [list {0 13 0} $value]} message
         set message
     }
-} -result {{build: measuring band 0 coarse 13 fine 0 gave "NaN", not a positive frequency in MHz} {build: measuring band 0 coarse 13 fine 0 gave "Inf", not a positive frequency in MHz} {build: measuring band 0 coarse 13 fine 0 gave "1e400", not a positive frequency in MHz} {build: measuring band 0 coarse 13 fine 0 gave "", not a positive frequency in MHz}}
+} -result {{build: measuring band 0 coarse 13 fine 0 over P2 gave "NaN", not a positive frequency in MHz} {build: measuring band 0 coarse 13 fine 0 over P2 gave "Inf", not a positive frequency in MHz} {build: measuring band 0 coarse 13 fine 0 over P2 gave "1e400", not a positive frequency in MHz} {build: measuring band 0 coarse 13 fine 0 over P2 gave "", not a positive frequency in MHz}}
 
 test chain-measure-leading-zero {a value with a leading zero reads as decimal, not octal} -body {
     values [patched edge_in {{1 0 0} 0150} -bands 2 -coarse 4]
@@ -315,16 +326,16 @@ test chain-measure-leading-zero {a value with a leading zero reads as decimal, n
 
 test chain-measure-hex {a hexadecimal value ends build} -body {
     patched edge_in {{1 0 0} 0x96} -bands 2 -coarse 4
-} -returnCodes error -result {build: measuring band 1 coarse 0 fine 0 gave "0x96", not a positive frequency in MHz}
+} -returnCodes error -result {build: measuring band 1 coarse 0 fine 0 over P2 gave "0x96", not a positive frequency in MHz}
 
 # BAD TABLES
 test chain-table-missing {a missing table ends build} -body {
     chain absent
-} -returnCodes error -result {build: measuring band 0 coarse 31 fine 16 failed: table tests/cases/chain_absent.txt does not exist}
+} -returnCodes error -result {build: measuring band 0 coarse 31 fine 16 over P2 failed: table tests/cases/chain_absent.txt does not exist}
 
 test chain-table-garbled {a garbled line of a table ends build} -body {
     chain garbled -bands 2 -coarse 4
-} -returnCodes error -result {build: measuring band 0 coarse 3 fine 16 failed: tests/cases/chain_garbled.txt:6: cannot parse "0 2 16 1O4.0"}
+} -returnCodes error -result {build: measuring band 0 coarse 3 fine 16 over P2 failed: tests/cases/chain_garbled.txt:6: cannot parse "0 2 16 1O4.0"}
 
 # OVERLAPS AND OPTIONS REFUSED
 test chain-overlaps-empty {overlaps of an empty list fails} -body {
@@ -393,7 +404,7 @@ test chain-search-linear {on a bank linear in 1/f the start code takes at most f
         dict set table [list 0 $c 16] [expr {1.0 / (1.0 / 200 + (1.0 / 60 - 1.0 / 200) * $c / 31.0)}]
     }
     set ::searched {}
-    proc searchMeasure {band coarse fine} {
+    proc searchMeasure {band coarse fine {period p2}} {
         lappend ::searched [list $band $coarse $fine]
         dict get $::searchTable [list $band $coarse $fine]
     }
@@ -416,7 +427,7 @@ proc bankMhz {band coarse fine} {
 }
 
 set sparseMeasured {}
-proc sparseMeasure {band coarse fine} {
+proc sparseMeasure {band coarse fine {period p2}} {
     lappend ::sparseMeasured [list $band $coarse $fine]
     bankMhz $band $coarse $fine
 }
@@ -440,7 +451,7 @@ test chain-sparse-plan {the fewest segments whose predicted overlaps are at leas
 # The fake ring puts band 1 coarse 12's fast end 2 MHz lower than planned,
 # at 128.94 MHz, so its pair with band 1 coarse 6 opens to -0.78 MHz and
 # coarse 9, between them, is measured and inserted.
-proc shiftedMeasure {band coarse fine} {
+proc shiftedMeasure {band coarse fine {period p2}} {
     set f [bankMhz $band $coarse $fine]
     if {$band == 1 && $coarse == 12 && $fine == 0} {
         set f [expr {$f - 2.0}]
@@ -455,10 +466,59 @@ test chain-sparse-refill {a planned overlap of more than 1 MHz that measures sho
 } -result {{{0 4} {1 12} {1 9} {1 6}} 1}
 
 test chain-sparse-ends {a chain whose measured high end falls short gets the next faster code} -body {
-    set result [::murex::chain::sparse {apply {{band coarse fine} {expr {0.97 * [bankMhz $band $coarse $fine]}}}} bankMhz]
+    set result [::murex::chain::sparse {apply {{band coarse fine {period p2}} {expr {0.97 * [bankMhz $band $coarse $fine]}}}} bankMhz]
     set names [segmentNames $result]
     list [lindex $names end] [expr {[dict get [lindex [dict get $result overlaps] end] value] >= 0.5}]
 } -result {{1 5} 1}
+
+# With every code 6% under its prediction, band 1 coarse 6 tops out at
+# 143.2 MHz. Scaled the same way, coarse 5 would reach 147.2 MHz and coarse
+# 4, predicted at 161.05 MHz, 151.4 MHz, so coarse 4 is inserted at once.
+test chain-sparse-ends-jump {a high end short by more than a coarse step gets the code that its scaled prediction puts past 151 MHz} -body {
+    set ::sparseMeasured {}
+    set result [::murex::chain::sparse {apply {{band coarse fine {period p2}} {
+        lappend ::sparseMeasured [list $band $coarse $fine]
+        expr {0.94 * [bankMhz $band $coarse $fine]}}}} bankMhz]
+    list [lindex [segmentNames $result] end] [expr {{1 5 0} in $::sparseMeasured}]
+} -result {{1 4} 0}
+
+# PERIODS OF THE ENDS
+# The two chain ends and the pairs where the chain enters a band are taken
+# over P2, and pairs inside a band over P1. Here the slowest code of a
+# 14-code bank, coarse 13, ends at 100.05 MHz over P2 and at 99.85 MHz over
+# P1, which reads 0.2% low as P1 does near the bottom of band 0.
+test chain-low-end-p2 {a low end just above 100 MHz over P2 and just below it over P1 is a gap} -body {
+    set ::firstPeriod [dict create {0 13 16} 99.85]
+    set result [patched clean {{0 13 16} 100.05} -bands 3 -coarse 14]
+    set ::firstPeriod [dict create]
+    list [lindex [codes $result] 0] [lindex [values $result] 0] [expr {{0 13 16 p2} in $::calls}]
+} -result {{0 13} -0.050 1}
+
+test chain-inner-p1 {a pair inside a band is taken over P1, and the pair entering band 1 over P2} -body {
+    set ::firstPeriod [dict create {0 5 0} 109.0 {0 4 16} 107.7 {0 0 0} 120.0 {1 13 16} 117.0]
+    set result [chain clean]
+    set ::firstPeriod [dict create]
+    set overlaps [values $result]
+    # coarse 5 fast end against coarse 4 slow end, both over P1 (1.0 MHz
+    # over P2); band 0 coarse 0 fast end against band 1 coarse 13 slow end,
+    # both over P2 (3.0 MHz over P1)
+    list [lindex $overlaps 9] [lindex $overlaps 14]
+} -result {1.300 2.000}
+
+# The sparse cover plans band 0 coarse 4 as its start (97.16 MHz predicted).
+# Measured over P2 its slow end lies at 100.05 MHz, and over P1 at 99.85, so
+# the gap at the low end has the next slower code inserted.
+proc lowEndMeasure {band coarse fine {period p2}} {
+    if {[list $band $coarse $fine] eq {0 4 16}} {
+        return [expr {$period eq "p1" ? 99.85 : 100.05}]
+    }
+    bankMhz $band $coarse $fine
+}
+
+test chain-sparse-low-end-p2 {the sparse cover inserts the next slower code where its low end is a gap over P2 alone} -body {
+    set result [::murex::chain::sparse lowEndMeasure bankMhz]
+    list [lindex [segmentNames $result] 0] [expr {[lindex [values $result] 0] >= 0.5}]
+} -result {{0 5} 1}
 
 test chain-sparse-bad-prediction {a prediction that is not a frequency fails} -body {
     ::murex::chain::sparse sparseMeasure {apply {{band coarse fine} {return nan}}}

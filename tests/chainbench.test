@@ -41,8 +41,9 @@ proc chainBench {args} {
     dict create status $status out $out err [string trim [readText [file join $folder err]]] log $log
 }
 
-proc fakeFrequency {band coarse fine} {
-    expr {pow(1.4, $band) / (1.0 / 130 + 0.00025 * $coarse + 0.0001 * $fine)}
+proc fakeFrequency {band coarse fine {period p2}} {
+    set f [expr {pow(1.4, $band) / (1.0 / 130 + 0.00025 * $coarse + 0.0001 * $fine)}]
+    expr {$period eq "p1" ? $f * (1 - 0.002) : $f}
 }
 
 # NORMAL RUN

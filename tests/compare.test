@@ -9,6 +9,11 @@ test compare-log-clean {corner, netlist and codes in the order measured, other l
     list [dict get $chain corner] [dict get $chain netlist] [dict get $chain codes]
 } -result {tt tests/cases/compare/wiring.spice {{{0 0 0} 120.000} {{2 31 16} 150.000}}}
 
+test compare-log-first-period {codes over the first period alone count as measured and are not compared} -body {
+    set chain [::murex::compare::readChainLog $cases/first.txt]
+    dict get $chain codes
+} -result {{{0 0 0} 120.000} {{0 1 0} 117.400}}
+
 test compare-log-missing {a log that does not exist fails} -body {
     ::murex::compare::readChainLog $cases/none.txt
 } -returnCodes error -match glob -result {chain log * does not exist}

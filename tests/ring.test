@@ -12,7 +12,7 @@ proc periodRun {case {floor ""}} {
     writeText $deck $text
     set status [catch {exec ngspice -b $deck 2>@1} log]
     set values [dict create]
-    foreach {match name value} [regexp -all -inline -line {^(state|rises|stop_ns|f_mhz) = (\S*)$} $log] {
+    foreach {match name value} [regexp -all -inline -line {^(state|rises|stop_ns|f_mhz|f1_mhz) = (\S*)$} $log] {
         dict set values $name $value
     }
     set failed [expr {$status != 0 || [regexp -nocase -line {^\s*error} $log]}]
@@ -56,6 +56,22 @@ test ring-period-three-rises {a stop just after the third rise measures at once}
 test ring-period-repeat {a stop just before the third rise is repeated with twice the stop time} -body {
     periodValues [periodRun period_steady 125e6] state rises stop_ns f_mhz
 } -result {1 4 40 100}
+
+test ring-period-first {with two rises asked for, the first period is measured over rise 1 to rise 2} -body {
+    periodValues [periodRun period_first] state rises stop_ns f1_mhz
+} -result {1 2 13.5 111.111}
+
+test ring-period-first-repeat {a first-period stop before the second rise is repeated with twice the stop time} -body {
+    set run [periodRun period_first 140e6]
+    list {*}[periodValues $run state rises] [format %.2f [lindex [periodValues $run stop_ns] 0]] \
+        [format %.3f [lindex [periodValues $run f1_mhz] 0]]
+} -result {1 2 19.29 111.111}
+
+test ring-period-both {three rises give the first period and the last one from the same run} -body {
+    set run [periodRun period_first 60e6]
+    list {*}[periodValues $run state rises] [format %.3f [lindex [periodValues $run f1_mhz] 0]] \
+        [format %.3f [lindex [periodValues $run f_mhz] 0]]
+} -result {1 3 111.111 100.000}
 
 test ring-period-short {two rises after the repeat are too few periods, and no f is set} -body {
     periodValues [periodRun period_two_rises] state rises stop_ns f_mhz

@@ -7,8 +7,11 @@ namespace eval ::murex::chain {
 
 # Walk the tuning codes from LOW up to HIGH and measure the overlaps of the
 # chain. MEASURE is a command prefix called as {*}$MEASURE band coarse fine
-# at global level, returning MHz. Returns a dict of segments (band, coarse,
-# slow, fast), overlaps (see overlaps) and measured (calls of MEASURE).
+# period at global level, returning MHz over the first period after the start
+# (period p1) or over a later one (p2). The walk and its searches compare
+# codes with fixed edges, so they use p2. Returns a dict of segments (band,
+# coarse, slow, fast, and the period of each end, see Ends), overlaps (see
+# overlaps) and measured (codes given to MEASURE).
 proc ::murex::chain::build {measure args} {
     set settings [Settings $args]
     set low [dict get $settings -low]
@@ -30,11 +33,10 @@ proc ::murex::chain::build {measure args} {
     }
 
     # WALK
-    set segments {}
+    set keys {}
     while 1 {
-        set segment [Segment context $band $code]
-        lappend segments $segment
-        set top [dict get $segment fast]
+        lappend keys [list $band $code]
+        set top [End context $band $code fast]
         if {$top >= $high} {
             break
         }
@@ -58,8 +60,9 @@ proc ::murex::chain::build {measure args} {
         }
     }
 
+    set segments [Ends context $keys]
     dict create segments $segments overlaps [Overlaps $segments $low $high] \
-        measured [dict size [dict get $context cache]]
+        measured [Codes $context]
 }
 
 # The overlaps of SEGMENTS, a list of dicts with slow and fast in MHz (band
@@ -115,8 +118,8 @@ proc ::murex::chain::report {result} {
     foreach overlap $overlaps segment $segments {
         lappend lines "overlap_mhz = [Figure [dict get $overlap value]]"
         if {$segment ne ""} {
-            lappend lines [format "chain: %s, %.3f to %.3f MHz" [Name $segment] \
-                [dict get $segment slow] [dict get $segment fast]]
+            lappend lines [format "chain: %s, %.3f (%s) to %.3f MHz (%s)" [Name $segment] \
+                [dict get $segment slow] [Period $segment slow] [dict get $segment fast] [Period $segment fast]]
         }
     }
     lappend lines [format "chain: high edge %.3f MHz" [dict get [lindex $overlaps end] edge]]
@@ -200,12 +203,19 @@ proc ::murex::chain::sparse {measure predict args} {
         lappend chosen $current
     }
 
-    # MEASURE, and refill every overlap under refill where a code is left
+    # MEASURE, and refill every overlap under refill where a code is left.
+    # The periods of the ends follow from the order, which the measured fast
+    # ends may change, so the order is taken again until it holds.
     set context [dict create measure $measure fine $fine cache {}]
     while 1 {
-        set segments {}
-        foreach key $chosen {
-            lappend segments [Segment context {*}$key]
+        set keys [lsort -real -command [list ::murex::chain::ByPredicted $predicted] $chosen]
+        for {set pass 0} {$pass < 4} {incr pass} {
+            set segments [Ends context $keys]
+            set sorted [lsort -real -command [list ::murex::chain::ByFast] $segments]
+            if {$sorted eq $segments} {
+                break
+            }
+            set keys [lmap segment $sorted {list [dict get $segment band] [dict get $segment coarse]}]
         }
         set segments [lsort -real -command [list ::murex::chain::ByFast] $segments]
         set overlaps [Overlaps $segments $low $high]
@@ -214,7 +224,7 @@ proc ::murex::chain::sparse {measure predict args} {
             if {[dict get $overlap value] >= $refill} {
                 continue
             }
-            set key [Refill $overlap $last $chosen]
+            set key [Refill $overlap $last $chosen $predicted $low $high]
             if {$key ne ""} {
                 lappend chosen $key
                 set added 1
@@ -225,7 +235,12 @@ proc ::murex::chain::sparse {measure predict args} {
             break
         }
     }
-    dict create segments $segments overlaps $overlaps measured [dict size [dict get $context cache]]
+    dict create segments $segments overlaps $overlaps measured [Codes $context]
+}
+
+proc ::murex::chain::ByPredicted {predicted a b} {
+    set difference [expr {[lindex [dict get $predicted $a] 1] - [lindex [dict get $predicted $b] 1]}]
+    expr {$difference < 0 ? -1 : $difference > 0 ? 1 : 0}
 }
 
 proc ::murex::chain::Range {last} {
@@ -243,9 +258,12 @@ proc ::murex::chain::ByFast {a b} {
 
 # The code to insert for an overlap that measured short: between the two
 # codes of a pair in one band, else the slower neighbour of the faster
-# segment or the faster neighbour of the slower one, and beyond a chain end
-# its neighbour outside. Empty when every such code is already in.
-proc ::murex::chain::Refill {overlap last chosen} {
+# segment or the faster neighbour of the slower one. Beyond a chain end it is
+# the nearest code outside whose prediction, scaled by what the end segment
+# measured against its own, passes the edge by planned, or the farthest one
+# when none does. Empty when every such code is already in.
+proc ::murex::chain::Refill {overlap last chosen predicted low high} {
+    variable planned
     set options {}
     switch -- [dict get $overlap kind] {
         pair {
@@ -267,14 +285,26 @@ proc ::murex::chain::Refill {overlap last chosen} {
         }
         low_end {
             set segment [dict get $overlap segment]
-            if {[dict get $segment coarse] < $last} {
-                lappend options [list [dict get $segment band] [expr {[dict get $segment coarse] + 1}]]
+            set band [dict get $segment band]
+            set coarse [dict get $segment coarse]
+            set scale [expr {[dict get $segment slow] / [lindex [dict get $predicted [list $band $coarse]] 0]}]
+            for {set code [expr {$coarse + 1}]} {$code <= $last} {incr code} {
+                if {$code == $last || $scale * [lindex [dict get $predicted [list $band $code]] 0] <= $low - $planned} {
+                    lappend options [list $band $code]
+                    break
+                }
             }
         }
         high_end {
             set segment [dict get $overlap segment]
-            if {[dict get $segment coarse] > 0} {
-                lappend options [list [dict get $segment band] [expr {[dict get $segment coarse] - 1}]]
+            set band [dict get $segment band]
+            set coarse [dict get $segment coarse]
+            set scale [expr {[dict get $segment fast] / [lindex [dict get $predicted [list $band $coarse]] 1]}]
+            for {set code [expr {$coarse - 1}]} {$code >= 0} {incr code -1} {
+                if {$code == 0 || $scale * [lindex [dict get $predicted [list $band $code]] 1] >= $high + $planned} {
+                    lappend options [list $band $code]
+                    break
+                }
             }
         }
     }
@@ -369,15 +399,15 @@ proc ::murex::chain::Decimal {text} {
 }
 
 # MEASURING
-# One code, measured once and kept in the cache of the context.
-proc ::murex::chain::Frequency {contextName band coarse fine} {
+# One code over one period, measured once and kept in the cache of the context.
+proc ::murex::chain::Frequency {contextName band coarse fine {period p2}} {
     upvar 1 $contextName context
-    set key [list $band $coarse $fine]
+    set key [list $band $coarse $fine $period]
     if {[dict exists $context cache $key]} {
         return [dict get $context cache $key]
     }
-    set code "band $band coarse $coarse fine $fine"
-    if {[catch {uplevel #0 [list {*}[dict get $context measure] $band $coarse $fine]} text]} {
+    set code "band $band coarse $coarse fine $fine over [string toupper $period]"
+    if {[catch {uplevel #0 [list {*}[dict get $context measure] $band $coarse $fine $period]} text]} {
         error "build: measuring $code failed: $text"
     }
     set value [Decimal $text]
@@ -389,16 +419,48 @@ proc ::murex::chain::Frequency {contextName band coarse fine} {
 }
 
 # END is slow (fine code full) or fast (fine code zero).
-proc ::murex::chain::End {contextName band coarse end} {
+proc ::murex::chain::End {contextName band coarse end {period p2}} {
     upvar 1 $contextName context
     set fine [expr {$end eq "slow" ? [dict get $context fine] : 0}]
-    Frequency context $band $coarse $fine
+    Frequency context $band $coarse $fine $period
 }
 
-proc ::murex::chain::Segment {contextName band coarse} {
+# The segments of KEYS ({band coarse}, in chain order) with each end over the
+# period that its overlap needs: p1 where the neighbour on that side lies in
+# the same band, p2 at the two ends of the chain and where it enters a band,
+# because those ends are compared with a fixed edge or a code of another
+# band, and p1's offset depends on the code.
+proc ::murex::chain::Ends {contextName keys} {
     upvar 1 $contextName context
-    dict create band $band coarse $coarse \
-        slow [End context $band $coarse slow] fast [End context $band $coarse fast]
+    set segments {}
+    set count [llength $keys]
+    for {set index 0} {$index < $count} {incr index} {
+        lassign [lindex $keys $index] band coarse
+        set below [expr {$index > 0 ? [lindex $keys $index-1 0] : ""}]
+        set above [expr {$index < $count - 1 ? [lindex $keys $index+1 0] : ""}]
+        set slowPeriod [expr {$below eq $band ? "p1" : "p2"}]
+        set fastPeriod [expr {$above eq $band ? "p1" : "p2"}]
+        lappend segments [dict create band $band coarse $coarse \
+            slow [End context $band $coarse slow $slowPeriod] slow_period $slowPeriod \
+            fast [End context $band $coarse fast $fastPeriod] fast_period $fastPeriod]
+    }
+    return $segments
+}
+
+# Codes given to MEASURE, each counted once over either period
+proc ::murex::chain::Codes {context} {
+    set codes [dict create]
+    foreach key [dict keys [dict get $context cache]] {
+        dict set codes [lrange $key 0 2] 1
+    }
+    dict size $codes
+}
+
+proc ::murex::chain::Period {segment end} {
+    if {[dict exists $segment ${end}_period]} {
+        return [string toupper [dict get $segment ${end}_period]]
+    }
+    return P2
 }
 
 # SEARCHES

@@ -21,6 +21,7 @@ proc ::murex::compare::readChainLog {path} {
     set netlist {}
     set done {}
     set measured [dict create]
+    set first [dict create]
     set lineno 0
     foreach line [split $text \n] {
         incr lineno
@@ -32,8 +33,9 @@ proc ::murex::compare::readChainLog {path} {
         } elseif {[regexp {^chain: netlist (\S+)$} $line -> name]} {
             set netlist $name
         } elseif {[regexp {^chain: done (\d+) codes$} $line -> done]} {
-            if {$done != [dict size $measured]} {
-                error "$path:$lineno: the chain ends with $done codes, but the log holds [dict size $measured]"
+            set held [dict size [dict merge $first $measured]]
+            if {$done != $held} {
+                error "$path:$lineno: the chain ends with $done codes, but the log holds $held"
             }
         } elseif {[regexp {^chain: band (\d+) coarse (\d+) fine (\d+), state (\S+), (\S+) rises in (\S+) ns, (\S+) MHz$} \
                 $line -> band coarse fine state rises stop f]} {
@@ -41,6 +43,13 @@ proc ::murex::compare::readChainLog {path} {
                 error "$path:$lineno: no measured frequency in \"$line\""
             }
             dict set measured [::murex::predict::code $band $coarse $fine] $f
+        } elseif {[regexp {^chain: band (\d+) coarse (\d+) fine (\d+), state (\S+), (\S+) rises in (\S+) ns, first period (\S+) MHz$} \
+                $line -> band coarse fine state rises stop f]} {
+            # over the first period alone, which the prediction is not held to
+            if {$state ne "1" || ![string is double -strict $f] || $f <= 0} {
+                error "$path:$lineno: no measured frequency in \"$line\""
+            }
+            dict set first [::murex::predict::code $band $coarse $fine] $f
         } else {
             error "$path:$lineno: cannot parse \"$line\""
         }
