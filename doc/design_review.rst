@@ -335,8 +335,13 @@ run that covers each one in this landing:
        (chain-sparse-plan and chain-sparse-refill in chain.test), 18 to 20
        codes a corner against 36 to 38 for the dense chain, and the suite
        runs its files beside each other ("CI time on two cores").
-     - partly covered (the P1 pairs, the cost per ns and the fine bench's
-       share come with the fine bench, mono's windows with mono)
+       The chain's pairs inside a band and the fine steps now run over P1
+       (chain-inner-p1 in chain.test, finebench-periods in
+       finebench.test), and CI held to two cores with the fine bench and
+       fine_unit_doubled is recorded in the same note. The sized layout
+       measures 1.08 and 1.14 CPU s per ns on a quiet machine ("Simulation
+       cost of the sized layout").
+     - partly covered (mono's windows come with mono)
    * - R22
      - high
      - The coarse row pitch is max(w_cvar, w_csw, w_cpu) + 0.28 um, so
@@ -381,7 +386,12 @@ run that covers each one in this landing:
        the schematic proof list the current reads -3.1 to +0.1% against the
        ring (prove-fixed-current in prove.test). size applies the 8% rule
        (size-band-top in size.test).
-     - partly covered (the fine-bench case comes with the fine bench)
+       The fine bench moves to band 1 when band 0 tops out just under
+       125 MHz, and takes the current there (fine-run-band-above in
+       fine.test, finebench-band-above in finebench.test). On the extracted
+       sized dco band 0 holds 125 MHz at tt and the current there is
+       113.9 uA ("Fine bank near 125 MHz").
+     - covered
    * - R24
      - medium
      - The chain's end overlaps compare one code with 100 or 150 MHz, so
@@ -395,9 +405,14 @@ run that covers each one in this landing:
        second rising crossing or later (ring.test). ``prove`` does the same
        with its floor at 0.8 of the prediction, and takes the supply
        current over that period (second-ring-current in second.test). The
-       chain case with its low end just above 100 MHz over P2 and just
-       below it over P1 comes with the sparse chain.
-     - partly covered (the P1 chain and its case come with the fine bench)
+       chain takes its two ends and its band entries over P2 and its pairs
+       inside a band over P1 (chain-kinds and chain-inner-p1 in
+       chain.test). A chain whose low end lies at 100.05 MHz over P2 and
+       99.85 MHz over P1 prints the gap (chain-low-end-p2), and the sparse
+       cover inserts the next slower code there (chain-sparse-low-end-p2).
+       The fine bench takes the LSB and idd_ua over P2 and the DNL steps
+       over P1, divided by their own mean step.
+     - covered
 
    * - R25
      - high

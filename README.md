@@ -9,7 +9,7 @@ make
 make test
 ```
 
-`make` is the main job. It sizes the DCO with murex-tune (scripts/size_dco.sh): it fits the reference sizes of cells/reference.param, searches the sizing grid, draws, extracts and characterises the winner, checks it, and writes cells/dco.param, the sizing table cells/dco.size and the benches' expected frequencies benches/expected. It then builds the netlist and the layout of the sized DCO, prints the signoff verdict of drc, lvs and pex and ends with the table of the sized figures, searched against checked. It takes about 8 minutes, most of it the two rounds of `make size` (6.4 minutes at commit d3b0bea). `make test` runs the test suite, its files beside each other on every core (or `MUREX_TEST_JOBS` of them), and ends with a line of the form `N passed, N failed`. A test that is known to fail for now is listed in tests/misses.txt with its reason, and is reported as a known miss without failing the run.
+`make` is the main job. It sizes the DCO with murex-tune (scripts/size_dco.sh): it fits the reference sizes of cells/reference.param, searches the sizing grid, draws, extracts and characterises the winner, checks it, and writes cells/dco.param, the sizing table cells/dco.size and the benches' expected frequencies benches/expected and benches/fine.expected. It then builds the netlist and the layout of the sized DCO, prints the signoff verdict of drc, lvs and pex and ends with the table of the sized figures, searched against checked. It takes about 8 minutes, most of it the two rounds of `make size` (6.4 minutes at commit d3b0bea). `make test` runs the test suite, its files beside each other on every core (or `MUREX_TEST_JOBS` of them), and ends with a line of the form `N passed, N failed`. A test that is known to fail for now is listed in tests/misses.txt with its reason, and is reported as a known miss without failing the run.
 
 ## Tools
 
@@ -132,7 +132,7 @@ bin/murex-tune write TABLE --wiring NETLIST | write TABLE --candidate --params-o
 
 `size` searches a grid of stage sizes (the built-in one, or a file of one size a line with its values) from the fit of the reference sizes in `--params`. It scales the fit's drive, loads and crowbar currents to each candidate's widths, cuts each bank unit's on-load to the share its switch reaches in an edge at 125 MHz, takes the ring wiring and the area from the geometric models of tool/murex/layout_model.txt (moved onto the wiring of the reference's own extracted layout by `--anchor`), drops candidates that the layout cannot draw clean, and predicts every code at every corner. A candidate is kept when every limit of the limits file holds, with range_high judged at the prediction over 1.08, the worst f error on the extracted dco. Its margins are taken against the aims (165 and 90 MHz, M/K 1.25, LSB 0.35 to 0.7 MHz, 120 uA at tt, 6,000 um2) as shares of the limits, and the greatest least margin wins. Least margins within 0.005 are a tie, which goes to the smaller area, then to the greater least margin. When band 0's top at tt lies less than 8% above 125 MHz, the current is scored as the greater of bands 0 and 1 near 125 MHz. `size` prints the ranked candidates with their margins in % of the limit and writes the winner's sizing table. A limits file that no candidate meets, a missing or garbled fit, limits file or grid, a size outside the kit's lvt models (L under 0.35 um, W under 0.42 um) and an unknown kit each end it with a message and exit status 1.
 
-`check` predicts the table's candidate again from a fit made at its own sizes and from the wiring of its extracted layout, and accepts the table only when every limit still holds and the least margin has not fallen. `write` turns a checked table into cells/dco.param, whose first lines name the table and the fits, and into benches/expected, the ng_script that gives the range bench its expected frequencies and steps and the chain bench its start floor and step. scripts/size_dco.sh runs these steps in rounds, each starting from the last drawn candidate, and `make` runs it.
+`check` predicts the table's candidate again from a fit made at its own sizes and from the wiring of its extracted layout, and accepts the table only when every limit still holds and the least margin has not fallen. `write` turns a checked table into cells/dco.param, whose first lines name the table and the fits, into benches/expected, the ng_script that gives the range bench its expected frequencies and steps and the chain bench its start floor and step, and into benches/fine.expected, the fine bench's rows. scripts/size_dco.sh runs these steps in rounds, each starting from the last drawn candidate, and `make` runs it.
 
 ### Switch comparison
 
@@ -150,10 +150,22 @@ signoff runs these benches on the extracted dco at tt, ss_hot and ff_cold.
 | --- | --- | --- |
 | range (benches/range.sp) | f_max_mhz, f_min_mhz | the fastest code (band 2, coarse and fine 0) and the slowest (band 0, coarse 31, fine 16) |
 | chain (benches/chain.tcl with benches/chain.sp) | overlap_mhz, one for each neighbouring pair of segments and one for each end | the chain of segments that covers 100 to 150 MHz, measured code by code in one ngspice session |
+| fine (benches/fine.tcl with benches/chain.sp) | lsb_mhz, dnl_lsb (one for each of the 16 steps), idd_ua | the fine codes 0 to 16 at the coarse code whose fine segment holds 125 MHz, in the lowest band that holds it, and the supply current at the code nearest 125 MHz |
 
-The chain is a sparse cover. From the prediction of build/fit/fit.json on the wiring of the netlist that signoff gives it, the bench plans the fewest segments whose predicted overlaps are each at least 1 MHz, starting in the lowest band that reaches under 100 MHz. It measures them, and wherever a measured overlap falls under 0.5 MHz it inserts a skipped code beside it and measures that too. `make chain-dense` runs the dense chain, every coarse code of each band in order, through signoff outside CI (CHAIN_DENSE=1).
+Each code is one transient from `.ic v(xdco.n0)=0`, run by the ngspice script benches/ring_period. Its stop time holds a number of periods of a frequency under the one expected, and a run with too few rising crossings at out is repeated once with twice the stop time. Two periods are used. P1 runs from the first rising crossing to the second, and its stop is 1.35 periods of the floor. P2 is the last full period from the second crossing on, and its stop is 2.5 periods. P1 is longer than the later periods by 0.04 to 0.23%, by an amount that depends on the code, so a figure that compares one code with a fixed number is taken over P2: range, the chain's two ends and its band entries, the LSB and the current. Differences between neighbouring codes of one band, the fine steps and the chain's pairs inside a band, are taken over P1, which costs about 45% less. A ring that has stopped prints no f. A run that is still too short after the repeat fails.
 
-Each code is one transient from `.ic v(xdco.n0)=0`, run by the ngspice script benches/ring_period. Its stop time holds 2.5 periods of a frequency under the one expected, a run with fewer than three rising crossings at out is repeated once with twice the stop time, and f is taken over the last full period. A ring that has stopped prints no f. A run that is still too short after the repeat fails. `scripts/run_bench.sh` runs a bench deck outside signoff, `scripts/step_halving.sh` and `scripts/settling.sh` print the step-halving and settling figures of the extracted dco, and the planted fault ring_node_open (tests/faults) cuts ring node n2 in the dco layout.
+The chain is a sparse cover. From the prediction of build/fit/fit.json on the wiring of the netlist that signoff gives it, the bench plans the fewest segments whose predicted overlaps are each at least 1 MHz, starting in the lowest band that reaches under 100 MHz. It measures them, and wherever a measured overlap falls under 0.5 MHz it inserts a skipped code beside it and measures that too. At a chain end it inserts the code whose prediction, scaled by what the end segment measured against its own, passes the edge by 1 MHz. `make chain-dense` runs the dense chain, every coarse code of each band in order, with `signoff sim` at each corner outside CI (CHAIN_DENSE=1), and leaves its output in build/chain-dense.
+
+The fine bench starts from benches/fine.expected, which `murex-tune write` writes from the prediction: for each corner and each band that holds 125 MHz, the coarse code whose fine segment holds it nearest its middle, the segment's ends and the coarse step in fine steps. The bench takes the lowest such band, first checking over P2 that the band under it tops out below 125 MHz, and measures the segment's ends over P2. When the segment does not hold 125 MHz it moves the coarse code by the measured fine span and the coarse step, and to the next band when coarse code 0 of its band is too slow, up to eight segments. Then it measures fine 1 to 15 over P1 at a step of 50 ps. The LSB is (f(0) - f(16)) / 16 over P2, DNL_k is the P1 step from fine k-1 to fine k over the mean P1 step, less 1, and idd_ua is the mean supply current over the P2 period of the code nearest 125 MHz, whose P2 frequency is placed from its P1 frequency by the P2 to P1 ratio at the two ends. `make fine-settling` runs the bench at each corner with FINE_SETTLING=1, which also measures fine 1 to 15 over P2 and prints each step over P1 against P2 in per cent of the LSB.
+
+A missing code, a garbled or truncated answer of ngspice, a ring that stops, too few periods after the repeat, a band with no code near 125 MHz and a missing row of benches/fine.expected each end a bench with a message and exit status 1. `scripts/run_bench.sh` runs a bench deck outside signoff, `scripts/step_halving.sh` and `scripts/settling.sh` print the step-halving and settling figures of the extracted dco.
+
+The planted faults (tests/faults) are patches that signoff applies to a copy of the project:
+
+| fault | patch | row that must fail |
+| --- | --- | --- |
+| ring_node_open | the m3 track from the output of x1 to the input of x2 is left out of the dco layout, so ring node n2 is cut | range_high |
+| fine_unit_doubled | the varactor of fine unit f7 is drawn twice as wide in the dcde layout, 1.2 um against 0.6 um | dnl |
 
 ## Studies
 

@@ -139,6 +139,22 @@ The tap contacts are those of c118ccc. Every n-diffusion lies within 12.5 um of 
 
 The 0.7 s target is still missed by a factor of two. The remaining cost sits in the reduction of the rails more than in their layout. Magic's unreduced network of 25e019f (rc/flat.spice, wrapped in a dco subcircuit) runs the cost deck at 0.71 s per ns (15.4 and 29.6 CPU s), with a factor of 2.7 ms an iteration against about 10 ms for signoff's netlist. The unreduced netlist carries 4,303 capacitors against 6,934 and runs at 260.5 MHz, so it bounds the cost but cannot stand in for the extraction. In signoff's netlist the nfet bulks of a column fall on four substrate nodes, one for each vertical line of gates: the 49 varactor gates on the spine (31 coarse, 18 fine), the 31 coarse switches, the 31 second coarse fingers and the 18 fine switches. The 49 pull-ups of a column in a shared nwell strip also share one bulk node.
 
+### Simulation cost of the sized layout
+
+The sized dco (commit 4925dfe, the layout of a119868) was measured with the same cost pair (`taskset -c N scripts/run_deck.sh benches/study/cost.sp NAME tt 27 STEP=50p STOP=10n NETLIST=...`, and STOP=30n), each run pinned to a core of its own with `taskset`, and each try run side by side with the layout before it so that both see the same load. Other simulations shared the machine during most of these runs, and the same netlist then moved by 15 to 25% between pairs, more than the 20% seen before, so only side-by-side pairs are compared.
+
+| Layout | Resistors, capacitors | vdd, vss resistors | CPU s at 10 and 30 ns | CPU s per ns | f at the fastest tt code (MHz) |
+|---|---|---|---|---|---|
+| landed, quiet machine | 6,743, 6,978 | 1,472, 1,667 | 21.80, 43.33 and 23.53, 46.31 | 1.08 and 1.14 | 234.403 |
+| try 1: guard-ring contacts 20 um apart | 6,695, 6,978 | 1,472, 1,619 | 18.63, 41.30 and 16.88, 40.87 | 1.13 and 1.20 | 234.417 |
+| landed, beside try 1 | | | 23.43, 49.59 and 20.48, 48.34 | 1.31 and 1.39 | |
+| try 2: try 1 with outer n-tap contacts 30 um apart | 6,152, 6,968 | 929, 1,619 | 19.55, 45.54 | 1.30 | 234.425 |
+| try 1, beside try 2 | | | 18.70, 43.05 | 1.22 | |
+
+The landed layout runs at about 1.1 CPU s per ns on a quiet machine, so the fine bench's issue needs no layout change to reach about 1.1 s. Try 1 took 14% off the cost beside the landed layout, and the factor time of a 10 ns run fell from 10.52 to 8.77 ms an iteration (`rusage all`). It was not kept: it leaves one contact every 20 um on the guard ring, which then ties the substrate around the block through long runs of p+ diffusion, and the ring is there to hold the substrate at vss for the oscillator. Try 2 cut the vdd resistors by 37% but was no cheaper than try 1 or the landed layout in three pairs. Both kept DRC, LVS and extraction clean (`signoff run signoff/dco.toml --only drc,lvs,pex`) and the area at 3,539.2 um2. Neither change is on main.
+
+The 0.7 s aim is out of reach through the rails alone. With vss shorted the cost falls only to 0.97 s per ns (factor 4.3 against 9.8 ms an iteration), and with vdd shorted to 0.84, while the device load alone takes about 4.9 ms an iteration, about 0.36 s per ns. The substrate is extracted as tall strips whose links of 10 to 70 ohm run from the bulk nodes at the foot to the p-tap and guard-ring contacts at the top of each column, so every metal tie at the top closes loops over about 53 um. Leaving the top p-tap row of a column untied cut the factor time by 19%, but then dcde alone fails LU.2, so it was not tried further.
+
 ## Range and chain benches
 
 Both benches run one transient for each code from `.ic v(xdco.n0)=0`, through the ngspice script benches/ring_period. The stop time holds 2.5 periods of a floor frequency under the one expected. A run with fewer than three rising crossings of vdd/2 at out is repeated once with twice the stop time, and f is taken over the last full period, so the short first period is never used. A ring that crossed vdd/2 at most once has stopped: it is not repeated, because its third rise would lie beyond the doubled stop time too, and no f is printed. A run that is still short after the repeat ends with an error.
@@ -158,6 +174,18 @@ Figures of the CI run of commit 36358f6 on a clean clone, held to two cores (`CI
 range_high holds with 34.4 MHz to spare at ss_hot and range_low with 19.6 MHz at ff_cold. Every overlap of the three chains is positive. The least ones are the low ends, where the chain starts at the nearest coarse code under 100 MHz, and the largest gap the chain can have is the overlap of neighbouring segments, 3.9 to 5.5 MHz inside a band at tt, because the fine span covers about 2.4 coarse steps.
 
 The ring nodes n0 to n4 are now labelled in the dco top cell, so that the extraction of a faulty copy keeps the name n0 for the benches' `.ic`. With the same wiring capacitance the label moved the extracted ring by 0.2 to 0.4%: the fastest code at ff_cold reads 298.09 MHz against 296.78 MHz before (`signoff sim signoff/dco.toml range --corner ff_cold`, before and after the label, both at a 50 ps step).
+
+### Dense chain of the sized dco
+
+The chain now takes its pairs inside a band over P1 and its two ends and its band entries over P2 (review R24). The dense chain, every coarse code of each band in order, ran once at each corner with `make chain-dense` at commit a6ac2f6, each corner on a clone of its own (`CHAIN_DENSE=1 signoff sim signoff/dco.toml chain --corner CORNER`), with other simulations sharing the machine:
+
+| Corner | Segments | Codes measured | Least overlap (MHz) | Least overlap inside a band (MHz) | CPU s |
+|---|---|---|---|---|---|
+| tt | 16 | 36 | 0.609, low end at band 0 coarse 8 (99.391 MHz) | 6.453 | 827 |
+| ss_hot | 16 | 38 | 0.329, high end at band 2 coarse 8 (150.329 MHz) | 6.142 | 864 |
+| ff_cold | 18 | 38 | 0.418, low end at band 0 coarse 20 (99.582 MHz) | 4.924 | 782 |
+
+Every overlap is positive at every corner, so the dense chain covers 100 to 150 MHz. Its least overlaps are its ends, where it takes the nearest coarse code past each edge, while the sparse cover plans its ends 1 MHz past the edges.
 
 As a second simulation of the chain's figures, `scripts/chain_check.sh` runs three of its codes in long transients and takes f as the mean of periods 3 to 10 at a 50 ps step (benches/study/pair.sp). Run at commit d3f26c9, whose layout is that of the CI run above, it gives:
 
