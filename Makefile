@@ -7,12 +7,13 @@ MUREX_GDS ?= build/gds
 export PDK_ROOT PDK MUREX_PARAMS MUREX_GDS
 
 NETLIST := build/netlist/dco.spice
+STAGE_NETLIST := build/netlist/dcde_stage.spice
 PAPER_NETLIST := build/netlist/dcde_paper.spice
 FIT := build/fit/fit.json
 FIT_SOURCES := $(addprefix tool/murex/,characterise.tcl fit.tcl devices.tcl corners.tcl param.tcl)
 LAYOUT_SOURCES := layout/build.tcl layout/draw.tcl layout/dcde.tcl layout/dco.tcl tool/murex/param.tcl
 
-.PHONY: all dco size netlist layout test signoff chain-dense fine-settling review study fit proof proof-extracted clean
+.PHONY: all dco size netlist layout test signoff chain-dense fine-settling mono-ring crossings review study fit proof proof-extracted clean
 
 # The main job: size the DCO, write its parameter file and sign off its
 # layout, ending with the sized figures.
@@ -23,10 +24,10 @@ dco: size
 	signoff run signoff/dco.toml --only drc,lvs,pex
 	@cat build/size/figures.txt
 
-netlist: $(NETLIST) $(PAPER_NETLIST)
+netlist: $(NETLIST) $(STAGE_NETLIST) $(PAPER_NETLIST)
 
-$(NETLIST): cells/dco.spice $(MUREX_PARAMS) scripts/netlist.tcl tool/murex/param.tcl
-	tclsh scripts/netlist.tcl $(MUREX_PARAMS) cells/dco.spice $@
+$(NETLIST) $(STAGE_NETLIST) &: cells/dco.spice $(MUREX_PARAMS) scripts/netlist.tcl tool/murex/param.tcl
+	tclsh scripts/netlist.tcl $(MUREX_PARAMS) cells/dco.spice $(NETLIST) $(STAGE_NETLIST)
 
 $(PAPER_NETLIST): cells/dcde_paper.spice cells/dcde_paper.param scripts/netlist.tcl tool/murex/param.tcl
 	tclsh scripts/netlist.tcl cells/dcde_paper.param cells/dcde_paper.spice $@
@@ -87,6 +88,16 @@ EXTRACTED := build/extracted/dco.spice
 
 $(EXTRACTED): $(MUREX_GDS)/dco.gds $(NETLIST)
 	signoff extract signoff/dco.toml dco
+
+# The ring-level mismatch run: the 40 seeds of the mono row on the extracted
+# dco, every fine code over P1, outside CI
+mono-ring: $(EXTRACTED)
+	rm -rf build/mono-ring
+	mkdir -p build/mono-ring
+	seq 1 40 | xargs -P $(JOBS) -I{} tclsh scripts/mono_ring.tcl $(EXTRACTED) {} build/mono-ring/seed{}.txt
+	@grep -h '^ring seed' build/mono-ring/seed*.txt | sort -k3 -n > build/mono-ring/summary.txt
+	@cat build/mono-ring/summary.txt
+	@echo "monotonic rings: $$(grep -c 'monotonic 1' build/mono-ring/summary.txt) of $$(wc -l < build/mono-ring/summary.txt)"
 
 proof: $(FIT) $(NETLIST)
 	mkdir -p build/proof

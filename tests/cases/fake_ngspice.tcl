@@ -9,7 +9,10 @@
 # FAKE_MODE makes the code FAKE_CODE (band coarse fine) misbehave: state 0
 # (stopped), -1 (short), a garbled f (garbled), an ngspice error line
 # (error), an answer without its result line (silent) or without its print
-# lines (noprint), or an early exit (die).
+# lines (noprint), or an early exit (die). For the mono bench it prints the
+# stage's rising and falling delays, 600 and 620 ps plus 3 and 3.2 ps for
+# each unit of fine load (FAKE_UNITS weighs them too), and a stage that does
+# not switch (stuck) fails its measure.
 
 proc setting {name default} {
     expr {[info exists ::env($name)] && $::env($name) ne "" ? $::env($name) : $default}
@@ -98,6 +101,29 @@ while {[gets stdin line] >= 0} {
             puts "ring_f = $f"
             puts "ring_f1 = $f1"
             puts "ring_idd = $idd"
+        }
+    } elseif {$line eq "print mono_rising mono_falling"} {
+        lassign [code] band coarse fine
+        set load 0.0
+        for {set unit 0} {$unit < $fine} {incr unit} {
+            set load [expr {$load + $weight($unit)}]
+        }
+        set rising [expr {600e-12 + 3e-12 * $load + 1e-12 * $coarse}]
+        set falling [expr {620e-12 + 3.2e-12 * $load + 1e-12 * $coarse}]
+        if {[list $band $coarse $fine] eq $bad} {
+            switch -- $mode {
+                garbled { set rising 6O0e-12 }
+                error { puts "Error: ngspice stopped at a fake error" }
+                stuck {
+                    puts "Error: measure  mono_out_rise  when(WHEN) : out of interval"
+                    puts " meas tran mono_out_rise when v(out)=0.6 rise=1 failed!"
+                }
+                die { exit 3 }
+            }
+        }
+        if {!($mode in {silent noprint stuck} && [list $band $coarse $fine] eq $bad)} {
+            puts "mono_rising = $rising"
+            puts "mono_falling = $falling"
         }
     } elseif {[regexp {^echo (@@end \d+@@)$} $line -> marker]} {
         puts $marker

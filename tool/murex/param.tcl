@@ -1,7 +1,7 @@
 # Parameter files in SPICE .param form, shared by the netlist and the layout
 
 namespace eval ::murex::param {
-    namespace export read resolve
+    namespace export read resolve stageCopy
 }
 
 # Read NAME = VALUE pairs from ".param" lines. A value may be an expression of
@@ -103,6 +103,68 @@ proc ::murex::param::resolve {text params} {
         lappend out $line$comment
     }
     return [join $out \n]
+}
+
+# The subcircuit TOP of netlist TEXT with every subcircuit below it, each
+# renamed NAME_SUFFIX in its .subckt and .ends lines and where it is
+# instantiated, in the order of TEXT. A netlist without TOP is an error.
+proc ::murex::param::stageCopy {text top suffix} {
+    set blocks [dict create]
+    set order {}
+    set current {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\.subckt\s+(\S+)} $line -> name]} {
+            set current $name
+            lappend order $name
+            dict set blocks $name {}
+        }
+        if {$current ne ""} {
+            dict lappend blocks $current $line
+        }
+        if {[regexp -nocase {^\.ends\M} $line]} {
+            set current {}
+        }
+    }
+    if {![dict exists $blocks $top]} {
+        error "the netlist has no subcircuit $top"
+    }
+
+    # subcircuits below TOP
+    set names [list $top]
+    set queue [list $top]
+    while {[llength $queue]} {
+        set name [lindex $queue 0]
+        set queue [lrange $queue 1 end]
+        foreach line [dict get $blocks $name] {
+            if {[regexp -nocase {^[x+]} $line]} {
+                set last [lindex [regexp -all -inline {\S+} $line] end]
+                if {[dict exists $blocks $last] && $last ni $names} {
+                    lappend names $last
+                    lappend queue $last
+                }
+            }
+        }
+    }
+
+    set lines {}
+    foreach name $order {
+        if {$name ni $names} {
+            continue
+        }
+        foreach line [dict get $blocks $name] {
+            if {[regexp -nocase {^(\.subckt|\.ends)(\s+)(\S+)(.*)$} $line -> keyword space word rest] && $word in $names} {
+                set line "$keyword$space${word}_$suffix$rest"
+            } elseif {[regexp -nocase {^[x+]} $line]} {
+                set last [lindex [regexp -all -inline {\S+} $line] end]
+                if {$last in $names} {
+                    regsub "\\m[string map {. \\.} $last]\\s*\$" $line "${last}_$suffix" line
+                }
+            }
+            lappend lines $line
+        }
+        lappend lines ""
+    }
+    return [join $lines \n]
 }
 
 package provide murex::param 0.1
