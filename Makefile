@@ -99,6 +99,11 @@ mono-ring: $(EXTRACTED)
 	@cat build/mono-ring/summary.txt
 	@echo "monotonic rings: $$(grep -c 'monotonic 1' build/mono-ring/summary.txt) of $$(wc -l < build/mono-ring/summary.txt)"
 
+# The range bench at the crossings of the corners and with the wiring
+# scaled, outside CI
+crossings: $(EXTRACTED)
+	scripts/crossings.sh
+
 proof: $(FIT) $(NETLIST)
 	mkdir -p build/proof
 	bin/murex-tune prove $(FIT) --corner tt --netlist $(NETLIST) --jobs $(JOBS) \

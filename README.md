@@ -151,12 +151,15 @@ signoff runs these benches on the extracted dco at tt, ss_hot and ff_cold.
 | range (benches/range.sp) | f_max_mhz, f_min_mhz | the fastest code (band 2, coarse and fine 0) and the slowest (band 0, coarse 31, fine 16) |
 | chain (benches/chain.tcl with benches/chain.sp) | overlap_mhz, one for each neighbouring pair of segments and one for each end | the chain of segments that covers 100 to 150 MHz, measured code by code in one ngspice session |
 | fine (benches/fine.tcl with benches/chain.sp) | lsb_mhz, dnl_lsb (one for each of the 16 steps), idd_ua | the fine codes 0 to 16 at the coarse code whose fine segment holds 125 MHz, in the lowest band that holds it, and the supply current at the code nearest 125 MHz |
+| mono (benches/mono.tcl, on the extracted dcde) | monotonic (0 or 1), step_lsb | at tt for each of 40 mismatch samples: one stage's rising plus falling delay at fine 0 to 16, and whether every step is at least 0.1 of the mean step |
 
 Each code is one transient from `.ic v(xdco.n0)=0`, run by the ngspice script benches/ring_period. Its stop time holds a number of periods of a frequency under the one expected, and a run with too few rising crossings at out is repeated once with twice the stop time. Two periods are used. P1 runs from the first rising crossing to the second, and its stop is 1.35 periods of the floor. P2 is the last full period from the second crossing on, and its stop is 2.5 periods. P1 is longer than the later periods by 0.04 to 0.23%, by an amount that depends on the code, so a figure that compares one code with a fixed number is taken over P2: range, the chain's two ends and its band entries, the LSB and the current. Differences between neighbouring codes of one band, the fine steps and the chain's pairs inside a band, are taken over P1, which costs about 45% less. A ring that has stopped prints no f. A run that is still too short after the repeat fails.
 
 The chain is a sparse cover. From the prediction of build/fit/fit.json on the wiring of the netlist that signoff gives it, the bench plans the fewest segments whose predicted overlaps are each at least 1 MHz, starting in the lowest band that reaches under 100 MHz. It measures them, and wherever a measured overlap falls under 0.5 MHz it inserts a skipped code beside it and measures that too. At a chain end it inserts the code whose prediction, scaled by what the end segment measured against its own, passes the edge by 1 MHz. `make chain-dense` runs the dense chain, every coarse code of each band in order, with `signoff sim` at each corner outside CI (CHAIN_DENSE=1), and leaves its output in build/chain-dense.
 
 The fine bench starts from benches/fine.expected, which `murex-tune write` writes from the prediction: for each corner and each band that holds 125 MHz, the coarse code whose fine segment holds it nearest its middle, the segment's ends and the coarse step in fine steps. The bench takes the lowest such band, first checking over P2 that the band under it tops out below 125 MHz, and measures the segment's ends over P2. When the segment does not hold 125 MHz it moves the coarse code by the measured fine span and the coarse step, and to the next band when coarse code 0 of its band is too slow, up to eight segments. Then it measures fine 1 to 15 over P1 at a step of 50 ps. The LSB is (f(0) - f(16)) / 16 over P2, DNL_k is the P1 step from fine k-1 to fine k over the mean P1 step, less 1, and idd_ua is the mean supply current over the P2 period of the code nearest 125 MHz, whose P2 frequency is placed from its P1 frequency by the P2 to P1 ratio at the two ends. `make fine-settling` runs the bench at each corner with FINE_SETTLING=1, which also measures fine 1 to 15 over P2 and prints each step over P1 against P2 in per cent of the LSB.
+
+The mono bench draws one stage a sample, not five. The extracted dcde is driven by a schematic copy of the stage and loaded by another, both dcde_stage from build/netlist/dcde_stage.spice, which scripts/netlist.tcl writes from the same netlist with every subcircuit renamed NAME_stage. The three stages share the band and coarse lines of the tt row of benches/fine.expected (band 0, coarse 2, where the fine bench holds 125 MHz at tt). The driver and the load hold fine code 8, and the stage under test steps from fine 0 to 16, one transient of 3 ns a code at a 20 ps step. The delay of each output edge runs from its input's crossing of half the supply to its own. A step is the change of the summed delay from one fine code to the next, and step_lsb is the least step over the mean step. `make mono-ring` runs the same 40 seeds on the whole extracted ring outside CI, every fine code over P1, and judges the period's steps the same way.
 
 A missing code, a garbled or truncated answer of ngspice, a ring that stops, too few periods after the repeat, a band with no code near 125 MHz and a missing row of benches/fine.expected each end a bench with a message and exit status 1. `scripts/run_bench.sh` runs a bench deck outside signoff, `scripts/step_halving.sh` and `scripts/settling.sh` print the step-halving and settling figures of the extracted dco.
 
@@ -166,6 +169,9 @@ The planted faults (tests/faults) are patches that signoff applies to a copy of 
 | --- | --- | --- |
 | ring_node_open | the m3 track from the output of x1 to the input of x2 is left out of the dco layout, so ring node n2 is cut | range_high |
 | fine_unit_doubled | the varactor of fine unit f7 is drawn twice as wide in the dcde layout, 1.2 um against 0.6 um | dnl |
+| switch_drain_short | the drain of the switch of fine unit f7 is joined to vss in the dcde layout, so its bank node stays at vss and the unit is always on | monotonic |
+
+`make crossings` runs the range bench on the extracted dco at the crossings of the corners (ss at -40 C, ss at 125 C and 1.15 V, ff at 125 C and 1.15 V, ff at -40 C and 1.25 V) and at ss_hot and ff_cold with every extracted wiring capacitor and resistor scaled up and down by the spread of the kit's extraction rules (scripts/scale_wiring.tcl).
 
 ## Studies
 
