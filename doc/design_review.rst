@@ -8,8 +8,8 @@ of nfet varactors. Every bank node has an nfet_01v8_lvt switch to vss and a
 pfet_01v8_lvt pull-up to vdd on the same control bit, and all five stages
 share one control word. The first table keeps every finding of the design
 reviews of the plan (R1 to R15 of the first plan, R16 to R20 of the band
-stage, R21 to R24 of the plan's third revision and R25 to R32 of the review
-of the sizing step's changes), the second every finding
+stage, R21 to R24 of the plan's third revision, R25 to R32 of the review
+of the sizing step's changes and R33 to R37 of the mono bench), the second every finding
 of the second review's short runs, each with the test or run that covers it and the state of that test
 in this landing. The figures in the failing cases are the reviews' own, from
 their short runs of single devices and small rings.
@@ -510,6 +510,69 @@ run that covers each one in this landing:
        switch can win on rounding.
      - Least margins within 0.005 are a tie, going to the smaller area.
      - ``::murex::size::rank`` (size-rank-tie in size.test).
+     - covered
+   * - R33
+     - high
+     - The mono bench's first window (3.0 ns, the driver's input falling
+       1.45 ns after it rose) reversed the stage's input before its output
+       had settled: at fine 16 the output reached 1.10 V of 1.2 V. The
+       mean step read 3.14 ps against 5.67 ps with the edges 8 ns apart,
+       and it shrank along the code. A stand-in ring of the review lost
+       68% of its step the same way.
+     - Each edge runs from the operating point, where every node has
+       settled. With the driver's input reversing 3.5, 5.0 and 8.0 ns
+       after it rose, the mean step read 5.632, 5.671 and 5.672 ps, and
+       the ring leaves a node about 3.2 ns after its last edge.
+     - ``::murex::mono::measure`` runs one transient of 2 ns for each
+       edge (mono-deck in mono.test, "Mono bench" note).
+     - covered
+   * - R34
+     - high
+     - With the driver stepping its fine code together with the stage
+       under test, the driver's own bank slows the stage's input edge.
+       That change is about 46% of the step, and with switch_drain_short
+       planted in the stage alone, step 8 still read 0.46 mean steps, so
+       the fault was missed. In the ring the fault is in all five stages.
+     - Driver and load hold fine 8 on control lines of their own, so each
+       step is the stage's own bank's. The review found the held code to
+       move the least step by under 0.3% between fine 0, 8 and 16. A
+       stage's bank slows its own edge and the next stage's with the same
+       sign, so a ring whose every stage passes is monotonic.
+     - switch_drain_short is caught with step 8 at 0.013 mean steps
+       (mono-deck and monobench-small-step in mono.test).
+     - covered
+   * - R35
+     - medium
+     - ngspice draws mismatch in netlist order, so the ring's five stages
+       at one seed draw other devices than the bench's one stage, and a
+       ratio of ring step to stage step taken from the same bench partly
+       proves itself.
+     - The ring step is held to the sum of five stage steps at one seed
+       within a band set from the run without mismatch (1.067). Drawing
+       each device's offsets from the seed and the instance path in the
+       netlist script, so the bench could carry each ring stage's own
+       draws, was proposed and is not built.
+     - monosecond-tie in monosecond.test.
+     - partly covered (per-instance draws not built)
+   * - R36
+     - low
+     - A delay taken to the stage's own output leaves out the change its
+       bank makes in the load's delay through the slower edge, about half
+       of the stage's share of the ring step.
+     - The delay runs from the stage's input to the load's output, and
+       five such steps come to 1/1.067 of the ring step.
+     - ``::murex::mono::measure``, monosecond-tie.
+     - covered
+   * - R37
+     - low
+     - One stage is judged where the ring averages five, so the row is
+       stricter than the ring. The least step lies far from 0.1 of the
+       mean (0.94 to 0.96 in the review's stand-in over three seeds, 0.983
+       on the extracted stage without mismatch), so only a gross defect
+       fails.
+     - Say that the row judges one stage a sample.
+     - The bench prints it on its first line, and the README and the
+       "Mono bench" note say so.
      - covered
 
 Second review

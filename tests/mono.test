@@ -61,8 +61,9 @@ test mono-deck {the deck holds the extracted dcde between a schematic driver and
         [regexp -line {^xdrive drive in mon_drive vdd vss b0 bn0 b1 bn1 c0 c1 c2 c3 c4 g0 .* g15 dcde_stage$} $text] \
         [regexp -line {^xload out next mon_load vdd vss b0 bn0 b1 bn1 c0 c1 c2 c3 c4 g0 .* g15 dcde_stage$} $text] \
         [regexp -line {^vbn0 bn0 0 1.2$} $text] [regexp -line {^vb0 b0 0 0$} $text] \
-        [regexp -all -line {^vg\d+ g\d+ 0 1.2$} $text] [regexp -all -line {^vg\d+ g\d+ 0 0$} $text]
-} -result {1 1 1 1 1 8 8}
+        [regexp -all -line {^vg\d+ g\d+ 0 1.2$} $text] [regexp -all -line {^vg\d+ g\d+ 0 0$} $text] \
+        [regexp -line {^save in out next$} $text]
+} -result {1 1 1 1 1 8 8 1}
 
 test mono-code-lines {band 1 sets b0 and clears bn0, and coarse 2 sets c1 alone} -body {
     set lines [::murex::mono::codeLines 1.2 1 2 3]
@@ -172,7 +173,7 @@ test monobench-garbled {a garbled delay ends the bench} -body {
 
 test monobench-stuck {a stage that does not switch ends the bench} -body {
     set run [monoBench FAKE_MODE stuck FAKE_CODE {0 0 5}]
-    list [dict get $run status] [string match "*ngspice: Error: measure  mono_out_rise*" [dict get $run err]] \
+    list [dict get $run status] [string match "*ngspice: Error: measure  mono_next*" [dict get $run err]] \
         [regexp -line {^monotonic} [dict get $run out]]
 } -result {1 1 0}
 

@@ -102,28 +102,31 @@ while {[gets stdin line] >= 0} {
             puts "ring_f1 = $f1"
             puts "ring_idd = $idd"
         }
-    } elseif {$line eq "print mono_rising mono_falling"} {
+    } elseif {[regexp {^print (mono_rising|mono_falling)$} $line -> name]} {
         lassign [code] band coarse fine
         set load 0.0
         for {set unit 0} {$unit < $fine} {incr unit} {
             set load [expr {$load + $weight($unit)}]
         }
-        set rising [expr {600e-12 + 3e-12 * $load + 1e-12 * $coarse}]
-        set falling [expr {620e-12 + 3.2e-12 * $load + 1e-12 * $coarse}]
-        if {[list $band $coarse $fine] eq $bad} {
+        if {$name eq "mono_rising"} {
+            set value [expr {600e-12 + 3e-12 * $load + 1e-12 * $coarse}]
+        } else {
+            set value [expr {620e-12 + 3.2e-12 * $load + 1e-12 * $coarse}]
+        }
+        set broken [expr {[list $band $coarse $fine] eq $bad && $name eq "mono_rising"}]
+        if {$broken} {
             switch -- $mode {
-                garbled { set rising 6O0e-12 }
+                garbled { set value 6O0e-12 }
                 error { puts "Error: ngspice stopped at a fake error" }
                 stuck {
-                    puts "Error: measure  mono_out_rise  when(WHEN) : out of interval"
-                    puts " meas tran mono_out_rise when v(out)=0.6 rise=1 failed!"
+                    puts "Error: measure  mono_next  when(WHEN) : out of interval"
+                    puts " meas tran mono_next when v(next)=0.6 fall=1 failed!"
                 }
                 die { exit 3 }
             }
         }
-        if {!($mode in {silent noprint stuck} && [list $band $coarse $fine] eq $bad)} {
-            puts "mono_rising = $rising"
-            puts "mono_falling = $falling"
+        if {!($broken && $mode in {silent noprint stuck})} {
+            puts "$name = $value"
         }
     } elseif {[regexp {^echo (@@end \d+@@)$} $line -> marker]} {
         puts $marker

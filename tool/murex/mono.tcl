@@ -7,19 +7,18 @@ namespace eval ::murex::mono {
     namespace export deck measure judge report
 
     variable threshold 0.1                      ;# least step, in mean steps
-    variable step 20e-12                        ;# s, largest time step
-    variable stop 3.0e-9                        ;# s, one rising and one falling edge
+    variable step 50e-12                        ;# s, largest time step
+    variable stop 2.0e-9                        ;# s, one edge through the stage and its load
 }
 
 # The deck of one sample: HEADER (models and mismatch), the extracted dcde of
 # NETLIST between the schematic stages of STAGE (a driver before it, a load
 # after it), every control line a source of its own. Driver and load share
 # the band and coarse lines but hold their fine code at FIXED on lines of
-# their own (g0 to g15), so a step of the stage under test is the step of
-# its own bank, not the change in its input edge that the driver's bank
-# would add. The driver's input rises at 0.05 ns and falls at 1.5 ns, so
-# the stage under test gives a rising edge near 1.1 ns and a falling one
-# near 2.4 ns.
+# their own (g0 to g15), so a step of the stage under test is the step that
+# its own bank makes, in its own delay and in the load's through the slower
+# edge, and not the change in its input edge that the driver's bank would
+# add. The driver's input is a pwl source that measure sets for each edge.
 proc ::murex::mono::deck {header netlist stage supply {fixed 8}} {
     set shared {vdd vss b0 bn0 b1 bn1 c0 c1 c2 c3 c4}
     set own {}
@@ -39,11 +38,11 @@ proc ::murex::mono::deck {header netlist stage supply {fixed 8}} {
     for {set bit 0} {$bit < 16} {incr bit} {
         lappend lines "vg$bit g$bit 0 [expr {$bit < $fixed ? $supply : 0}]"
     }
-    lappend lines [format "vin drive 0 pwl(0 0 0.05n 0 0.1n %s 1.5n %s 1.55n 0)" $supply $supply] \
+    lappend lines [format "vin drive 0 pwl(0 0 50p 0 100p %s)" $supply] \
         "xdrive drive in mon_drive $shared $held dcde_stage" \
         "xdut in out mon $shared $own dcde" \
         "xload out next mon_load $shared $held dcde_stage" \
-        "" ".control" "set num_threads=1" "set numdgt = 12" "save in out" ".endc" ".end"
+        "" ".control" "set num_threads=1" "set numdgt = 12" "save in out next" ".endc" ".end"
     join $lines \n
 }
 
@@ -65,21 +64,24 @@ proc ::murex::mono::codeLines {supply band coarse fine} {
 }
 
 # The delays (s) of the stage's rising and falling output edges at one code,
-# each from its input's crossing of half the supply to its own. A stage that
-# does not switch fails its measure, which the session reports as an error.
+# each from its input's crossing of half the supply to the load's output
+# crossing, so that the load's share of the stage's edge counts as in the
+# ring. Each edge starts from the operating point, where every node has
+# settled as it has in the ring 3 ns after its last edge (the step there
+# differs by 0.4%). A stage that does not switch fails its measure, which
+# the session reports as an error.
 proc ::murex::mono::measure {supply band coarse fine} {
     variable step
     variable stop
     set half [expr {$supply / 2.0}]
     set commands [codeLines $supply $band $coarse $fine]
-    lappend commands "destroy all" "tran $step $stop" \
-        "meas tran mono_in_fall when v(in)=$half fall=1" \
-        "meas tran mono_out_rise when v(out)=$half rise=1" \
-        "meas tran mono_in_rise when v(in)=$half rise=1" \
-        "meas tran mono_out_fall when v(out)=$half fall=1" \
-        "let mono_rising = mono_out_rise - mono_in_fall" \
-        "let mono_falling = mono_out_fall - mono_in_rise" \
-        "print mono_rising mono_falling"
+    foreach {name levels input next} [list rising [list 0 $supply] fall fall falling [list $supply 0] rise rise] {
+        lassign $levels from to
+        lappend commands "alter @vin\[pwl\] = \[ 0 $from 50p $from 100p $to \]" "destroy all" "tran $step $stop" \
+            "meas tran mono_in when v(in)=$half $input=1" \
+            "meas tran mono_next when v(next)=$half $next=1" \
+            "let mono_$name = mono_next - mono_in" "print mono_$name"
+    }
     set printed [dict create]
     foreach line [::murex::ring::ask $commands] {
         if {[regexp {^(mono_rising|mono_falling)\s*=\s*(\S+)$} $line -> name value]} {

@@ -159,7 +159,7 @@ The chain is a sparse cover. From the prediction of build/fit/fit.json on the wi
 
 The fine bench starts from benches/fine.expected, which `murex-tune write` writes from the prediction: for each corner and each band that holds 125 MHz, the coarse code whose fine segment holds it nearest its middle, the segment's ends and the coarse step in fine steps. The bench takes the lowest such band, first checking over P2 that the band under it tops out below 125 MHz, and measures the segment's ends over P2. When the segment does not hold 125 MHz it moves the coarse code by the measured fine span and the coarse step, and to the next band when coarse code 0 of its band is too slow, up to eight segments. Then it measures fine 1 to 15 over P1 at a step of 50 ps. The LSB is (f(0) - f(16)) / 16 over P2, DNL_k is the P1 step from fine k-1 to fine k over the mean P1 step, less 1, and idd_ua is the mean supply current over the P2 period of the code nearest 125 MHz, whose P2 frequency is placed from its P1 frequency by the P2 to P1 ratio at the two ends. `make fine-settling` runs the bench at each corner with FINE_SETTLING=1, which also measures fine 1 to 15 over P2 and prints each step over P1 against P2 in per cent of the LSB.
 
-The mono bench draws one stage a sample, not five. The extracted dcde is driven by a schematic copy of the stage and loaded by another, both dcde_stage from build/netlist/dcde_stage.spice, which scripts/netlist.tcl writes from the same netlist with every subcircuit renamed NAME_stage. The three stages share the band and coarse lines of the tt row of benches/fine.expected (band 0, coarse 2, where the fine bench holds 125 MHz at tt). The driver and the load hold fine code 8, and the stage under test steps from fine 0 to 16, one transient of 3 ns a code at a 20 ps step. The delay of each output edge runs from its input's crossing of half the supply to its own. A step is the change of the summed delay from one fine code to the next, and step_lsb is the least step over the mean step. `make mono-ring` runs the same 40 seeds on the whole extracted ring outside CI, every fine code over P1, and judges the period's steps the same way.
+The mono bench draws one stage a sample, not five. The extracted dcde is driven by a schematic copy of the stage and loaded by another, both dcde_stage from build/netlist/dcde_stage.spice, which scripts/netlist.tcl writes from the same netlist with every subcircuit renamed NAME_stage. The three stages share the band and coarse lines of the tt row of benches/fine.expected (band 0, coarse 2, where the fine bench holds 125 MHz at tt). The driver and the load hold fine code 8 on lines of their own, so a step is the step of the stage's own bank, and the stage under test steps from fine 0 to 16. Each code takes two transients of 2 ns at a 50 ps step, one for each edge, each from the operating point, where every node has settled as it has in the ring about 3 ns after its last edge. An edge's delay runs from the stage's input crossing half the supply to the load's output crossing it, so the change that the stage's bank makes in the load's delay counts too. A step is the change of the rising plus falling delay from one fine code to the next, and step_lsb is the least step over the mean step. The row therefore judges one stage where the ring averages five. `make mono-ring` runs the same 40 seeds on the whole extracted ring outside CI, every fine code over P1, and judges the period's steps the same way.
 
 A missing code, a garbled or truncated answer of ngspice, a ring that stops, too few periods after the repeat, a band with no code near 125 MHz and a missing row of benches/fine.expected each end a bench with a message and exit status 1. `scripts/run_bench.sh` runs a bench deck outside signoff, `scripts/step_halving.sh` and `scripts/settling.sh` print the step-halving and settling figures of the extracted dco.
 
