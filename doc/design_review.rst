@@ -404,7 +404,7 @@ run that covers each one in this landing:
      - range and chain measure the last full period, which starts at the
        second rising crossing or later (ring.test). ``prove`` does the same
        with its floor at 0.8 of the prediction, and takes the supply
-       current over that period (second-ring-current in second.test). The
+       current over that period (finesecond-current in finesecond.test). The
        chain takes its two ends and its band entries over P2 and its pairs
        inside a band over P1 (chain-kinds and chain-inner-p1 in
        chain.test). A chain whose low end lies at 100.05 MHz over P2 and

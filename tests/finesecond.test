@@ -15,12 +15,12 @@ set header [file join $scratch fine_header.spice]
 writeText $header ".lib $library tt\n.temp 27\n.param vdd=1.2\n"
 
 # The codes of the long transients: fine 0, 15 and 16 for the LSB and the
-# last DNL step, and fine 10, the code nearest 125 MHz, for the current, at
-# band 0 coarse 12, where tests/cases/fine_schematic.txt puts c*. The bench
-# runs beside them in its own process.
+# last DNL step, at band 0 coarse 11, where tests/cases/fine_schematic.txt
+# puts c*. Fine 15 is also the code nearest 125 MHz there, where the current
+# is compared. The bench runs beside them in its own process.
 set band 0
-set coarse 12
-set nearest 10
+set coarse 11
+set nearest 15
 set rows [file join $root tests cases fine_schematic.txt]
 
 set made [dict create]
@@ -109,7 +109,7 @@ proc runLong {} {
     set result [dict create]
     if {[catch {
         ::murex::ring::ask {{save vdd#branch}}
-        foreach fine [list 0 15 16 $::nearest] {
+        foreach fine [lsort -integer -unique [list 0 15 16 $::nearest]] {
             set f [expr {1.0 / (1.0 / $fast + (1.0 / $slow - 1.0 / $fast) * $fine / 16.0)}]
             set rises [expr {$fine == $::nearest ? 13 : 11}]
             set stop [format %.1fn [expr {($rises + 0.5) / (0.97 * $f) * 1e3}]]

@@ -86,7 +86,7 @@ proc runRing {name section seed} {
     set periods {}
     if {[catch {
         foreach fine {0 16} {
-            set result [::murex::ring::measure 1.2 $::band $::coarse $fine 120e6 50e-12 p2]
+            set result [::murex::ring::measure 1.2 $::band $::coarse $fine 150e6 50e-12 p2]
             if {[dict get $result state] != 1} {
                 error "the ring gave state [dict get $result state] at fine $fine"
             }

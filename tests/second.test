@@ -297,19 +297,6 @@ test second-switch-native {the native switch has a 0 V resistance and no off sta
         [expr {[dict get $run tau_zero] / 1e-12}] 7.7e3 80e3 ohm]
 } -result {}
 
-# RING SUPPLY CURRENT
-# ring_current reads the mean of i(vdd) over the one period that
-# ring_period measured. The ring is periodic from the second period on, so
-# the charge of ten later periods must give the same current.
-test second-ring-current {the supply current of one period matches the charge of periods 3 to 13 within 1%} -body {
-    set run [deck ring_current]
-    if {[dict get $run ring_state] != 1} {
-        error "ring_period measured no period"
-    }
-    within "mean supply current at band 0, code 0" [dict get $run ring_idd_ua] \
-        [dict get $run ten_periods_idd_ua] 0.01 uA
-} -result {}
-
 # SWITCH COMPARISON
 # murex-tune switches sized for the off-capacitance of a 1 um lvt switch
 # must give that switch the resistance of the 1 pF decay.

@@ -53,6 +53,6 @@ The current carries a larger error than f, +22 to +27% on the schematic and +36 
 | 0 0 0, extracted | 834.5 fC | 867.7 fC | 254.2 fC |
 | 0 31 16, extracted | 1,488.8 fC | 1,497.6 fC | 426.4 fC |
 
-The crowbar current is read from .op along the switching path, with the output held at V_pp - V while the input is at V. In the ring the output lags its input by about half an edge, so while the input passes the middle of the swing the pull-up still has little drain voltage and conducts little. The path therefore overstates the crowbar charge several times. The switched charge reads 2 to 6% high, as the doubled couplings predict. At band 0's top at tt on the extracted dco (0 0 0) the prediction is 146.3 uA at 130.4 MHz, and the proof run measured 106.5 uA at 127.6 MHz, so the current reads 37% high. The band-top study at commit c118ccc gave 105.2 uA at the same code. That study took the current with `meas avg`, which reads 2 to 3% low over one period of this ring at a 50 ps step (second-ring-current in tests/second.test), so the prove run's own figure is the one to compare.
+The crowbar current is read from .op along the switching path, with the output held at V_pp - V while the input is at V. In the ring the output lags its input by about half an edge, so while the input passes the middle of the swing the pull-up still has little drain voltage and conducts little. The path therefore overstates the crowbar charge several times. The switched charge reads 2 to 6% high, as the doubled couplings predict. At band 0's top at tt on the extracted dco (0 0 0) the prediction is 146.3 uA at 130.4 MHz, and the proof run measured 106.5 uA at 127.6 MHz, so the current reads 37% high. The band-top study at commit c118ccc gave 105.2 uA at the same code. That study took the current with `meas avg`, which reads 2 to 3% low over one period of this ring at a 50 ps step (see benches/ring_current, whose mean over a period is held to the charge of ten periods by finesecond-current in tests/finesecond.test), so the prove run's own figure is the one to compare.
 
 The sizing step could therefore not take the current from this model as it stood. After a design review (R31) the crowbar path was changed: each edge is taken as a ramp of two stage delays with the next node starting one delay later, so an inverter's output leaves its rail only once its input is past mid-swing. On the fixed proof list at tt on the schematic the current then reads -3.1 to +0.1% against the ring (this list with `bin/murex-tune prove` at commit 440a3d7), and on the extracted sized dco +6.2 to +12.2% over three corners ("Sizing"). The coupling counted twice is still open, and it is now the larger share of the current's error.
