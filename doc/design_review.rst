@@ -340,8 +340,11 @@ run that covers each one in this landing:
        finebench.test), and CI held to two cores with the fine bench and
        fine_unit_doubled is recorded in the same note. The sized layout
        measures 1.08 and 1.14 CPU s per ns on a quiet machine ("Simulation
-       cost of the sized layout").
-     - partly covered (mono's windows come with mono)
+       cost of the sized layout"). With the mono bench and
+       switch_drain_short, CI held to two cores ended in 2,775 s ("CI with
+       the fine and mono benches" in the same note), and mono takes 18.3 s
+       a sample.
+     - covered
    * - R22
      - high
      - The coarse row pitch is max(w_cvar, w_csw, w_cpu) + 0.28 um, so

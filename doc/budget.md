@@ -275,18 +275,43 @@ The CI run of commit 58ee192, which adds the sparse chain and runs the test file
 
 The chain times run from the chain's deck to the end of its log. The sparse chain costs 21.6 s a code and measures 56 codes where the dense one measured 112, and the suite takes 86 s on two cores against 158 s one file at a time. The fine bench and its fault, about 40 CPU minutes at today's cost per ns, would bring CI to about 40 minutes on two cores, so the cost per ns is no longer needed to fit them, but mono and the stretch benches still count against the rest.
 
+## CI with the fine and mono benches
+
+The CI run of commit 6c2314d, which adds the fine bench, fine_unit_doubled and the chain over P1 inside a band, ended green in 2,923 s on two cores (`CI=true HOME=$(mktemp -d) taskset -c 0,1 bash .ci/run` on a fresh clone with a read-only copy of the shared folder beside it), with the test suite at 211 s and signoff at 2,685 s. The ring-level mismatch run and the crossings run shared the machine's other cores during its faults check, whose fine runs then took 15 to 19 minutes a corner against 6 to 7 in the spec check, so its time is not the one to plan by.
+
+The CI run of commit aa3e7eb, which adds the mono bench and switch_drain_short, ran with nothing else on the machine and ended green in 2,775 s (46.3 min), with SIGNOFF PASS for dco.
+
+| Stage or check | tt | ss_hot | ff_cold | All |
+|---|---|---|---|---|
+| build, with `make fit` | | | | 21 s |
+| test suite, 453 tests, files beside each other | | | | 154 s |
+| lock, drc, lvs and pex | | | | 15 s |
+| range bench | 73 s | 65 s | 77 s | |
+| chain bench, sparse | 281 s, 16 codes | 241 s, 14 codes | 265 s, 18 codes | |
+| fine bench | 355 s, 18 runs | 353 s, 19 runs | 407 s, 20 runs | |
+| mono bench, 40 samples at tt | 733 s, 18.3 s a sample | | | |
+| spec check in all, two runs at a time | | | | 1,440 s |
+| faults: ring_node_open, fine_unit_doubled and switch_drain_short, with their builds and extractions | | | | 1,160 s |
+| signoff in all | | | | 2,600 s |
+| CI in all | | | | 2,775 s (46.3 min) |
+
+The bench times run from each run's command line to the end of its log, and each run had a core of its own in the spec check. In the faults check the copies of fine_unit_doubled and switch_drain_short ran beside each other, so their runs shared the two cores and took about twice as long as in the spec check (fine_unit_doubled 19.3 minutes, switch_drain_short 12.5 minutes). The suite took 159 s on two cores with nothing else running (`MUREX_TEST_JOBS=2 taskset -c 0,1 tclsh tests/run.tcl` at commit aa3e7eb), under the 3 minutes it is allowed.
+
+The chain now measures 14 to 18 codes a corner and costs 15 to 18 s a code, where it measured 18 to 20 at 21.6 s a code before P1 and the scaled ends. The fine bench costs 5.9 to 6.8 minutes a corner, and mono 18.3 s a sample, so the two new benches with their faults add about 62 CPU minutes.
+
 ## Budget
 
-The plan's budget assumed 0.7 CPU s per simulated ns at a 50 ps step. The extracted dco runs at 1.42 to 1.46 s (25e019f), and the benches now use the step that the halving test allows, so the measured CPU minutes replace the plan's:
+The architecture's budget in wall minutes on two cores against the run of commit aa3e7eb:
 
-| Work | Plan | Measured or estimated here |
+| Work | Plan (wall minutes) | Measured (wall minutes) |
 |---|---|---|
-| range, 2 codes, 3 corners | 2 | 5.0, measured |
-| chain, 3 corners | 25 | 50.0, measured (36 to 42 codes a corner) |
-| fine, 3 corners | 15 | about 40: 17 fine codes and a search of about 4 coarse codes a corner, at 50 ps for the fine step, about 22 ns and 37 s a code |
-| mono, 40 samples of one extracted stage | 9 | not measured. One extracted dcde holds a fifth of the dco's devices and rails, so about 0.3 s per ns is likely |
-| faults: dnl at 3 corners, mono 40 samples, range_high at 3 corners | 26 | ring_node_open measured at about 2. fine_unit_doubled runs the fine bench again (about 40), switch_drain_short runs mono again |
-| DRC, LVS and extraction of the fault copies | 3 | included in the 65 s above for one copy |
-| stretch benches, 3 corners each | 12 | not built |
+| build, test suite | 5 | 2.9 |
+| drc, lvs, pex | 1 | 0.3 |
+| range, chain, fine and mono, 3 corners and 40 samples | 32 | 24.0 |
+| faults with their copies | 17 | 19.3 |
+| stretch benches | 7 | not built |
+| in all | 62 | 46.3 |
 
-What fits: range, chain and ring_node_open take 33.9 of signoff's 40 minutes and 35.3 of CI's 60 on two cores. What does not: the fine bench and its fault at the rate above (about 80 CPU minutes, 40 on two cores) would take signoff to about 74 minutes and CI to about 76, before mono is counted. The next benches must therefore cost, together with their faults, at most about 12 CPU minutes (6 minutes on two cores) to stay within signoff's 40, or 48 CPU minutes to stay within CI's 60 with signoff over its share. That needs the cost per simulated ns near the plan's 0.7 s, fewer periods a code, or a cheaper chain, and it is the first item of the fine bench's issue.
+The checks' own times add up to 15 s more than signoff's 2,600 s in all, so the rows sum to 46.5 minutes.
+
+The faults take more than the plan gave them, because fine_unit_doubled runs the whole fine bench at three corners, and the spec check takes less, because the chain measures fewer codes. The stretch benches, about 7 wall minutes in the plan, would bring CI to about 53 minutes. The extracted dco runs at about 1.1 CPU s per ns (Simulation cost of the sized layout), and the figures above are measured at that cost.
