@@ -44,4 +44,4 @@ The test holds the LSB within 0.5%, the step within 0.03 LSB and the current wit
 
 fine_unit_doubled (tests/faults/fine_unit_doubled.patch) draws the varactor of fine unit f7 in every dcde 1.2 um wide instead of 0.6 um. In a copy of the project with the patch, signoff's DRC passes and its LVS names exactly the five varactors xf7/xvar as W=1.2 against W=0.6 in the schematic, so the patch moves no other device or net.
 
-`signoff run signoff/dco.toml --only faults` at commit a6ac2f6 ran the bench on the faulty copy at the three corners. The eighth step, where f7 switches on, reads +0.965, +0.972 and +0.957 LSB at tt, ss_hot and ff_cold, past the 0.5 LSB of the dnl row, and every other step lies within 0.16 LSB. The run was stopped while it ran the clean bench again for its comparison, so its verdict is taken from the CI run (CI time on two cores in the budget note).
+`signoff run signoff/dco.toml --only faults` at commit a6ac2f6 ran the bench on the faulty copy at the three corners. The eighth step, where f7 switches on, reads +0.965, +0.972 and +0.957 LSB at tt, ss_hot and ff_cold, past the 0.5 LSB of the dnl row, and every other step lies within 0.16 LSB. The run was stopped while it ran the clean bench again for its comparison. In the CI run of commit aa3e7eb ("CI with the fine and mono benches" in the budget note) signoff reports the fault caught by spec:dnl, with three of its 48 values outside the row and the greatest at +0.972 LSB at ss_hot.
