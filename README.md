@@ -31,11 +31,11 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
 | layout/ | Magic scripts that draw dcde and dco from the parameter file |
 | scripts/ | build scripts, such as the netlist resolution, and the scripts that run benches outside signoff |
 | signoff/ | the signoff configuration and its pending list |
-| tool/ | the murex Tcl package: the sizing tool murex-tune (characterisation, fit, prediction, proof, the chain comparison, the switch comparison, and sizing with its check and writer), parameter files, the netlist and bank-node checks, the wiring summary of an extracted netlist, the chain's choice of codes, and the column geometry with the wiring, area and DRC limits fitted on extracted layouts, described in the note "Ring wiring and area against the column geometry" |
+| tool/ | the murex Tcl package: the sizing tool murex-tune (characterisation, fit, prediction, proof, the chain comparison, the switch comparison, and sizing with its check and writer), parameter files, the netlist and bank-node checks, the wiring summary of an extracted netlist, the chain's choice of codes, the fine bench's search and figures, the mono bench's deck and decision, the ngspice session of the benches, and the column geometry with the wiring, area and DRC limits fitted on extracted layouts, described in the note "Ring wiring and area against the column geometry" |
 | bin/ | the murex-tune launcher |
 | benches/ | the signoff benches, study decks of the extracted ring and the review decks |
 | tests/ | the test suite, its input cases and its known misses |
-| doc/ | design notes |
+| doc/ | design notes: sizing, the model proof, the fine bank, the mono bench, the crossings, the wiring study and the budget note |
 
 ## Ports of dco
 
