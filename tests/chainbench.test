@@ -18,27 +18,9 @@ proc chainBench {args} {
     foreach {name value} $args {
         dict set settings $name $value
     }
-    set saved [dict create]
-    dict for {name value} $settings {
-        if {[info exists ::env($name)]} {
-            dict set saved $name $::env($name)
-        }
-        if {$value eq ""} {
-            unset -nocomplain ::env($name)
-        } else {
-            set ::env($name) $value
-        }
-    }
-    set status [catch {exec [info nameofexecutable] benches/chain.tcl 2> [file join $folder err]} out]
-    dict for {name value} $settings {
-        if {[dict exists $saved $name]} {
-            set ::env($name) [dict get $saved $name]
-        } else {
-            unset -nocomplain ::env($name)
-        }
-    }
+    set run [benchScript benches/chain.tcl $settings [file join $folder err]]
     set log [expr {[file exists [file join $folder fake.log]] ? [readText [file join $folder fake.log]] : ""}]
-    dict create status $status out $out err [string trim [readText [file join $folder err]]] log $log
+    dict set run log $log
 }
 
 proc fakeFrequency {band coarse fine {period p2}} {

@@ -19,31 +19,14 @@ proc fineBench {args} {
     foreach {name value} $args {
         dict set settings $name $value
     }
-    set saved [dict create]
-    dict for {name value} $settings {
-        if {[info exists ::env($name)]} {
-            dict set saved $name $::env($name)
-        }
-        if {$value eq ""} {
-            unset -nocomplain ::env($name)
-        } else {
-            set ::env($name) $value
-        }
-    }
-    set status [catch {exec [info nameofexecutable] benches/fine.tcl 2> [file join $folder err]} out]
-    dict for {name value} $settings {
-        if {[dict exists $saved $name]} {
-            set ::env($name) [dict get $saved $name]
-        } else {
-            unset -nocomplain ::env($name)
-        }
-    }
+    set run [benchScript benches/fine.tcl $settings [file join $folder err]]
     set log [expr {[file exists [file join $folder fake.log]] ? [readText [file join $folder fake.log]] : ""}]
     set figures [dict create]
-    foreach {match name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $out] {
+    foreach {match name value} [regexp -all -inline -line {^(\w+) = (\S+)$} [dict get $run out]] {
         dict lappend figures $name $value
     }
-    dict create status $status out $out err [string trim [readText [file join $folder err]]] log $log figures $figures
+    dict set run log $log
+    dict set run figures $figures
 }
 
 # the stand-in's frequency, as tests/cases/fake_ngspice.tcl computes it

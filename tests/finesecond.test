@@ -23,18 +23,6 @@ set coarse 11
 set nearest 15
 set rows [file join $root tests cases fine_schematic.txt]
 
-set made [dict create]
-proc once {key args} {
-    if {![dict exists $::made $key]} {
-        set status [catch {uplevel #0 $args} value]
-        dict set ::made $key [list $status $value]
-    }
-    lassign [dict get $::made $key] status value
-    if {$status} {
-        error $value
-    }
-    return $value
-}
 
 # The bench's figures and codes, and the long transients: a dict of bench
 # (lsb_mhz, dnl, idd_ua, band, coarse, nearest) and long (fine code to {f idd}).

@@ -124,26 +124,7 @@ proc monoBench {args} {
     foreach {name value} $args {
         dict set settings $name $value
     }
-    set saved [dict create]
-    dict for {name value} $settings {
-        if {[info exists ::env($name)]} {
-            dict set saved $name $::env($name)
-        }
-        if {$value eq ""} {
-            unset -nocomplain ::env($name)
-        } else {
-            set ::env($name) $value
-        }
-    }
-    set status [catch {exec [info nameofexecutable] benches/mono.tcl 2> [file join $folder err]} out]
-    dict for {name value} $settings {
-        if {[dict exists $saved $name]} {
-            set ::env($name) [dict get $saved $name]
-        } else {
-            unset -nocomplain ::env($name)
-        }
-    }
-    dict create status $status out $out err [string trim [readText [file join $folder err]]]
+    benchScript benches/mono.tcl $settings [file join $folder err]
 }
 
 test monobench-normal {the bench prints monotonic 1 and the least step of the stand-in's even steps} -body {

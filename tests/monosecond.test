@@ -23,18 +23,6 @@ set rows [::murex::fine::readExpected [file join $root benches fine.expected] tt
 set band [lindex [lsort -integer [dict keys $rows]] 0]
 set coarse [dict get $rows $band coarse]
 
-set made [dict create]
-proc once {key args} {
-    if {![dict exists $::made $key]} {
-        set status [catch {uplevel #0 $args} value]
-        dict set ::made $key [list $status $value]
-    }
-    lassign [dict get $::made $key] status value
-    if {$status} {
-        error $value
-    }
-    return $value
-}
 
 proc header {name section seed} {
     set path [file join $::scratch $name.spice]

@@ -6,22 +6,6 @@ set pdkRoot [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]
 set library [file join $pdkRoot $pdk libs.tech combined sky130.lib.spice]
 
-# SHARED RUNS
-# Each is made on first use and kept, with its error, so that a broken run
-# fails every test that needs it instead of the whole file.
-set made [dict create]
-
-proc once {key args} {
-    if {![dict exists $::made $key]} {
-        set status [catch {uplevel #0 $args} value]
-        dict set ::made $key [list $status $value]
-    }
-    lassign [dict get $::made $key] status value
-    if {$status} {
-        error $value
-    }
-    return $value
-}
 
 proc netlist {} {
     once netlist makeNetlist

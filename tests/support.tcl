@@ -34,6 +34,49 @@ proc runScript {script args} {
     return [dict create status $status out $out err $err]
 }
 
+# SHARED RUNS
+# A run made on first use and kept with its error, so that a broken run fails
+# every test that needs it instead of the whole file.
+set made [dict create]
+
+proc once {key args} {
+    if {![dict exists $::made $key]} {
+        set status [catch {uplevel #0 $args} value]
+        dict set ::made $key [list $status $value]
+    }
+    lassign [dict get $::made $key] status value
+    if {$status} {
+        error $value
+    }
+    return $value
+}
+
+# A bench script run with the environment of SETTINGS (name to value, an
+# empty value unsets it), restored afterwards. Returns a dict of status, out
+# and err.
+proc benchScript {script settings errorFile} {
+    set saved [dict create]
+    dict for {name value} $settings {
+        if {[info exists ::env($name)]} {
+            dict set saved $name $::env($name)
+        }
+        if {$value eq ""} {
+            unset -nocomplain ::env($name)
+        } else {
+            set ::env($name) $value
+        }
+    }
+    set status [catch {exec [info nameofexecutable] $script 2> $errorFile} out]
+    dict for {name value} $settings {
+        if {[dict exists $saved $name]} {
+            set ::env($name) [dict get $saved $name]
+        } else {
+            unset -nocomplain ::env($name)
+        }
+    }
+    dict create status $status out $out err [string trim [readText $errorFile]]
+}
+
 proc readText {path} {
     set channel [open $path r]
     set text [read $channel]

@@ -1,6 +1,8 @@
 # The fine bank near 125 MHz: the band and coarse code whose fine segment
 # holds the target, the LSB, the DNL of every step and the supply current
 
+package require murex::chain
+
 namespace eval ::murex::fine {
     namespace export lsb dnl worst nearest run report readExpected
 
@@ -13,14 +15,14 @@ namespace eval ::murex::fine {
 # LSB in MHz from fine code 0 (FAST) and fine code UNITS (SLOW).
 proc ::murex::fine::lsb {fast slow units} {
     foreach {name value} [list "fine 0" $fast "fine $units" $slow] {
-        if {[Decimal $value] eq "" || $value <= 0} {
+        if {[::murex::chain::Decimal $value] eq "" || $value <= 0} {
             error "lsb: $name \"$value\" is not a frequency"
         }
     }
     if {![regexp {^\d+$} $units] || $units < 1} {
         error "lsb: \"$units\" is not a count of fine units"
     }
-    expr {([Decimal $fast] - [Decimal $slow]) / double($units)}
+    expr {([::murex::chain::Decimal $fast] - [::murex::chain::Decimal $slow]) / double($units)}
 }
 
 # DNL of each step k = 1 to M from FREQUENCIES, the list of f at fine code 0
@@ -32,10 +34,10 @@ proc ::murex::fine::dnl {frequencies} {
     }
     set values {}
     foreach value $frequencies {
-        if {[Decimal $value] eq "" || $value <= 0} {
+        if {[::murex::chain::Decimal $value] eq "" || $value <= 0} {
             error "dnl: \"$value\" is not a frequency"
         }
-        lappend values [Decimal $value]
+        lappend values [::murex::chain::Decimal $value]
     }
     set units [expr {$count - 1}]
     set mean [expr {([lindex $values 0] - [lindex $values end]) / double($units)}]
@@ -107,7 +109,7 @@ proc ::murex::fine::readExpected {path corner} {
         }
         lassign $line name band coarse fast slow k
         if {![regexp {^\d+$} $band] || ![regexp {^\d+$} $coarse]
-                || [Decimal $fast] eq "" || [Decimal $slow] eq "" || [Decimal $k] eq ""
+                || [::murex::chain::Decimal $fast] eq "" || [::murex::chain::Decimal $slow] eq "" || [::murex::chain::Decimal $k] eq ""
                 || $slow <= 0 || $fast <= $slow || $k <= 0} {
             error "$path:$lineno: cannot read \"$line\""
         }
@@ -118,7 +120,7 @@ proc ::murex::fine::readExpected {path corner} {
             error "$path:$lineno: band $band of corner $corner is listed twice"
         }
         dict set rows [scan $band %d] [dict create coarse [scan $coarse %d] \
-            fast [Decimal $fast] slow [Decimal $slow] k [Decimal $k]]
+            fast [::murex::chain::Decimal $fast] slow [::murex::chain::Decimal $slow] k [::murex::chain::Decimal $k]]
     }
     if {[dict size $rows] == 0} {
         error "$path has no band that holds the target at corner $corner"
@@ -386,7 +388,7 @@ proc ::murex::fine::F {contextName band coarse fine period estimate kind} {
     if {[catch {dict size $answer}] || ![dict exists $answer f]} {
         error "run: measuring $code gave \"$answer\", not a frequency"
     }
-    set f [Decimal [dict get $answer f]]
+    set f [::murex::chain::Decimal [dict get $answer f]]
     if {$f eq "" || $f <= 0} {
         error "run: measuring $code gave \"[dict get $answer f]\", not a positive frequency in MHz"
     }
@@ -398,7 +400,7 @@ proc ::murex::fine::F {contextName band coarse fine period estimate kind} {
 proc ::murex::fine::Current {contextName band coarse fine} {
     upvar 1 $contextName context
     set answer [dict get $context cache [list $band $coarse $fine p2]]
-    set idd [expr {[dict exists $answer idd] ? [Decimal [dict get $answer idd]] : ""}]
+    set idd [expr {[dict exists $answer idd] ? [::murex::chain::Decimal [dict get $answer idd]] : ""}]
     if {$idd eq "" || $idd <= 0} {
         error "run: band $band coarse $coarse fine $fine gave no supply current"
     }
@@ -421,19 +423,6 @@ proc ::murex::fine::Settings {arguments} {
         dict set settings $name [scan $value %d]
     }
     return $settings
-}
-
-# A decimal number as a double, or an empty string (see ::murex::chain::Decimal).
-proc ::murex::fine::Decimal {text} {
-    set text [string trim $text]
-    if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]} {
-        return ""
-    }
-    set value [scan $text %g]
-    if {[catch {expr {abs($value) < Inf}} finite] || !$finite} {
-        return ""
-    }
-    return $value
 }
 
 package provide murex::fine 0.1
