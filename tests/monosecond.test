@@ -11,8 +11,9 @@ package require murex::ring
 # mismatch of seed 7, where the ring's five stages draw other devices than
 # the bench's one. Without mismatch the ring step is 1.067 times the sum of
 # five stage steps (45.96 against 5 x 8.614 ps, the same bench and ring with
-# the kit's tt section in place of tt_mm), and the spread over samples is a
-# few per cent, so the ratio must lie between 1.0 and 1.15.
+# the kit's tt section in place of tt_mm, see the note "Mono bench"), and the
+# spread over samples is a few per cent, so the ratio must lie between 1.0
+# and 1.15.
 
 set pdkRoot [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set pdk [expr {[info exists env(PDK)] ? $env(PDK) : "sky130A"}]

@@ -30,13 +30,13 @@ Every corner holds the 2% of an LSB that the architecture sets for P1 at the ben
 
 ## Second simulation
 
-tests/finesecond.test runs the bench on the schematic of the sized dco at tt, where band 0 coarse 12 holds 125 MHz, and takes the same codes again from long transients at 50 ps: f as the mean of periods 3 to 10 and the current as the charge of periods 3 to 12 over their time. In the run of that file at commit a6ac2f6:
+tests/finesecond.test runs the bench on the schematic of the sized dco at tt, where band 0 coarse 11 holds 125 MHz with fine 15 nearest it, and takes the same codes again from long transients at 50 ps: f as the mean of periods 3 to 10 and the current as the charge of periods 3 to 12 over their time. In a run of that file (`tclsh tests/finesecond.test`) at commit 7d80f7b:
 
 | Figure | Bench | Long transients |
 |---|---|---|
-| LSB (MHz) | 0.73670 | 0.73662 |
-| DNL of step 16 (LSB) | -0.08461 | -0.08502 |
-| idd_ua at fine 10 (uA) | 121.474 | 121.499 |
+| LSB (MHz) | 0.77516 | 0.77530 |
+| DNL of step 16 (LSB) | -0.08601 | -0.08694 |
+| idd_ua at fine 15 (uA) | 121.382 | 121.433 |
 
 The test holds the LSB within 0.5%, the step within 0.03 LSB and the current within 1%, which catches a factor of 2 in the LSB or the current and a step of the wrong sign.
 

@@ -16,17 +16,17 @@ The row holds with every sample monotonic. The spread of step_lsb over the sampl
 
 ## Window and driver
 
-Two findings shaped the bench (design review rows R33 and R34). A 3 ns window that reversed the driver's input 1.45 ns after it rose left the stage's output at 1.10 V when its input turned, so the mean step read 3.14 ps where the settled stage gives 5.67 ps (both measured to the stage's own output). Each edge now starts from the operating point, where the step differs by 0.4% from a ring node's, which has about 3.2 ns after its last edge. With the driver stepping its fine code along with the stage, 46% of the step came from the driver's bank slowing the stage's input, and the planted fault switch_drain_short, which is in the stage alone, read 0.46 mean steps at its code. With driver and load held at fine 8 it reads 0.013 mean steps.
+Two findings shaped the bench (design review rows R33 and R34). The figures in this section come from copies of the bench of commit 83b80bc on its extracted dcde without mismatch, with the driver's input and the step changed in the copy, run by hand and not kept. A 3 ns window that reversed the driver's input 1.45 ns after it rose left the stage's output at 1.10 V when its input turned, so the mean step read 3.14 ps where the settled stage gives 5.67 ps (both measured to the stage's own output). With the input reversing 3.5, 5.0 and 8.0 ns after it rose the mean step read 5.632, 5.671 and 5.672 ps, so each edge now starts from the operating point, where the step differs by 0.4% from a ring node's, which has about 3.2 ns after its last edge. With the driver stepping its fine code along with the stage, 46% of the step came from the driver's bank slowing the stage's input, and the planted fault switch_drain_short, which is in the stage alone, read 0.46 mean steps at its code.
 
-The time step was checked on the settled edges without mismatch. To the stage's own output the mean step read 5.6703 ps at 50 ps and 5.6700 ps at 20 ps, and step_lsb 0.9805 and 0.9822. To the load's output the mean step read 8.8118 and 8.8145 ps.
+The time step was checked the same way on the settled edges. To the stage's own output the mean step read 5.6703 ps at 50 ps and 5.6700 ps at 20 ps, and step_lsb 0.9805 and 0.9822. To the load's output the mean step read 8.8118 and 8.8145 ps.
 
 ## Planted fault
 
-switch_drain_short (tests/faults/switch_drain_short.patch) joins the drain of the switch of fine unit f7 to vss with an li bar beside the switch, as the fine dummies are drawn. In a copy of the project with the patch, signoff's DRC passes and its LVS finds the bank net of xf7 (three nfet and one pfet source or drain) merged into vss in dcde. `signoff sim signoff/dco.toml mono --samples 2` on that copy reads step 8 at 0.113 and 0.109 ps against mean steps of 8.15 and 8.44 ps, so monotonic is 0 in both samples.
+switch_drain_short (tests/faults/switch_drain_short.patch) joins the drain of the switch of fine unit f7 to vss with an li bar beside the switch, as the fine dummies are drawn. In a copy of the project with the patch, signoff's DRC passes and its LVS finds the bank net of xf7 (three nfet and one pfet source or drain) merged into vss in dcde (`signoff run signoff/dco.toml --only drc,lvs` on a copy of 83b80bc). `signoff sim signoff/dco.toml mono --samples 2` on a copy with the bench of 1a67d7c reads step 8 at 0.113 and 0.109 ps against mean steps of 8.15 and 8.44 ps, so monotonic is 0 in both samples. In the CI run of commit aa3e7eb signoff reports it caught by spec:monotonic, with monotonic 0 in the mean of 40 samples.
 
 ## Second simulation
 
-tests/monosecond.test runs the bench on the schematic stage at tt with the mismatch of seed 7, and the schematic ring at the same seed at fine 0 and 16 over P2. The ring's mean period step was 46.193 ps and the stage's mean step 8.516 ps, a ratio of 1.085 to the sum of five stage steps. Without mismatch the same runs give 45.957 and 8.614 ps, a ratio of 1.067, the part of each stage's slower edge that reaches past its load. The test holds the ratio between 1.0 and 1.15, which a factor of 2 in either figure or a step of the wrong sign would leave. The ring's five stages draw other devices than the bench's one at the same seed (review R35), so the tie is no closer than the spread of one stage against five.
+tests/monosecond.test runs the bench on the schematic stage at tt with the mismatch of seed 7, and the schematic ring at the same seed at fine 0 and 16 over P2. In a run of that file (`tclsh tests/monosecond.test`) at commit 7d80f7b the ring's mean period step was 46.199 ps and the stage's mean step 8.516 ps, a ratio of 1.085 to the sum of five stage steps. Without mismatch the same bench and ring, with the kit's tt section in place of tt_mm and the ring's floor at 120 MHz, gave 45.957 and 8.614 ps while the test was written at 1a67d7c, a ratio of 1.067, the part of each stage's slower edge that reaches past its load. The test holds the ratio between 1.0 and 1.15, which a factor of 2 in either figure or a step of the wrong sign would leave. The ring's five stages draw other devices than the bench's one at the same seed (review R35), so the tie is no closer than the spread of one stage against five.
 
 ## Ring-level run
 
