@@ -267,9 +267,12 @@ run that covers each one in this landing:
        ends (the CI run of commit 36358f6 on two cores). chain.test: chain-short-top and chain-short-bottom
        give a negative end overlap when no code passes 150 or 100 MHz,
        chain-skip-none when no band above reaches the chain's top, and
-       chain-edge-out a miss of 0.001 MHz at each edge. The fine bench's use
-       of the lowest band that holds 125 MHz comes with that bench.
-     - covered for the chain (fine bench to come)
+       chain-edge-out a miss of 0.001 MHz at each edge. The fine bench
+       takes the lowest band that holds 125 MHz (fine-run-band-above in
+       fine.test). Band 2 of the sized dco draws 177.8 to 180.2 uA near
+       125 MHz at tt, so the README (Ports of dco) tells a loop to settle
+       in the lowest band.
+     - covered (a loop's choice of band is its own)
    * - R18
      - medium
      - The study drew coarse bit k as one wide device, but the layout draws

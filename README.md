@@ -50,6 +50,8 @@ Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that
 
 The tuning word is (band, coarse, fine). Frequency rises with the band and falls with the coarse and fine codes. The specification's coarse code is the band and the binary bank together, so the fastest code is band 2 with coarse and fine 0, and the slowest is band 0 with the full coarse and fine code. Every bench of `dco` puts 100 fF on out.
 
+At tt 125 MHz lies in all three bands, and the supply current there grows with the band. A stronger band needs more varactor load to come down to 125 MHz, so it switches more charge each period. The specification's current row is met in the lowest band that holds 125 MHz, which is band 0 at tt (113.9 uA in "Fine bank near 125 MHz"). Between 117 and 137 MHz band 1 draws 145.0 to 148.5 uA, and band 2 draws 177.8 to 180.2 uA, over the 150 uA limit, so the row fails in band 2 (`bin/murex-tune prove build/fit/fit.json --corner tt --netlist build/extracted/dco.spice --codes FILE` at commit f33b83e, with FILE holding band 1 coarse 12 to 16 and band 2 coarse 27 to 31, each at fine 0, 8 and 16). A frequency loop must therefore settle 125 MHz in the lowest band that holds it.
+
 ## Sizing tool
 
 murex-tune takes its constants from ngspice .op and .ac runs of single devices, one run a corner, with every device drawn as the layout draws it (fingers, ad, as, pd and ps). Its sizes are those of cells/dco.param unless `--params` names another file.

@@ -13,7 +13,18 @@ Each point is `signoff sim signoff/dco.toml range` at a corner with its temperat
 | ff, 125 C, 1.15 V | `--corner ff_cold --at temp=125 --at vdd=1.15` | range_low | 243.91 | 67.50 |
 | ff, -40 C, 1.25 V | `--corner ff_cold --at vdd=1.25` | range_low | 322.18 | 90.49 |
 
-Both range rows hold at every point. The nearest is ff at -40 C and 1.25 V, whose slowest code lies 9.5 MHz under 100 MHz, against 16.1 MHz at ff_cold itself. The fastest code at ss and -40 C runs faster than at ss_hot (185.4 MHz), so no temperature inversion shows at the fastest code. The 1.15 V points take 14.2 MHz off the fastest code at ss_hot and leave it 21.1 MHz above 150 MHz.
+Both range rows hold at every point. The nearest is ff at -40 C and 1.25 V, whose slowest code lies 9.5 MHz under 100 MHz, against 16.1 MHz at ff_cold itself. The fastest code at ss and -40 C runs faster than at ss_hot (185.42 MHz in the sign-off run of the sized DCO at commit a119868, in "Sizing"), so no temperature inversion shows at the fastest code. The 1.15 V point takes 14.27 MHz (7.7%) off the fastest code at ss_hot and leaves it 21.15 MHz above 150 MHz.
+
+## Supply near 125 MHz
+
+The supply step row of the stretch rows asks for a frequency shift under 5% for a 50 mV step near 125 MHz. Its bench is not built yet, but the fine bench at 1.15 and 1.25 V gives the settled shift of the code that holds 125 MHz at tt. `signoff sim signoff/dco.toml fine --corner tt`, alone and with `--at vdd=1.15` and `--at vdd=1.25`, ran at commit f33b83e, and each run measured band 0 coarse 2 over P2 before its search went on (f in MHz from the bench's log):
+
+| Code | 1.15 V | 1.2 V | 1.25 V | Shift at 1.15 V / 1.25 V |
+|---|---|---|---|---|
+| band 0, coarse 2, fine 0 | 115.30 | 125.83 | 136.31 | -8.37% / +8.33% |
+| band 0, coarse 2, fine 16 | 104.84 | 114.21 | 123.49 | -8.20% / +8.13% |
+
+Both ends of this segment and the fastest code at ss_hot (-7.7% at 1.15 V) move by more than 5%, so the built dco misses the row. At 1.15 V band 0 tops out at 121.89 MHz at tt, and the fine bench then holds 125 MHz in band 1 (coarse 11, fine 5) at 130.0 uA.
 
 ## Passives against transistors
 
