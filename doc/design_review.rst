@@ -270,8 +270,8 @@ run that covers each one in this landing:
        chain-edge-out a miss of 0.001 MHz at each edge. The fine bench
        takes the lowest band that holds 125 MHz (fine-run-band-above in
        fine.test). Band 2 of the sized dco draws 177.8 to 180.2 uA near
-       125 MHz at tt, so the README (Ports of dco) tells a loop to settle
-       in the lowest band.
+       125 MHz at tt (``bin/murex-tune prove`` at commit f33b83e), so the
+       README (Ports of dco) tells a loop to settle in the lowest band.
      - covered (a loop's choice of band is its own)
    * - R18
      - medium
